@@ -1,0 +1,13 @@
+.subckt ota_core inp inn outp outn xp xn gnp gnn gpp gpn vbn vbp vdd vss
+xinput inp inn xp xn vbn vdd vss ota_input
+xff inp inn outp outn vbn vss ota_ff
+xoutput outp outn gnp gnn gpp gpn vdd vss ota_output
+
+* WIRE LOADS
+xwxp xp vss cparasitic c=20f
+xwxn xn vss cparasitic c=20f
+xwop outp vss cparasitic c=40f
+xwon outn vss cparasitic c=40f
+xwip inp vss cparasitic c=20f
+xwin inn vss cparasitic c=20f
+.ends ota_core

@@ -1,0 +1,17 @@
+.subckt ota_erramp_p gpp gpn vrefp vctlp vbp vdd vss
+* AVERAGING PAIR AND REFERENCE
+xm1a avg gpp tail vdd sg13_lv_pmos w=8u l=4u ng=1     ; 32 um2 each for gate-level error
+xm1b avg gpn tail vdd sg13_lv_pmos w=8u l=4u ng=1
+xm2 vctlp vrefp tail vdd sg13_lv_pmos w=8u l=4u ng=1
+xm2b vctlp vrefp tail vdd sg13_lv_pmos w=8u l=4u ng=1
+
+* MIRROR LOAD
+xm3 avg avg vss vss sg13_lv_nmos w=2u l=4u ng=1
+xm4 vctlp avg vss vss sg13_lv_nmos w=2u l=4u ng=1
+
+* TAIL
+xm5 tail vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1       ; 5 uA
+
+* COMPENSATION
+xcc vctlp vdd cap_cmim w=80u l=80u                      ; 9.6 pF, the PMOS gate loop ten times slower
+.ends ota_erramp_p
