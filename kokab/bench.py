@@ -1,0 +1,126 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kokab import biquad, ngspice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = ("ota_core", "ota", "kokab")
+FOCUS = 5e6
+
+SURROUNDINGS = """
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vcm vcm 0 0.6
+ib1 vdd ib1 20u
+ib2 vdd ib2 20u
+
+* SOURCE THROUGH 100 OHM
+rsp sp inp 100
+rsn sn inn 100
+
+* NEXT-STAGE LOADS
+xrlp lpp vcm 0 rppd w=2u l=38u
+xrln lpn vcm 0 rppd w=2u l=38u
+xclp lpp 0 cap_cmim w=18u l=18u
+xcln lpn 0 cap_cmim w=18u l=18u
+xrbp bpp vcm 0 rppd w=2u l=77u
+xrbn bpn vcm 0 rppd w=2u l=77u
+xcbp bpp 0 cap_cmim w=14u l=14u
+xcbn bpn 0 cap_cmim w=14u l=14u
+"""
+
+DUT = "xdut vdd 0 inp inn lpp lpn bpp bpn vcm ib1 ib2 t3 t2 t1 t0 kokab\n"
+
+
+class Run:
+    """Where a command bench finds its corner and cells, from signoff's environment."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+
+    def includes(self):
+        cells = self.netlist.read_text().lower()
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS
+                  if f".subckt {name} " not in cells]
+        return "\n".join(lines) + "\n"
+
+    def deck(self, title, body, control):
+        return (f"{title}\n{self.includes()}{body}\n"
+                ".option method=gear reltol=1e-4\n"
+                f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+
+def trim_sources(code):
+    levels = trim.code_bits(code)
+    return "".join(f"vt{3 - bit} t{3 - bit} 0 {'{vdd}' if level else 0}\n"
+                   for bit, level in enumerate(levels))
+
+
+def ac_source():
+    return ("vsp sp 0 dc 0.6 ac 0.5\n"
+            "vsn sn 0 dc 0.6 ac -0.5\n")
+
+
+def biquad_ac(run, code, probes=(), name=None):
+    """AC response of the biquad at one code: frequency, LP over input, and any probes."""
+    name = name or f"ac_code{code}"
+    vectors = ["h"] + [label for label, _ in probes]
+    lets = "".join(f"let {label} = {expression}\n" for label, expression in probes)
+    control = ("op\nac dec 100 100k 50meg\n"
+               "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
+               f"{lets}wrdata {name}.txt {' '.join(vectors)}\n")
+    body = SURROUNDINGS + ac_source() + trim_sources(code) + DUT
+    ngspice.run(run.deck(f"kokab {name}", body, control), run.folder, name, outputs=[f"{name}.txt"])
+    freq, data = ngspice.read_wrdata(run.folder / f"{name}.txt", vectors)
+    return freq, data
+
+
+def f0_q_at(run, code):
+    freq, data = biquad_ac(run, code)
+    return biquad.f0_q(freq, data["h"])
+
+
+def best_code(run):
+    """The corner's best trim code by the shared search, with its f0 and Q."""
+    found = {}
+
+    def measure(code):
+        found[code] = f0_q_at(run, code)
+        return found[code][0]
+
+    code, f0, _ = trim.search(measure)
+    return code, f0, found[code][1]
+
+
+def at_focus(freq, value, f=FOCUS):
+    """Complex value at f by interpolation of real and imaginary parts on log frequency."""
+    x = np.log(freq)
+    return complex(np.interp(np.log(f), x, value.real), np.interp(np.log(f), x, value.imag))
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    """Run a bench body and turn any failure into a non-zero exit with its reason."""
+    try:
+        report(measure(Run()))
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        raise SystemExit(1) from None
