@@ -4,7 +4,7 @@ xshift xp xn gnp gnn gpp gpn vctln vctlp ibias vbp vdd vss ota_shift
 xerrn gnp gnn vrefn vctln ibias vdd vss ota_erramp_n
 xerrp gpp gpn vrefp vctlp vbp vdd vss ota_erramp_p
 xcmfb outp outn vcm ibias vdd vss ota_cmfb
-xbias ibias vcm vbp vrefn vrefp vdd vss ota_bias
+xbias ibias inp inn vbp vrefn vrefp vdd vss ota_bias
 
 * WIRE LOADS
 xwgnp gnp vss cparasitic c=10f

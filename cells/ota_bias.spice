@@ -1,6 +1,9 @@
-.subckt ota_bias ibias vcm vbp vrefn vrefp vdd vss
+.subckt ota_bias ibias inp inn vbp vrefn vrefp vdd vss
 * NMOS REFERENCE
-xm1 ibias vcm ref vss sg13_lv_nmos w=5.3u l=0.5u ng=1   ; input-pair density, holds the diode at the tail's drain voltage
+* The replica pair sits on the op-amp's own inputs, so the reference diode's drain follows the
+* input pair's tail node and the tails keep their current as the input common mode moves.
+xm1a ibias inp ref vss sg13_lv_nmos w=2.6u l=0.5u ng=1   ; input-pair density
+xm1b ibias inn ref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 xm2 ref ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; reference diode of every NMOS mirror, 2.5 uA/um
 
 * PMOS REFERENCE

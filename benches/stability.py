@@ -1,0 +1,228 @@
+import re
+
+import numpy as np
+
+from kokab import bench, loop, ngspice
+
+CELLS = bench.ROOT / "cells"
+SWEEP = "ac dec 50 1k 1g"
+
+# BREAK POINTS
+# Each split cuts one net off one instance. The instance keeps the new net (net_instance),
+# the rest of the cell keeps the old one, and both become ports of the copy.
+OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp")]
+KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
+AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}
+
+
+# CELL COPIES
+def code_part(line):
+    """The line without its trailing comment."""
+    return re.split(r"\s[;$]", line, maxsplit=1)[0]
+
+
+def subckt(text, cell):
+    blocks = re.findall(rf"^\.subckt {cell} .*?^\.ends {cell}\b[^\n]*", text, re.M | re.S | re.I)
+    if len(blocks) != 1:
+        raise ValueError(f"found {len(blocks)} definitions of {cell}, expected one")
+    return blocks[0]
+
+
+def instance_line(lines, cell, instance):
+    found = [index for index, line in enumerate(lines)
+             if code_part(line).split()[:1] == [instance]]
+    if len(found) != 1:
+        raise ValueError(f"{cell} has {len(found)} instances named {instance}, expected one")
+    index = found[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise ValueError(f"{cell}: {instance} continues on a second line, which this bench cannot split")
+    tokens = code_part(lines[index]).split()
+    master = max(position for position, token in enumerate(tokens) if "=" not in token)
+    return index, tokens, master
+
+
+def broken_copy(text, cell, name, splits=(), children=None):
+    """Copy of subcircuit `cell` renamed `name`, with `splits` cut and `children` swapped.
+
+    `children` maps an instance to (old master, new master, extra ports of the new master);
+    the extra pins are named instance_port and brought out as ports of the copy.
+    Returns the copy and its added ports.
+    """
+    lines = subckt(text, cell).splitlines()
+    header = lines[0].split()
+    ports = header[2:]
+    added = []
+
+    # Split nets
+    for instance, net in splits:
+        index, tokens, master = instance_line(lines, cell, instance)
+        pins = tokens[1:master]
+        if pins.count(net) != 1:
+            raise ValueError(f"{cell}: {instance} has net {net} on {pins.count(net)} pins, expected one")
+        others = [line for position, line in enumerate(lines[1:-1], start=1) if position != index]
+        if net not in ports and not any(net in code_part(line).split()[1:] for line in others):
+            raise ValueError(f"{cell}: net {net} reaches nothing but {instance}, so there is no loop to break")
+        tokens[1 + pins.index(net)] = f"{net}_{instance}"
+        lines[index] = " ".join(tokens)
+        added += [f"{net}_{instance}"] + ([] if net in ports else [net])
+
+    # Swap children for their broken copies
+    for instance, (old, new, extra) in (children or {}).items():
+        index, tokens, master = instance_line(lines, cell, instance)
+        if tokens[master].lower() != old:
+            raise ValueError(f"{cell}: {instance} is a {tokens[master]}, expected {old}")
+        pins = [f"{instance}_{port}" for port in extra]
+        tokens[master:master + 1] = pins + [new]
+        lines[index] = " ".join(tokens)
+        added += pins
+
+    lines[0] = " ".join([".subckt", name] + ports + added)
+    lines[-1] = f".ends {name}"
+    return "\n".join(lines) + "\n", added
+
+
+def broken_cells():
+    """ota_break and kokab_break, from the parent cells as they are now, and kokab_break's added ports."""
+    ota, ota_ports = broken_copy((CELLS / "ota.spice").read_text(), "ota", "ota_break", OTA_SPLITS)
+    children = {instance: ("ota", "ota_break", ota_ports) for instance, _, _ in AMPLIFIERS.values()}
+    kokab, kokab_ports = broken_copy((CELLS / "kokab.spice").read_text(), "kokab", "kokab_break",
+                                     KOKAB_SPLITS, children)
+    return ota + "\n" + kokab, kokab_ports
+
+
+# PROBES
+def sites(facing_amplifier=True):
+    """Probe sites as name: (x, y), x being the node the Tian probe's current goes into.
+
+    By default x is the amplifier's side of the break; facing_amplifier=False turns every
+    probe round.
+    """
+    found = {}
+    for amplifier, (instance, outp, outn) in AMPLIFIERS.items():
+        pairs = {"outp": (f"{outp}_{instance}", outp), "outn": (f"{outn}_{instance}", outn)}
+        for child, net in OTA_SPLITS:
+            pairs[net] = (f"{instance}_{net}_{child}", f"{instance}_{net}")
+        for label, (x, y) in pairs.items():
+            found[f"{amplifier}_{label}"] = (x, y) if facing_amplifier else (y, x)
+    return found
+
+
+def loops():
+    """Each loop as name: {site: weight}, weights +1 or -1 giving the injection's sense."""
+    found = {}
+    for amplifier in AMPLIFIERS:
+        outp, outn = f"{amplifier}_outp", f"{amplifier}_outn"
+        gaten, gatep = f"{amplifier}_vctln", f"{amplifier}_vctlp"
+        found[amplifier] = {outp: 1, outn: -1}
+        found[f"cmfb_{amplifier}"] = {outp: 1, outn: 1}
+        found[f"errn_alone_{amplifier}"] = {gaten: 1}
+        found[f"errp_alone_{amplifier}"] = {gatep: 1}
+        found[f"err_inphase_{amplifier}"] = {gaten: 1, gatep: 1}
+        found[f"err_antiphase_{amplifier}"] = {gaten: 1, gatep: -1}
+    return found
+
+
+def probe_elements(probe_sites):
+    return "".join(f"vprobe_{site} {x} {y} dc 0 ac 0\niprobe_{site} 0 {x} dc 0 ac 0\n"
+                   for site, (x, y) in probe_sites.items())
+
+
+# LOOP GAIN
+def loop_gains(run, code, probe_sites=None, name="loops"):
+    """Loop gain T of every loop at one trim code, as (frequency, {loop: T})."""
+    probe_sites = probe_sites or sites()
+    cells, ports = broken_cells()
+    cell_file = run.folder / "break.spice"
+    run.folder.mkdir(parents=True, exist_ok=True)
+    cell_file.write_text(cells)
+
+    dut = bench.DUT.rstrip()
+    if not dut.endswith(" kokab"):
+        raise ValueError(f"top instance {dut!r} is not a kokab")
+    dut = dut[:-len("kokab")] + " ".join(ports) + " kokab_break\n"
+    body = (f".include {cell_file}\n" + bench.SURROUNDINGS
+            + "vsp sp 0 dc 0.6\nvsn sn 0 dc 0.6\n"
+            + bench.trim_sources(code) + probe_elements(probe_sites) + dut)
+
+    # Two AC runs a loop, voltage then current injection
+    # Every probe source starts at ac 0 and is set back to 0 before the next run.
+    control, outputs, level = [], [], {}
+    for loop_name, weights in loops().items():
+        for kind in ("v", "i"):
+            wanted = {f"{kind}probe_{site}": weight for site, weight in weights.items()}
+            for source in sorted(set(level) | set(wanted)):
+                if level.get(source, 0) != wanted.get(source, 0):
+                    control.append(f"alter @{source}[acmag]={wanted.get(source, 0)}")
+            level = wanted
+            vectors = [f"v({probe_sites[site][0]}) i(vprobe_{site})" for site in weights]
+            output = f"{name}_{loop_name}_{kind}.txt"
+            control += [SWEEP, f"wrdata {output} {' '.join(vectors)}"]
+            outputs.append(output)
+    ngspice.run(run.deck(f"kokab {name}", body, "\n".join(control)), run.folder, name, outputs=outputs)
+
+    # Combine the probes of a loop in its own sense
+    freq, gains = None, {}
+    for loop_name, weights in loops().items():
+        runs = []
+        for kind in ("v", "i"):
+            columns = [label for site in weights for label in (f"v_{site}", f"i_{site}")]
+            scale, data = ngspice.read_wrdata(run.folder / f"{name}_{loop_name}_{kind}.txt", columns)
+            if freq is None:
+                freq = scale
+            elif not np.allclose(scale, freq, rtol=1e-9):
+                raise ValueError(f"{loop_name}: frequencies differ from the first run's")
+            voltage = sum(weight * data[f"v_{site}"] for site, weight in weights.items()) / len(weights)
+            current = sum(weight * data[f"i_{site}"] for site, weight in weights.items()) / len(weights)
+            runs += [voltage, current]
+        gains[loop_name] = loop.tian(*runs)
+    return freq, gains
+
+
+# FIGURES
+def margins(freq, gains):
+    """(phase margin, crossover) of every loop that crosses, and the reason for each that does not."""
+    found, missing = {}, {}
+    for loop_name, gain in gains.items():
+        try:
+            degrees, crossover = loop.margin(freq, gain)
+        except loop.NoCrossover as reason:
+            peak = np.argmax(np.abs(gain))
+            missing[loop_name] = f"{reason}, largest |T| {abs(gain[peak]):.3g} near {freq[peak] / 1e6:.3g} MHz"
+            continue
+
+        # The differential loop of A1 starts near -180 degrees, because RQ and the crossed Rf
+        # close a positive loop round A2 once A1 is broken. Its phase is taken on the lagging
+        # branch, so a margin above 180 degrees is brought back by one turn.
+        if degrees > 180:
+            degrees -= 360
+        found[loop_name] = (degrees, crossover)
+    return found, missing
+
+
+def measure(run):
+    code, _, _ = bench.best_code(run)
+    freq, gains = loop_gains(run, code)
+    found, missing = margins(freq, gains)
+
+    for loop_name, reason in missing.items():
+        print(f"no crossover in loop {loop_name}, {reason}")
+
+    figures = {"code": code}
+    for loop_name, (degrees, crossover) in found.items():
+        figures[f"pm_{loop_name}_deg"] = degrees
+        figures[f"crossover_{loop_name}_mhz"] = crossover / 1e6
+
+    # Gate loops take the lowest of their own break and both breaks together
+    for amplifier in AMPLIFIERS:
+        for gate in ("errn", "errp"):
+            parts = [f"{gate}_alone_{amplifier}", f"err_inphase_{amplifier}", f"err_antiphase_{amplifier}"]
+            lacking = [part for part in parts if part not in found]
+            if lacking:
+                print(f"pm_{gate}_{amplifier}_deg not given, no crossover in {', '.join(lacking)}")
+                continue
+            figures[f"pm_{gate}_{amplifier}_deg"] = loop.worst((part, found[part]) for part in parts)[1][0]
+    return figures
+
+
+if __name__ == "__main__":
+    bench.main(measure)
