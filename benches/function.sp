@@ -45,6 +45,5 @@ meas tran in_pp pp vin from=4u to=6u
 let gain_db = 20*log10(lp_pp/in_pp)
 echo "lp_vppd = $&lp_pp"
 echo "gain_db = $&gain_db"
-wrdata /tmp/lead/fn.txt lp vin v(lpp)
 .endc
 .end
