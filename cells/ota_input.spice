@@ -9,8 +9,8 @@ xm2 tail vbn vss vss sg13_lv_nmos w=120u l=1u ng=60    ; 15x the reference diode
 * ACTIVE LOAD
 * The load gates sit on the resistive mean of xp and xn, so the stage has a low common-mode
 * impedance of its own. Without it the common mode loop through the biquad's capacitors latches.
-xm3a xp cmx vdd vdd sg13_lv_pmos w=20u l=1u ng=10      ; small gate, so cmx follows x well above 5 MHz
-xm3b xn cmx vdd vdd sg13_lv_pmos w=20u l=1u ng=10
+xm3a xp cmx vdd vdd sg13_lv_pmos w=52u l=1u ng=26      ; Vsg near vdd/2 puts xp midway between the gate levels
+xm3b xn cmx vdd vdd sg13_lv_pmos w=52u l=1u ng=26
 xr1a xp cmx vss rppd w=0.5u l=190u                     ; 100 kOhm, light against the pair's output resistance
 xr1b xn cmx vss rppd w=0.5u l=190u
 xc1a xp cmx cap_cmim w=18u l=18u                        ; keeps the load's common-mode hold above the loop's crossover
