@@ -1,10 +1,10 @@
 .subckt ota vdd vss inp inn outp outn vcm ibias
-xcore inp inn outp outn xp xn gnp gnn gpp gpn ibias vbp vdd vss ota_core
+xcore inp inn outp outn xp xn gnp gnn gpp gpn vtail vdd vss ota_core
 xshift xp xn gnp gnn gpp gpn vctln vctlp ibias vbp vdd vss ota_shift
 xerrn gnp gnn vrefn vctln ibias vdd vss ota_erramp_n
 xerrp gpp gpn vrefp vctlp vbp vdd vss ota_erramp_p
 xcmfb outp outn vcm ibias vdd vss ota_cmfb
-xbias ibias inp inn vbp vrefn vrefp vdd vss ota_bias
+xbias ibias inp inn vcm vtail vbp vrefn vrefp vdd vss ota_bias
 
 * WIRE LOADS
 xwgnp gnp vss cparasitic c=10f

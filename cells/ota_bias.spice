@@ -1,20 +1,26 @@
-.subckt ota_bias ibias inp inn vbp vrefn vrefp vdd vss
+.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp vdd vss
 * NMOS REFERENCE
-* The replica pair sits on the op-amp's own inputs, so the reference diode's drain follows the
-* input pair's tail node and the tails keep their current as the input common mode moves.
-xm1a ibias inp ref vss sg13_lv_nmos w=2.6u l=0.5u ng=1   ; input-pair density
-xm1b ibias inn ref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
-xm2 ref ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; reference diode of every NMOS mirror, 2.5 uA/um
+xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=4     ; reference diode of the NMOS mirrors, 2.5 uA/um
 
 * PMOS REFERENCE
-xm3 vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; 20 uA
-xm4 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4         ; reference diode of every PMOS mirror
+xm2 vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; 20 uA
+xm3 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4         ; reference diode of every PMOS mirror
+
+* TAIL REFERENCE
+* The replica pair sits on the op-amp's own inputs, so the tail diode's drain follows the input
+* pair's tail node and both tails keep their current as the input common mode moves. The device
+* on vcm carries the reference when the inputs are low, which bounds vtail during start-up.
+xm4 vtail vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4       ; 20 uA
+xm5a vtail inp tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1  ; input-pair density
+xm5b vtail inn tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
+xm5c vtail vcm tref vss sg13_lv_nmos w=0.5u l=0.5u ng=1  ; one tenth of the reference at balance
+xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at the tail's drain voltage
 
 * OUTPUT NMOS REPLICA
-xm5 vrefn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4       ; 20 uA, Iq/12
-xm6 vrefn vrefn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm7 vrefn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4       ; 20 uA, Iq/12
+xm8 vrefn vrefn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * OUTPUT PMOS REPLICA
-xm7 vrefp ibias vss vss sg13_lv_nmos w=6u l=1u ng=3     ; 15 uA, Iq/16
-xm8 vrefp vrefp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xm9 vrefp ibias vss vss sg13_lv_nmos w=6u l=1u ng=3     ; 15 uA, Iq/16
+xm10 vrefp vrefp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 .ends ota_bias

@@ -1,6 +1,6 @@
-.subckt ota_core inp inn outp outn xp xn gnp gnn gpp gpn vbn vbp vdd vss
-xinput inp inn xp xn vbn vdd vss ota_input
-xff inp inn outp outn vbn vss ota_ff
+.subckt ota_core inp inn outp outn xp xn gnp gnn gpp gpn vtail vdd vss
+xinput inp inn xp xn vtail vdd vss ota_input
+xff inp inn outp outn vtail vss ota_ff
 xoutput outp outn gnp gnn gpp gpn vdd vss ota_output
 
 * WIRE LOADS

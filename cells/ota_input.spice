@@ -1,10 +1,10 @@
-.subckt ota_input inp inn xp xn vbn vdd vss
+.subckt ota_input inp inn xp xn vtail vdd vss
 * INPUT PAIR
 xm1a xp inp tail vss sg13_lv_nmos w=40u l=0.5u ng=8   ; 20 um2 for offset, gm/ID near 18 for noise
 xm1b xn inn tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * TAIL
-xm2 tail vbn vss vss sg13_lv_nmos w=120u l=1u ng=60    ; 15x the reference diode, 300 uA
+xm2 tail vtail vss vss sg13_lv_nmos w=120u l=1u ng=60  ; 15x the tail diode, 300 uA
 
 * ACTIVE LOAD
 * The load gates sit on the resistive mean of xp and xn, so the stage has a low common-mode
