@@ -144,36 +144,44 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
             + "vsp sp 0 dc 0.6\nvsn sn 0 dc 0.6\n"
             + bench.trim_sources(code) + probe_elements(probe_sites) + dut)
 
-    # Two AC runs a loop, voltage then current injection
-    # Every probe source starts at ac 0 and is set back to 0 before the next run.
-    control, outputs, level = [], [], {}
-    for loop_name, weights in loops().items():
+    # One probe at a time, voltage then current injection
+    # Each AC run solves its own operating point, which is most of the time, so the loops
+    # are built afterwards by superposition rather than run one by one.
+    columns = [label for site in probe_sites for label in (f"v_{site}", f"i_{site}")]
+    vectors = " ".join(f"v({x}) i(vprobe_{site})" for site, (x, _) in probe_sites.items())
+    control, outputs, previous = [], [], None
+    for site in probe_sites:
         for kind in ("v", "i"):
-            wanted = {f"{kind}probe_{site}": weight for site, weight in weights.items()}
-            for source in sorted(set(level) | set(wanted)):
-                if level.get(source, 0) != wanted.get(source, 0):
-                    control.append(f"alter @{source}[acmag]={wanted.get(source, 0)}")
-            level = wanted
-            vectors = [f"v({probe_sites[site][0]}) i(vprobe_{site})" for site in weights]
-            output = f"{name}_{loop_name}_{kind}.txt"
-            control += [SWEEP, f"wrdata {output} {' '.join(vectors)}"]
+            source = f"{kind}probe_{site}"
+            if previous:
+                control.append(f"alter @{previous}[acmag]=0")
+            control.append(f"alter @{source}[acmag]=1")
+            previous = source
+            output = f"{name}_{site}_{kind}.txt"
+            control += [SWEEP, f"wrdata {output} {vectors}"]
             outputs.append(output)
     ngspice.run(run.deck(f"kokab {name}", body, "\n".join(control)), run.folder, name, outputs=outputs)
 
-    # Combine the probes of a loop in its own sense
-    freq, gains = None, {}
-    for loop_name, weights in loops().items():
-        runs = []
+    responses, freq = {}, None
+    for site in probe_sites:
         for kind in ("v", "i"):
-            columns = [label for site in weights for label in (f"v_{site}", f"i_{site}")]
-            scale, data = ngspice.read_wrdata(run.folder / f"{name}_{loop_name}_{kind}.txt", columns)
+            scale, data = ngspice.read_wrdata(run.folder / f"{name}_{site}_{kind}.txt", columns)
             if freq is None:
                 freq = scale
             elif not np.allclose(scale, freq, rtol=1e-9):
-                raise ValueError(f"{loop_name}: frequencies differ from the first run's")
-            voltage = sum(weight * data[f"v_{site}"] for site, weight in weights.items()) / len(weights)
-            current = sum(weight * data[f"i_{site}"] for site, weight in weights.items()) / len(weights)
-            runs += [voltage, current]
+                raise ValueError(f"{name}_{site}_{kind}.txt: frequencies differ from the first run's")
+            responses[site, kind] = data
+
+    # Combine the probes of a loop in its own sense
+    gains = {}
+    for loop_name, weights in loops().items():
+        runs = []
+        for kind in ("v", "i"):
+            response = {label: sum(weight * responses[injected, kind][label]
+                                   for injected, weight in weights.items()) for label in columns}
+            for quantity in ("v", "i"):
+                runs.append(sum(weight * response[f"{quantity}_{site}"]
+                                for site, weight in weights.items()) / len(weights))
         gains[loop_name] = loop.tian(*runs)
     return freq, gains
 

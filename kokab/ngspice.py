@@ -26,7 +26,9 @@ VALUE_LINE = re.compile(
 FATAL = [
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
+    # A singular matrix during gmin stepping is fatal only when every stepping method fails,
+    # which ngspice reports by falling back to a transient operating point
+    re.compile(r"transient op started", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"is not available or has zero length", re.IGNORECASE),

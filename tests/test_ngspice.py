@@ -81,3 +81,19 @@ def test_stale_output_is_removed(tmp_path):
 def test_unknown_corner_raises():
     with pytest.raises(SimulationError, match="unknown corner"):
         ngspice.header("typical")
+
+
+def test_recovered_singular_matrix_passes():
+    log = ("Warning: singular matrix:  check node xdut.xa1.tref\n"
+           "Note: Dynamic gmin stepping failed\n"
+           "Note: Starting source stepping\n"
+           "Note: Source stepping completed\n")
+    assert ngspice.failure(log) is None
+
+
+def test_transient_operating_point_fails():
+    log = ("Warning: singular matrix:  check node xdut.xa1.tref\n"
+           "Note: Source stepping failed\n"
+           "Note: Transient op started\n"
+           "Note: Transient op finished successfully\n")
+    assert "Transient op started" in ngspice.failure(log)
