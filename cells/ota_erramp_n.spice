@@ -10,8 +10,10 @@ xm3 avg avg vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 xm4 vctln avg vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 
 * TAIL
-xm5 tail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1       ; 5 uA
+xm5 tail vbn vss vss sg13_lv_nmos w=1u l=1u ng=1       ; 2.5 uA, low gm for a slow loop
 
 * COMPENSATION
-xcc vctln vss cap_cmim w=40u l=40u                      ; 2.4 pF, dominant pole of the NMOS gate loop
+xcc vctln vss cap_cmim w=89u l=89u                      ; 12 pF, crossover near 0.7 MHz
+* The loop must stay well below the 1 MHz beat of the two-tone test, because a gate level that
+* follows the envelope moves the output current and adds IM3 at f0.
 .ends ota_erramp_n

@@ -10,8 +10,8 @@ xm3 avg avg vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm4 vctlp avg vss vss sg13_lv_nmos w=2u l=4u ng=1
 
 * TAIL
-xm5 tail vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1       ; 5 uA
+xm5 tail vbp vdd vdd sg13_lv_pmos w=0.2u l=1u ng=1     ; 0.5 uA, low gm for a slow loop
 
 * COMPENSATION
-xcc vctlp vdd cap_cmim w=80u l=80u                      ; 9.6 pF, the PMOS gate loop ten times slower
+xcc vctlp vdd cap_cmim w=115u l=115u                    ; 20 pF, crossover about ten times below the NMOS loop
 .ends ota_erramp_p

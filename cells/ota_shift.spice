@@ -16,8 +16,8 @@ xm7p gpp vbn vss vss sg13_lv_nmos w=10u l=1u ng=5     ; 25 uA out of each PMOS g
 xm7n gpn vbn vss vss sg13_lv_nmos w=10u l=1u ng=5
 
 * CONTROLLED SOURCES
-xm8p gnp vctln vss vss sg13_lv_nmos w=5u l=2u ng=1    ; 0 to 50 uA, long L keeps its gm and gds low
-xm8n gnn vctln vss vss sg13_lv_nmos w=5u l=2u ng=1
+xm8p gnp vctln vss vss sg13_lv_nmos w=2u l=4u ng=1    ; 0 to 50 uA; its Vgs near vdd/2 matches the error amplifier's two sides
+xm8n gnn vctln vss vss sg13_lv_nmos w=2u l=4u ng=1
 xm9p gpp vctlp vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 xm9n gpn vctlp vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 .ends ota_shift

@@ -34,6 +34,17 @@ xcbn bpn 0 cap_cmim w=14u l=14u
 
 DUT = "xdut vdd 0 inp inn lpp lpn bpp bpn vcm ib1 ib2 t3 t2 t1 t0 kokab\n"
 
+# Largest error of any output common mode or gate level at the operating point
+STATE_LIMIT = 0.03
+STATE = {
+    "state_cm_a1": "(v(bpp) + v(bpn))/2 - v(vcm)",
+    "state_cm_a2": "(v(lpp) + v(lpn))/2 - v(vcm)",
+    "state_gn_a1": "(v(xdut.xa1.gnp) + v(xdut.xa1.gnn))/2 - v(xdut.xa1.vrefn)",
+    "state_gp_a1": "(v(xdut.xa1.gpp) + v(xdut.xa1.gpn))/2 - v(xdut.xa1.vrefp)",
+    "state_gn_a2": "(v(xdut.xa2.gnp) + v(xdut.xa2.gnn))/2 - v(xdut.xa2.vrefn)",
+    "state_gp_a2": "(v(xdut.xa2.gpp) + v(xdut.xa2.gpn))/2 - v(xdut.xa2.vrefp)",
+}
+
 
 class Run:
     """Where a command bench finds its corner and cells, from signoff's environment."""
@@ -64,6 +75,25 @@ class Run:
                 f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
+def state_lines():
+    """Control lines that print the operating point's state after an op."""
+    return "".join(f"let {name} = {expression}\necho \"{name} = $&{name}\"\n"
+                   for name, expression in STATE.items())
+
+
+def check_state(log, where):
+    """Fail unless the operating point is the regulated one.
+
+    The op of the whole biquad can need ngspice's transient fallback at the slow corners, so
+    the state it reached is checked instead of the route it took.
+    """
+    found = ngspice.require(ngspice.values(log), STATE)
+    wrong = {name: value for name, value in found.items() if abs(value) > STATE_LIMIT}
+    if wrong:
+        listed = ", ".join(f"{name} {1000 * value:+.1f} mV" for name, value in wrong.items())
+        raise ngspice.SimulationError(f"{where} settled out of regulation: {listed}")
+
+
 def trim_sources(code):
     levels = trim.code_bits(code)
     return "".join(f"vt{3 - bit} t{3 - bit} 0 {'{vdd}' if level else 0}\n"
@@ -80,11 +110,13 @@ def biquad_ac(run, code, probes=(), name=None):
     name = name or f"ac_code{code}"
     vectors = ["h"] + [label for label, _ in probes]
     lets = "".join(f"let {label} = {expression}\n" for label, expression in probes)
-    control = ("op\nac dec 100 100k 50meg\n"
+    control = ("op\n" + state_lines() + "ac dec 100 100k 50meg\n"
                "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
                f"{lets}wrdata {name}.txt {' '.join(vectors)}\n")
     body = SURROUNDINGS + ac_source() + trim_sources(code) + DUT
-    ngspice.run(run.deck(f"kokab {name}", body, control), run.folder, name, outputs=[f"{name}.txt"])
+    log = ngspice.run(run.deck(f"kokab {name}", body, control), run.folder, name,
+                      outputs=[f"{name}.txt"], transient_op=True)
+    check_state(log, name)
     freq, data = ngspice.read_wrdata(run.folder / f"{name}.txt", vectors)
     return freq, data
 

@@ -26,15 +26,16 @@ VALUE_LINE = re.compile(
 FATAL = [
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
-    # A singular matrix during gmin stepping is fatal only when every stepping method fails,
-    # which ngspice reports by falling back to a transient operating point
-    re.compile(r"transient op started", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"is not available or has zero length", re.IGNORECASE),
     re.compile(r"\banalysis\b.*\bfailed\b", re.IGNORECASE),
     re.compile(r"\bsimulations?(?:\(s\))? aborted\b", re.IGNORECASE),
 ]
+# A singular matrix during gmin stepping matters only when every stepping method fails, which
+# ngspice reports by falling back to a transient operating point. A caller that checks the
+# state it reached may accept that fallback.
+TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
 MEASURE_FAILED = [
     re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*\bfailed\b", re.IGNORECASE),
     re.compile(r"^\s*error:\s*measure\s+(\w+)\b", re.IGNORECASE),
@@ -107,7 +108,7 @@ def require(values, names):
     return {name: values[name] for name in names}
 
 
-def failure(log, measures=()):
+def failure(log, measures=(), transient_op=False):
     """First fatal line of a log as a message, or None."""
     wanted = {name.lower() for name in measures}
     for number, line in enumerate(log.splitlines(), start=1):
@@ -121,12 +122,14 @@ def failure(log, measures=()):
                 return f"measure {measure.group(1)} failed (line {number}: {line.strip()})"
             continue
 
+        if not transient_op and TRANSIENT_OP.search(line):
+            return f"line {number}: {line.strip()}"
         if any(pattern.search(line) for pattern in FATAL):
             return f"line {number}: {line.strip()}"
     return None
 
 
-def run(deck, folder, name="run", timeout=1800, measures=(), outputs=()):
+def run(deck, folder, name="run", timeout=1800, measures=(), outputs=(), transient_op=False):
     """Run one deck in batch mode and return its log.
 
     `measures` names the measures whose failure is fatal. `outputs` names the files the
@@ -154,7 +157,7 @@ def run(deck, folder, name="run", timeout=1800, measures=(), outputs=()):
     log_path.write_text(log)
 
     # Check
-    problem = failure(log, measures)
+    problem = failure(log, measures, transient_op)
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {folder / name}.sp "
                               f"({problem or 'no message'}), log in {log_path}")

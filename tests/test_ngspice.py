@@ -97,3 +97,4 @@ def test_transient_operating_point_fails():
            "Note: Transient op started\n"
            "Note: Transient op finished successfully\n")
     assert "Transient op started" in ngspice.failure(log)
+    assert ngspice.failure(log, transient_op=True) is None
