@@ -17,10 +17,10 @@ xm5c vtail vcm tref vss sg13_lv_nmos w=0.5u l=0.5u ng=1  ; one tenth of the refe
 xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at the tail's drain voltage
 
 * OUTPUT NMOS REPLICA
-xm7 vrefn vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4       ; 20 uA, Iq/12
-xm8 vrefn vrefn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm7 vrefn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16     ; 80 uA, Iq/3
+xm8 vrefn vrefn vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; output fingers, as large as power allows for matching
 
 * OUTPUT PMOS REPLICA
-xm9 vrefp ibias vss vss sg13_lv_nmos w=6u l=1u ng=3     ; 15 uA, Iq/16
-xm10 vrefp vrefp vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xm9 vrefp ibias vss vss sg13_lv_nmos w=24u l=1u ng=12    ; 60 uA, Iq/4
+xm10 vrefp vrefp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; output fingers
 .ends ota_bias
