@@ -33,7 +33,7 @@ xrbn bpn vcm 0 rppd w=2u l=77u
 xcbp bpp 0 cap_cmim w=14u l=14u
 xcbn bpn 0 cap_cmim w=14u l=14u
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 save v(lpp) v(lpn) v(inp) v(inn)

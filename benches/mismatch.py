@@ -118,7 +118,7 @@ def simulate(run, name, point):
                "\n* OP-AMP GAIN NEAR DC\n"
                f"ac lin 1 1k 1k\n{gain_lets}wrdata {name}_ac.txt {gain_labels}\n")
     outputs = [f"{name}_op.txt", f"{name}_tran.txt", f"{name}_ac.txt"]
-    log = ngspice.run(run.deck(f"kokab mismatch {name}", body(point), control), run.folder, name,
+    log = ngspice.run(run.deck(f"kokab mismatch {name}", body(point), control, reltol=1e-4), run.folder, name,
                       timeout=TIMEOUT, outputs=outputs, transient_op=True)
     failed = FAILED_OP.search(log)
     if failed:

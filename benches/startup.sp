@@ -42,9 +42,9 @@ set num_threads=1
 save v(tramp) v(vcm) v(lpp) v(lpn) v(bpp) v(bpn)
 + v(xdut.xa1.gnp) v(xdut.xa1.gnn) v(xdut.xa1.gpp) v(xdut.xa1.gpn) v(xdut.xa1.vrefn) v(xdut.xa1.vrefp)
 + v(xdut.xa2.gnp) v(xdut.xa2.gnn) v(xdut.xa2.gpp) v(xdut.xa2.gpn) v(xdut.xa2.vrefn) v(xdut.xa2.vrefp)
-tran 20n 35u 0 100n
-let tend = 35u
-let twin = 34u
+tran 20n 50u 0 100n
+let tend = 50u
+let twin = 49u
 let tsettle = v(tramp)[0] + 1u
 
 * COMMON-MODE ERROR, LAST 1 US

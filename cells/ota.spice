@@ -1,5 +1,5 @@
 .subckt ota vdd vss inp inn outp outn vcm ibias
-xcore inp inn outp outn xp xn gnp gnn gpp gpn vtail vdd vss ota_core
+xcore inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vdd vss ota_core
 xshift xp xn gnp gnn gpp gpn vctln vctlp ibias vbp vdd vss ota_shift
 xerrn gnp gnn vrefn vctln ibias vdd vss ota_erramp_n
 xerrp gpp gpn vrefp vctlp vbp vdd vss ota_erramp_p

@@ -1,7 +1,14 @@
-.subckt ota_input inp inn xp xn vtail vdd vss
+.subckt ota_input inp inn xp xn vcm vtail vdd vss
 * INPUT PAIR
 xm1a xp inp tail vss sg13_lv_nmos w=40u l=0.5u ng=8   ; 20 um2 for offset, gm/ID near 18 for noise
 xm1b xn inn tail vss sg13_lv_nmos w=40u l=0.5u ng=8
+
+* START-UP PAIR
+* With the inputs below vcm these carry the tail current into xp and xn, so the first stage
+* never rests with its pair off and both outputs low. At balance the short channel's higher
+* threshold keeps them near 1 % of the tail.
+xm4a xp vcm tail vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm4b xn vcm tail vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * TAIL
 xm2 tail vtail vss vss sg13_lv_nmos w=120u l=1u ng=60  ; 15x the tail diode, 300 uA

@@ -69,9 +69,9 @@ class Run:
                   if f".subckt {name} " not in cells]
         return "\n".join(lines) + "\n"
 
-    def deck(self, title, body, control, reltol=1e-4):
-        # The whole biquad's op does not converge at slow_cold_lowrc with reltol 1e-4, so
-        # small-signal decks run at the default and transients keep the tighter value.
+    def deck(self, title, body, control, reltol=None):
+        # The whole biquad's op does not converge at the slow corners with reltol 1e-4, and
+        # the tighter value moved IM3 at tt by less than 0.01 dB, so decks run at the default.
         options = "method=gear" + (f" reltol={reltol:g}" if reltol else "")
         return (f"{title}\n{self.includes()}{body}\n"
                 f".option {options}\n"
@@ -117,7 +117,7 @@ def biquad_ac(run, code, probes=(), name=None):
                "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
                f"{lets}wrdata {name}.txt {' '.join(vectors)}\n")
     body = SURROUNDINGS + ac_source() + trim_sources(code) + DUT
-    log = ngspice.run(run.deck(f"kokab {name}", body, control, reltol=None), run.folder, name,
+    log = ngspice.run(run.deck(f"kokab {name}", body, control), run.folder, name,
                       outputs=[f"{name}.txt"], transient_op=True)
     check_state(log, name)
     freq, data = ngspice.read_wrdata(run.folder / f"{name}.txt", vectors)

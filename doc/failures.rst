@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each note gives what failed, the cause we found and the fix. Figures are from the schematic.
+Runs named ``signoff sim`` are single benches at one corner; scratch runs were decks built
+from the same cells outside signoff and are not kept.
+
+Common-mode oscillation of the op-amp
+-------------------------------------
+
+The first transient of the biquad (function bench, tt, commit a16f321) swung both outputs
+together from rail to rail at about 5 MHz while the differential output stayed small. The
+first function figure was -5.1 dB.
+
+We broke the output common-mode loop of one op-amp (scratch AC run, tt) and found a second,
+positive common-mode loop: the input pair's tail sits near triode (0.21 V at tt, 0.13 V at
+slow_cold), so the input common mode leaks to the first-stage outputs, and the class-AB pair
+turns any common mode on xp and xn into a large output common mode. The biquad's capacitors
+close that loop from the outputs back to the inputs. Three changes were needed:
+
+- The first-stage loads take their gates from the resistive mean of xp and xn, so the first
+  stage has a low common-mode impedance of its own.
+- The output CMFB got a fast path (1 pF from each output to the source gates) and a lower
+  amplifier gm, so it no longer peaks above its own output pole.
+- The tail current is referenced to a diode whose drain follows the real tail node, through a
+  replica pair on the op-amp's own inputs. The input-to-xp common-mode gain fell from 0.1 to
+  0.006 (scratch AC run, tt) and the 5 us relaxation seen in the start-up bench went away
+  (commit cb24698).
+
+Input pair in triode at slow_hot
+--------------------------------
+
+Smaller first-stage loads (20 um) put xp at 0.30 V at slow_hot and the input pair at 0.13 V
+of Vds against 0.18 V of Vdsat (scratch operating point). The loads went back to 52 um, which
+puts their Vsg near vdd/2 and xp midway between the two gate levels (commit 6ec3ceb).
+
+Second operating point at slow_cold
+-----------------------------------
+
+With the tail reference shared by every NMOS mirror, the biquad's operating point at slow_cold
+settled with the outputs at 0.40 V and 0.48 V, the CMFB gate near 0 V and gn 0.2 V above
+vrefn (found by the stability bench, confirmed by a scratch operating point). The shared
+reference diode sat at 40 mV of Vds, so every NMOS mirror ran at about twice its current.
+The tail reference is now a branch of its own, the other mirrors take a saturated diode, and
+a small device on vcm carries the tail reference when the inputs are low (commit 3c34db7).
+
+IM3 at f0 from the gate loops
+-----------------------------
+
+IM3 at tt was -58.3 dBc (im3 bench, tt, commit ecbd7a8), the product at 5 MHz being the worse.
+The NMOS gate loop crossed over at 6.8 MHz and the PMOS loop at 0.93 MHz (stability bench,
+tt), so both followed the 1 MHz envelope of the two tones. With both compensation capacitors
+ten times larger in a scratch copy the figure was -62.1 dBc. The error amplifiers now run at
+2.5 uA (N) and 0.5 uA (P) with 12 pF and 20 pF, which gives -62.7 dBc at tt (commit 858e9c2).
+
+Gate-level error
+----------------
+
+The NMOS error amplifier's two sides sat at different drain voltages, which left 6.7 mV (tt)
+and 8.3 mV (fast_cold) of gate-level error against the start-up row's 10 mV (scratch
+operating points). A weaker controlled sink (2/4 um) lifts vctln near the mirror's diode
+voltage, and the largest error over the four corners run is now 7.0 mV (slow_hot).
+
+Operating point at slow_cold_lowrc
+----------------------------------
+
+ngspice found no DC point for the whole biquad at slow_cold_lowrc with reltol 1e-4 and fell
+back to a transient operating point, which settled with the outputs 0.42 V high. A supply
+ramp reaches the regulated state at the same corner (start-up bench, both ramps). The
+small-signal decks now solve at the default tolerance and check the state they reached
+(output common mode and gate levels within 30 mV); the mismatch bench refines that point at
+reltol 1e-4 from a nodeset (commit 552ab67).
+
+Quiescent spread
+----------------
+
+iq_spread was 31 % at tt over 20 samples (mismatch bench), against 20 %. The output NMOS
+replica was 0.26 um2. Both replicas now carry a quarter to a third of the output current with
+the output's own finger width (1.04 and 1.56 um2), and the figure is 14.5 % at tt. The design
+review asked for 15 um2, which at L = 0.13 um would draw several mA. The stretch row (10 %) is
+still missed.
+
+Noise
+-----
+
+The input-referred noise at slow_hot was 101 uV against 60 uV (noise bench, commit ecbd7a8).
+A breakdown of the output noise (scratch .noise run, slow_hot) put A1's shifter current
+sources first, then A1's input pair and loads, then the biquad's resistors.
+
+Open attempts
+-------------
+
+Rows still missed are listed in ``signoff/pending``. Each attempt at such a row is recorded
+here with its change, its figure and its run.

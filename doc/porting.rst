@@ -1,0 +1,56 @@
+Porting from the 1.8 V design
+=============================
+
+The op-amp keeps the regulated class-AB output stage of "High Performance Class-AB Output
+Stage Operational Amplifiers for Continuous-time Sigma-delta ADC" (Texas A&M University, 2011),
+Section 4.4.2: level shifters made of a resistor in parallel with a capacitor, gate levels
+held by two error amplifiers against replicas of the output devices, and drain-coupled pairs
+that average the two gate levels of each kind. The published design ran from 1.8 V with the
+common mode at 0.9 V. kokab runs from 1.08 to 1.32 V with the common mode at 0.6 V. The
+changes below follow from that, and each is given with its reason. Operating points are from
+the schematic (scratch operating points of one op-amp and of the biquad at each corner).
+
+References
+----------
+
+- The published design made each reference by passing the wanted quiescent current through a
+  diode-connected copy of the output device. We keep the idea, but each replica is built from
+  the output device's own fingers (2 um NMOS, 3 um PMOS, L = 0.13 um) and carries a quarter to
+  a third of the output current. At L = 0.13 um the threshold depends on finger width, so a
+  narrow replica reads 30 to 50 mV off, and a small replica cannot meet the quiescent spread.
+- The gate loops are slow on purpose (crossovers near 0.7 MHz for the NMOS gates and 0.07 MHz
+  for the PMOS gates, ten times apart). The published loops only had to be slow enough to stay
+  out of the signal path. Here a loop that follows the 1 MHz beat of the two-tone test adds
+  IM3 at f0, where the resonator enhances it.
+
+Output overdrive
+----------------
+
+- The published output devices ran at 200 mV of saturation voltage. We run them at about
+  130 mV (gm/ID near 12 at tt). At 1.08 V a 200 mV overdrive on both devices leaves too
+  little room for the PMOS at the swing peak.
+- The gate shift gn - gp now changes sign across corners (-0.29 V at fast_cold, +0.16 V at
+  slow_cold), so both gate nodes are biased class A: a fixed source and an error-amplifier
+  controlled source of the opposite sense, which work in both directions.
+
+Stacking
+--------
+
+- No device is cascoded. The input pair sits at 0.6 V with its tail at 0.13 to 0.23 V, near
+  or in triode at the slow corners. The tail current is therefore referenced to a diode held
+  at the tail's own drain voltage by a replica pair on the op-amp's inputs. This also removes
+  most of the input common mode from the first-stage outputs, which the class-AB pair would
+  otherwise amplify into the output common mode.
+- The first-stage loads take their gates from the resistive mean of the two first-stage
+  outputs, so the first stage holds its own common mode near vdd/2. The published design set
+  that level only through the resistive averaging of the gate levels.
+- The error amplifier on the PMOS gates has its tail within 0.1 V of vdd at tt, so its input
+  pair runs in weak inversion with long channels.
+
+Swing
+-----
+
+- Each tone is 0.4 Vppd at the LP output, 0.8 Vppd at the two-tone peak, around a 0.6 V
+  common mode. The output-node CMFB sources also carry the feedforward current, as in the
+  published design, and got a capacitive fast path from each output to their gates, because
+  at 1.2 V the output common-mode loop otherwise oscillated.
