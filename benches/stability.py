@@ -8,8 +8,10 @@ CELLS = bench.ROOT / "cells"
 SWEEP = "ac dec 50 1k 1g"
 
 # BREAK POINTS
-# Each split cuts one net off one instance. The instance keeps the new net (net_instance),
-# the rest of the cell keeps the old one, and both become ports of the copy.
+# Each split cuts one net off one instance, or off a group of instances together. The
+# instances keep the new net (net_instance, or net_first_second for a group), the rest of
+# the cell keeps the old one, and both become ports of the copy.
+CMFB_SPLITS = [(("xm6p", "xm6n"), "vcmfb")]
 OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp")]
 KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
 AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}
@@ -54,17 +56,24 @@ def broken_copy(text, cell, name, splits=(), children=None):
     added = []
 
     # Split nets
-    for instance, net in splits:
-        index, tokens, master = instance_line(lines, cell, instance)
-        pins = tokens[1:master]
-        if pins.count(net) != 1:
-            raise ValueError(f"{cell}: {instance} has net {net} on {pins.count(net)} pins, expected one")
-        others = [line for position, line in enumerate(lines[1:-1], start=1) if position != index]
+    for group, net in splits:
+        members = (group,) if isinstance(group, str) else tuple(group)
+        split = "_".join((net,) + members)
+        moved = {}
+        for instance in members:
+            index, tokens, master = instance_line(lines, cell, instance)
+            pins = tokens[1:master]
+            if pins.count(net) != 1:
+                raise ValueError(f"{cell}: {instance} has net {net} on {pins.count(net)} pins, expected one")
+            tokens[1 + pins.index(net)] = split
+            moved[index] = " ".join(tokens)
+        others = [line for position, line in enumerate(lines[1:-1], start=1) if position not in moved]
         if net not in ports and not any(net in code_part(line).split()[1:] for line in others):
-            raise ValueError(f"{cell}: net {net} reaches nothing but {instance}, so there is no loop to break")
-        tokens[1 + pins.index(net)] = f"{net}_{instance}"
-        lines[index] = " ".join(tokens)
-        added += [f"{net}_{instance}"] + ([] if net in ports else [net])
+            raise ValueError(f"{cell}: net {net} reaches nothing but {', '.join(members)}, "
+                             "so there is no loop to break")
+        for index, line in moved.items():
+            lines[index] = line
+        added += [split] + ([] if net in ports else [net])
 
     # Swap children for their broken copies
     for instance, (old, new, extra) in (children or {}).items():
@@ -81,13 +90,19 @@ def broken_copy(text, cell, name, splits=(), children=None):
     return "\n".join(lines) + "\n", added
 
 
-def broken_cells():
-    """ota_break and kokab_break, from the parent cells as they are now, and kokab_break's added ports."""
-    ota, ota_ports = broken_copy((CELLS / "ota.spice").read_text(), "ota", "ota_break", OTA_SPLITS)
+def broken_cells(run):
+    """ota_cmfb_break, ota_break and kokab_break, and kokab_break's added ports.
+
+    ota_cmfb is a leaf, so its text comes from the netlist signoff gives this run. The
+    parents are taken from the cells as they are now.
+    """
+    cmfb, cmfb_ports = broken_copy(run.netlist.read_text(), "ota_cmfb", "ota_cmfb_break", CMFB_SPLITS)
+    ota, ota_ports = broken_copy((CELLS / "ota.spice").read_text(), "ota", "ota_break", OTA_SPLITS,
+                                 {"xcmfb": ("ota_cmfb", "ota_cmfb_break", cmfb_ports)})
     children = {instance: ("ota", "ota_break", ota_ports) for instance, _, _ in AMPLIFIERS.values()}
     kokab, kokab_ports = broken_copy((CELLS / "kokab.spice").read_text(), "kokab", "kokab_break",
                                      KOKAB_SPLITS, children)
-    return ota + "\n" + kokab, kokab_ports
+    return cmfb + "\n" + ota + "\n" + kokab, kokab_ports
 
 
 # PROBES
@@ -102,6 +117,9 @@ def sites(facing_amplifier=True):
         pairs = {"outp": (f"{outp}_{instance}", outp), "outn": (f"{outn}_{instance}", outn)}
         for child, net in OTA_SPLITS:
             pairs[net] = (f"{instance}_{net}_{child}", f"{instance}_{net}")
+        for group, net in CMFB_SPLITS:
+            split = "_".join((net,) + tuple(group))
+            pairs[net] = (f"{instance}_xcmfb_{net}", f"{instance}_xcmfb_{split}")
         for label, (x, y) in pairs.items():
             found[f"{amplifier}_{label}"] = (x, y) if facing_amplifier else (y, x)
     return found
@@ -114,7 +132,7 @@ def loops():
         outp, outn = f"{amplifier}_outp", f"{amplifier}_outn"
         gaten, gatep = f"{amplifier}_vctln", f"{amplifier}_vctlp"
         found[amplifier] = {outp: 1, outn: -1}
-        found[f"cmfb_{amplifier}"] = {outp: 1, outn: 1}
+        found[f"cmfb_{amplifier}"] = {f"{amplifier}_vcmfb": 1}
         found[f"errn_alone_{amplifier}"] = {gaten: 1}
         found[f"errp_alone_{amplifier}"] = {gatep: 1}
         found[f"err_inphase_{amplifier}"] = {gaten: 1, gatep: 1}
@@ -131,7 +149,7 @@ def probe_elements(probe_sites):
 def loop_gains(run, code, probe_sites=None, name="loops"):
     """Loop gain T of every loop at one trim code, as (frequency, {loop: T})."""
     probe_sites = probe_sites or sites()
-    cells, ports = broken_cells()
+    cells, ports = broken_cells(run)
     cell_file = run.folder / "break.spice"
     run.folder.mkdir(parents=True, exist_ok=True)
     cell_file.write_text(cells)
@@ -149,7 +167,7 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
     # are built afterwards by superposition rather than run one by one.
     columns = [label for site in probe_sites for label in (f"v_{site}", f"i_{site}")]
     vectors = " ".join(f"v({x}) i(vprobe_{site})" for site, (x, _) in probe_sites.items())
-    control, outputs, previous = [], [], None
+    control, outputs, previous = ["op", bench.state_lines().rstrip()], [], None
     for site in probe_sites:
         for kind in ("v", "i"):
             source = f"{kind}probe_{site}"
@@ -160,7 +178,11 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
             output = f"{name}_{site}_{kind}.txt"
             control += [SWEEP, f"wrdata {output} {vectors}"]
             outputs.append(output)
-    ngspice.run(run.deck(f"kokab {name}", body, "\n".join(control)), run.folder, name, outputs=outputs)
+
+    # Transient op accepted once the regulated state is checked
+    log = ngspice.run(run.deck(f"kokab {name}", body, "\n".join(control)), run.folder, name,
+                      outputs=outputs, transient_op=True)
+    bench.check_state(log, name)
 
     responses, freq = {}, None
     for site in probe_sites:
@@ -207,6 +229,42 @@ def margins(freq, gains):
     return found, missing
 
 
+def between(freq, values, index, fraction):
+    """Value at a fraction of the step after index, interpolated on log frequency."""
+    spot = np.log(freq[index:index + 2])
+    return (values[index] + fraction * (values[index + 1] - values[index]),
+            float(np.exp(spot[0] + fraction * (spot[1] - spot[0]))))
+
+
+def phase_crossings(freq, gain):
+    """(|T| in dB, frequency) at every crossing of the negative real axis, in either sense.
+
+    The phase is not unwrapped here, because a loop whose phase climbs through +180 degrees
+    crosses the same axis as one that falls through -180.
+    """
+    level = 20 * np.log10(np.abs(gain))
+    found = []
+    for index in np.flatnonzero(np.sign(gain.imag[:-1]) != np.sign(gain.imag[1:])):
+        fraction = gain.imag[index] / (gain.imag[index] - gain.imag[index + 1])
+        real, _ = between(freq, gain.real, index, fraction)
+        if real < 0:
+            found.append(between(freq, level, index, fraction))
+    return found
+
+
+def unity_crossings(freq, gain):
+    """(frequency, phase of T in degrees, rising or falling) at every crossing of |T| = 1."""
+    level = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    found = []
+    for index in np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:])):
+        fraction = level[index] / (level[index] - level[index + 1])
+        degrees, frequency = between(freq, phase, index, fraction)
+        found.append((frequency, (degrees + 180) % 360 - 180,
+                      "rising" if level[index + 1] > level[index] else "falling"))
+    return found
+
+
 def measure(run):
     code, _, _ = bench.best_code(run)
     freq, gains = loop_gains(run, code)
@@ -219,6 +277,31 @@ def measure(run):
     for loop_name, (degrees, crossover) in found.items():
         figures[f"pm_{loop_name}_deg"] = degrees
         figures[f"crossover_{loop_name}_mhz"] = crossover / 1e6
+
+    # Gain margin of the output common-mode loops
+    # The margin is -|T| in dB at the first crossing of -180 degrees, so it is negative when
+    # |T| is still above 1 there. Every crossing of |T| = 1 and of -180 degrees is listed when
+    # there is more than one, because the phase margin above is taken at the first fall only.
+    for amplifier in AMPLIFIERS:
+        loop_name = f"cmfb_{amplifier}"
+        unity = unity_crossings(freq, gains[loop_name])
+        if len(unity) > 1:
+            listed = ", ".join(f"{direction} at {frequency / 1e6:.3g} MHz with T at {degrees:.1f} deg"
+                               for frequency, degrees, direction in unity)
+            print(f"loop {loop_name} crosses |T| = 1 {len(unity)} times: {listed}")
+
+        crossings = phase_crossings(freq, gains[loop_name])
+        if not crossings:
+            print(f"gm_{loop_name}_db not given, T does not reach -180 degrees "
+                  f"from {freq[0]:g} to {freq[-1]:g} Hz")
+            continue
+        if len(crossings) > 1:
+            listed = ", ".join(f"|T| {level:.1f} dB at {frequency / 1e6:.3g} MHz"
+                               for level, frequency in crossings)
+            print(f"loop {loop_name} reaches -180 degrees {len(crossings)} times: {listed}")
+        level, frequency = crossings[0]
+        figures[f"gm_{loop_name}_db"] = -level
+        figures[f"f180_{loop_name}_mhz"] = frequency / 1e6
 
     # Gate loops take the lowest of their own break and both breaks together
     for amplifier in AMPLIFIERS:

@@ -91,4 +91,40 @@ Open attempts
 -------------
 
 Rows still missed are listed in ``signoff/pending``. Each attempt at such a row is recorded
-here with its change, its figure and its run.
+here with its change, its figure and its run. Runs named "full run" are ``signoff run`` on
+the commit given.
+
+Noise (60 uV at slow_hot):
+
+1. Error-amplifier controlled sinks made weaker (2/4 um) and the gate loops slowed, for other
+   reasons: 101 uV to 72.5 uV (full run, commit 665d69e).
+
+IM3 (-60 dBc, every corner):
+
+1. Gate loops slowed (see above): tt from -58.3 to -62.7 dBc. The full run on commit 665d69e
+   gives -62.6 (tt), -58.4 (slow_hot), -61.6 (slow_cold), -61.0 (fast_cold) and -59.9 dBc
+   (slow_cold_lowrc). slow_hot has the lowest op-amp gain at 5 MHz (34.5 dB).
+
+Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
+
+1. PMOS error amplifier at 0.5 uA with 20 pF: slow_cold and slow_hot stuck for 20 us with
+   the outputs high, then oscillating (full run, commit 552ab67); slow_cold_lowrc met.
+2. The same amplifier at 2 uA and a start-up pair beside the input pair: slow_cold and
+   slow_hot met, slow_cold_lowrc at 552 mV with both ramps (full run, commit 665d69e). A
+   70 us scratch run at slow_cold_lowrc shows a common-mode relaxation with a period near
+   20 us.
+3. The same amplifier at 1 uA: slow_cold and slow_hot met, slow_cold_lowrc at 550 mV with the
+   100 ns ramp and a 'timestep too small' stop with the 10 us ramp (scratch start-up runs).
+   Reverted to 2 uA.
+
+The output common-mode loop broken at the CMFB source gates (stability bench,
+slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes 180 degrees near 34 MHz
+with |T| about 16 dB. The printed pm_cmfb margin takes the first crossing, so it does not
+describe that loop, and the loop with the CMFB broken may have right-half-plane poles. We take
+this as the likely cause of the relaxation above. A Nyquist count or a closed-loop
+common-mode step was not run.
+
+Phase margin of A2 at fast_cold (45 degrees):
+
+1. No change tried yet. The full run on commit 665d69e gives 43.0 degrees; the code sweep
+   (sweeps note) shows the margin falling with the code at fast_cold.

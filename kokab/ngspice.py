@@ -15,6 +15,7 @@ CROSSINGS = {
     "fast_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "typ", "cap": "typ"},
     "fast_hot_high_bcs": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "bcs", "cap": "bcs"},
     "fast_hot_low_wcs": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "wcs", "cap": "wcs"},
+    "fast_cold_high_wcs": {"process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs"},
 }
 
 NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf)"

@@ -1,0 +1,110 @@
+import sys
+
+from kokab import bench, biquad, ngspice
+from sweeps.environment import BUILD, bench_module, commit, misses, prepare, show, write_csv
+
+stability = bench_module("stability")
+
+CODES = range(16)
+AMPLIFIERS = ("a1", "a2")
+ROWS = {"q": "trim.q", "pm_a1_deg": "stability.pm_a1_deg", "pm_a2_deg": "stability.pm_a2_deg"}
+PRINTED = ("f0_mhz", "q", "pm_a1_deg", "crossover_a1_mhz", "pm_a2_deg", "crossover_a2_mhz", "loops_reltol")
+
+
+# LOOPS AT ONE CODE
+class DefaultTolerance:
+    """The same run, with its decks at ngspice's default reltol."""
+
+    def __init__(self, run):
+        self.run = run
+
+    def __getattr__(self, name):
+        return getattr(self.run, name)
+
+    def deck(self, title, body, control, reltol=None):
+        return self.run.deck(title, body, control, reltol=None)
+
+
+def margins_at(run, code):
+    """Margins of every loop at a fixed code from the stability bench's own loop gains,
+    with the reltol the loop deck ran at."""
+    try:
+        freq, gains = stability.loop_gains(run, code, name=f"loops_code{code}")
+        tolerance = "1e-4"
+    except ngspice.SimulationError as error:
+        # The loop deck runs at reltol 1e-4, where the whole biquad's op needs ngspice's
+        # transient fallback at slow_cold_lowrc, and that fallback is fatal there. The loops
+        # are small-signal, so the deck is run again at the default like the other AC decks.
+        if "transient op" not in str(error).lower():
+            raise
+        freq, gains = stability.loop_gains(DefaultTolerance(run), code, name=f"loops_code{code}_default")
+        tolerance = "default"
+    found, missing = stability.margins(freq, gains)
+    return found, missing, tolerance
+
+
+def sweep(corner, tree):
+    run = prepare("codes", corner)
+    rows, failed = [], False
+    for code in CODES:
+        row = {"corner": corner, "code": code, "commit": tree}
+        errors = []
+
+        # Pole
+        try:
+            freq, data = bench.biquad_ac(run, code)
+            f0, q = biquad.f0_q(freq, data["h"])
+            row.update(f0_mhz=f0 / 1e6, q=q)
+        except (ngspice.SimulationError, ValueError) as error:
+            errors.append(f"pole: {error}")
+
+        # Loops
+        try:
+            found, missing, row["loops_reltol"] = margins_at(run, code)
+            for name, (degrees, crossover) in found.items():
+                row[f"pm_{name}_deg"] = degrees
+                row[f"crossover_{name}_mhz"] = crossover / 1e6
+            errors += [f"no crossover in {name}: {missing[name]}" for name in AMPLIFIERS if name in missing]
+        except (ngspice.SimulationError, ValueError) as error:
+            errors.append(f"loops: {error}")
+
+        for name in PRINTED:
+            if name in row:
+                show(f"{corner}_code{code}_{name}", row[name])
+        for line in misses(row, ROWS):
+            print(f"{corner} code {code}: {line}", flush=True)
+        for line in errors:
+            print(f"{corner} code {code} failed, {line}", file=sys.stderr, flush=True)
+
+        row["error"] = " | ".join(errors)
+        failed = failed or bool(errors)
+        rows.append(row)
+    return rows, failed
+
+
+def main(corners):
+    if not corners:
+        print("usage: python3 sweeps/codes.py CORNER...", file=sys.stderr)
+        return 2
+    tree = commit()
+    print(f"commit {tree}")
+
+    rows, failed = [], False
+    for corner in corners:
+        try:
+            found, broken = sweep(corner, tree)
+        except ngspice.SimulationError as error:
+            print(f"{corner} failed: {error}", file=sys.stderr)
+            rows.append({"corner": corner, "commit": tree, "error": str(error)})
+            failed = True
+            continue
+        rows += found
+        failed = failed or broken
+
+    write_csv(BUILD / "codes.csv", rows)
+    print(f"results in {BUILD / 'codes.csv'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
