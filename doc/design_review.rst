@@ -106,4 +106,6 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - medium
      - Added to the crossings run outside CI: ff, 85 C, 1.08 V with typical and with wcs
        passives, ff, 85 C, 1.32 V with bcs passives, and ff, -40 C, 1.32 V with wcs passives.
-     - crossings sweep (recorded in the sweeps note).
+     - crossings sweep (recorded in the sweeps note). It found IM3 of -53.2 dBc at ff, 85 C,
+       1.08 V and -54.0 dBc with wcs passives, and 6.07 mW at ff, 85 C, 1.32 V with bcs
+       passives. Both are on the pending list.

@@ -37,7 +37,7 @@ also listed in `signoff/pending` with its reason. The table is written by `doc/r
 from that run's `spec/values.csv` and `spec/table.md`.
 
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit 665d69e, all from the schematic. A range is the spread over ramps or mismatch samples at that corner.
+Figures from `signoff run signoff/kokab.toml` on commit 0727df4, all from the schematic. A range is the spread over ramps or mismatch samples at that corner.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
