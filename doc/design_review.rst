@@ -97,7 +97,7 @@ test or run exists yet, the table says so, and the item is on the pending list.
    * - D2
      - Gate loops faster than the tone spacing follow the envelope and add IM3 in band.
      - high
-     - Both loops slowed (about 0.7 MHz and 0.07 MHz at tt); IM3 at tt went from -58.3 to
+     - Both loops slowed (crossovers of 0.26 to 0.91 MHz, stability bench); IM3 at tt went from -58.3 to
        -62.7 dBc (im3 bench).
      - im3 row. The IM3 run with 100 kHz tone spacing near f0 does not exist yet (pending).
    * - D3

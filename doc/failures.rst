@@ -52,6 +52,7 @@ The NMOS gate loop crossed over at 6.8 MHz and the PMOS loop at 0.93 MHz (stabil
 tt), so both followed the 1 MHz envelope of the two tones. With both compensation capacitors
 ten times larger in a scratch copy the figure was -62.1 dBc. The error amplifiers now run at
 2.5 uA (N) and 0.5 uA (P) with 12 pF and 20 pF, which gives -62.7 dBc at tt (commit 858e9c2).
+The PMOS amplifier was later raised to 2 uA for start-up (below), and IM3 at tt is -62.6 dBc.
 
 Gate-level error
 ----------------

@@ -18,10 +18,11 @@ References
   the output device's own fingers (2 um NMOS, 3 um PMOS, L = 0.13 um) and carries a quarter to
   a third of the output current. At L = 0.13 um the threshold depends on finger width, so a
   narrow replica reads 30 to 50 mV off, and a small replica cannot meet the quiescent spread.
-- The gate loops are slow on purpose (crossovers near 0.7 MHz for the NMOS gates and 0.07 MHz
-  for the PMOS gates, ten times apart). The published loops only had to be slow enough to stay
-  out of the signal path. Here a loop that follows the 1 MHz beat of the two-tone test adds
-  IM3 at f0, where the resonator enhances it.
+- The gate loops are slow on purpose, with crossovers from 0.26 to 0.91 MHz (stability bench,
+  commit 0727df4). The published loops only had to be slow enough to stay out of the signal
+  path. Here a loop that follows the 1 MHz beat of the two-tone test adds IM3 at f0, where
+  the resonator enhances it. The plan's ten-times spacing of the two loops is not reached,
+  and the margin with both loops broken together is 84 to 90 degrees.
 
 Output overdrive
 ----------------

@@ -241,18 +241,28 @@ area of 15 um2 and a tracking length of 0.13 um cannot both hold at N of 10 to 2
 Figures from the built circuit
 ------------------------------
 
+These figures come from the whole signoff run on commit 0727df4 (schematic), by the bench
+named with each.
+
 Shifter range
-   The shifter range, with the first stage's imbalance on top, will be set from the built
-   circuit. The tables give only the gate shift above.
+   Each gate node has a 25 uA fixed source and a controlled source of the opposite sense.
+   Over the five corners and 20 mismatch samples each, the controlled sources carry 8.3 to
+   48.3 uA (mismatch bench), the lowest at slow_cold_lowrc and the highest at fast_cold,
+   against a range of 0 to about 50 uA. fast_cold is the corner with the least margin.
 
 First-stage output and virtual-ground capacitance
-   The totals will be taken from the built circuit. The device part is the Cgg column
-   above.
+   The shifter transfer at 5 MHz is 0.88 to 0.93 for v(gn)/v(x) and 0.83 to 0.85 for
+   v(gp)/v(x) over the corners, with at most 3 degrees of phase (gain bench). The op-amp's
+   own phase at 5 MHz is -32 to -34 degrees. The totals of the node capacitances were not
+   extracted as numbers.
 
 Feedforward zero against crossover
-   The zero will be placed from AC runs of the built op-amp. The tables set gm3/gm1 to
-   2.50 at tt.
+   The differential loops cross over near 330 to 380 MHz with 43 to 53 degrees of margin
+   (stability bench). The margin falls at fast_cold and with higher codes (sweeps note), so
+   the zero sits too close to crossover there.
 
 Gate-level error budget
-   The budget will be closed with the mismatch run of the built circuit. The tables give
-   the device sigmas and the replica areas above.
+   The mismatch-free gate-level errors are 2.9 to 3.0 mV at tt, and the largest quiescent
+   deviation over 100 samples is 18.0 % (iq_spread, slow_cold). The replicas are 1.0 um2
+   (NMOS) and 1.6 um2 (PMOS), not the 15 um2 of the budget, which is why the 10 % stretch
+   row is missed.
