@@ -100,6 +100,18 @@ Noise (60 uV at slow_hot):
 1. Error-amplifier controlled sinks made weaker (2/4 um) and the gate loops slowed, for other
    reasons: 101 uV to 72.5 uV (full run, commit 665d69e).
 
+2. Study in a scratch copy, not applied (noise, gain, IM3, power and function benches, single
+   corners, schematic, on the cells of commit 665d69e). A noise current at a gate node reaches
+   the input about twice as strongly as the input pair's own, because it flows through the
+   shifter resistor (about 15 kOhm) into a first-stage output of only about 7 kOhm. A1 gives
+   58 uV of the 72 uV, half of it flicker; the resistors alone give 39 uV. Trading shifter
+   current against resistance changed nothing (72.4 and 73.3 uV). The best set found doubles
+   the input stage (pair 160/1 um at 300 uA, tail 600 uA, loads 104/1 um), lengthens and
+   lowers the shifter sources and raises the first-stage common-mode capacitors to 3.9 pF:
+   52.2 uV at slow_hot, 35.6 dB of gain at slow_hot, -64.0 dBc IM3 at tt, 5.34 mW at tt, and
+   phase margins of 52/50 degrees at fast_cold. It has not been run at the other corners,
+   through start-up or through mismatch, so it is not in the cells yet.
+
 IM3 (-60 dBc, every corner):
 
 1. Gate loops slowed (see above): tt from -58.3 to -62.7 dBc. The full run on commit 665d69e
