@@ -8,39 +8,14 @@ stability = bench_module("stability")
 CODES = range(16)
 AMPLIFIERS = ("a1", "a2")
 ROWS = {"q": "trim.q", "pm_a1_deg": "stability.pm_a1_deg", "pm_a2_deg": "stability.pm_a2_deg"}
-PRINTED = ("f0_mhz", "q", "pm_a1_deg", "crossover_a1_mhz", "pm_a2_deg", "crossover_a2_mhz", "loops_reltol")
+PRINTED = ("f0_mhz", "q", "pm_a1_deg", "crossover_a1_mhz", "pm_a2_deg", "crossover_a2_mhz")
 
 
 # LOOPS AT ONE CODE
-class DefaultTolerance:
-    """The same run, with its decks at ngspice's default reltol."""
-
-    def __init__(self, run):
-        self.run = run
-
-    def __getattr__(self, name):
-        return getattr(self.run, name)
-
-    def deck(self, title, body, control, reltol=None):
-        return self.run.deck(title, body, control, reltol=None)
-
-
 def margins_at(run, code):
-    """Margins of every loop at a fixed code from the stability bench's own loop gains,
-    with the reltol the loop deck ran at."""
-    try:
-        freq, gains = stability.loop_gains(run, code, name=f"loops_code{code}")
-        tolerance = "1e-4"
-    except ngspice.SimulationError as error:
-        # The loop deck runs at reltol 1e-4, where the whole biquad's op needs ngspice's
-        # transient fallback at slow_cold_lowrc, and that fallback is fatal there. The loops
-        # are small-signal, so the deck is run again at the default like the other AC decks.
-        if "transient op" not in str(error).lower():
-            raise
-        freq, gains = stability.loop_gains(DefaultTolerance(run), code, name=f"loops_code{code}_default")
-        tolerance = "default"
-    found, missing = stability.margins(freq, gains)
-    return found, missing, tolerance
+    """Margins of every loop at a fixed code from the stability bench's own loop gains."""
+    freq, gains = stability.loop_gains(run, code, name=f"loops_code{code}")
+    return stability.margins(freq, gains)
 
 
 def sweep(corner, tree):
@@ -60,7 +35,7 @@ def sweep(corner, tree):
 
         # Loops
         try:
-            found, missing, row["loops_reltol"] = margins_at(run, code)
+            found, missing = margins_at(run, code)
             for name, (degrees, crossover) in found.items():
                 row[f"pm_{name}_deg"] = degrees
                 row[f"crossover_{name}_mhz"] = crossover / 1e6
