@@ -1,4 +1,3 @@
-import numpy as np
 
 from kokab import bench, im3, ngspice
 

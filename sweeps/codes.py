@@ -1,7 +1,7 @@
 import sys
 
 from kokab import bench, biquad, ngspice
-from sweeps.environment import BUILD, bench_module, commit, misses, prepare, show, write_csv
+from sweeps.environment import BUILD, bench_module, commit, misses, prepare, record, show
 
 stability = bench_module("stability")
 
@@ -64,21 +64,9 @@ def main(corners):
     tree = commit()
     print(f"commit {tree}")
 
-    rows, failed = [], False
-    for corner in corners:
-        try:
-            found, broken = sweep(corner, tree)
-        except ngspice.SimulationError as error:
-            print(f"{corner} failed: {error}", file=sys.stderr)
-            rows.append({"corner": corner, "commit": tree, "error": str(error)})
-            failed = True
-            continue
-        rows += found
-        failed = failed or broken
-
-    write_csv(BUILD / "codes.csv", rows)
-    print(f"results in {BUILD / 'codes.csv'}")
-    return 1 if failed else 0
+    return record(corners, lambda corner: sweep(corner, tree),
+                  lambda corner, error: {"corner": corner, "commit": tree, "error": error},
+                  BUILD / "codes.csv")
 
 
 if __name__ == "__main__":

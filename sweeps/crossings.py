@@ -1,7 +1,7 @@
 import sys
 
 from kokab import bench, ngspice
-from sweeps.environment import BUILD, ROOT, bench_module, commit, misses, prepare, show, write_csv
+from sweeps.environment import BUILD, ROOT, bench_module, commit, misses, prepare, record, show
 
 trim = bench_module("trim")
 gain = bench_module("gain")
@@ -122,21 +122,9 @@ def main(names):
     print(f"commit {tree}")
     remember_search()
 
-    rows, failed = [], False
-    for name in names:
-        try:
-            found, broken = crossing(name, tree)
-        except ngspice.SimulationError as error:
-            print(f"{name} failed: {error}", file=sys.stderr)
-            rows.append({"crossing": name, "commit": tree, "figure": "error", "value": str(error)})
-            failed = True
-            continue
-        rows += found
-        failed = failed or broken
-
-    write_csv(BUILD / "crossings.csv", rows)
-    print(f"results in {BUILD / 'crossings.csv'}")
-    return 1 if failed else 0
+    return record(names, lambda name: crossing(name, tree),
+                  lambda name, error: {"crossing": name, "commit": tree, "figure": "error", "value": error},
+                  BUILD / "crossings.csv")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ import csv
 import importlib.util
 import os
 import subprocess
+import sys
 import tomllib
 
 from kokab import bench, ngspice
@@ -99,6 +100,28 @@ def commit():
         return "unknown"
     changed = git("status", "--porcelain", "--", *DESIGN).stdout.strip()
     return head.stdout.strip() + ("+changes" if changed else "")
+
+
+def record(names, measure, failed_row, path):
+    """Run measure(name) for each name, keep going past a failed simulation, write the CSV.
+
+    measure returns (rows, broken). Returns the exit status: 1 when anything failed.
+    """
+    rows, failed = [], False
+    for name in names:
+        try:
+            found, broken = measure(name)
+        except ngspice.SimulationError as error:
+            print(f"{name} failed: {error}", file=sys.stderr)
+            rows.append(failed_row(name, str(error)))
+            failed = True
+            continue
+        rows += found
+        failed = failed or broken
+
+    write_csv(path, rows)
+    print(f"results in {path}")
+    return 1 if failed else 0
 
 
 def write_csv(path, rows):
