@@ -1,12 +1,19 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG = signoff/kokab.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup tables bench signoff test plots trim-bank sweep-codes crossings
+.PHONY: setup tables layout rules bench signoff test plots trim-bank sweep-codes crossings
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib gdstk
+
+layout:
+	$(PYTHON) layout/ota_core.py
+
+rules:
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/ota_core.gds
 
 tables:
 	$(PYTHON) tables/generate.py

@@ -2,12 +2,4 @@
 xinput inp inn xp xn vcm vtail vdd vss ota_input
 xff inp inn outp outn vtail vss ota_ff
 xoutput outp outn gnp gnn gpp gpn vdd vss ota_output
-
-* WIRE LOADS
-xwxp xp vss cparasitic c=20f
-xwxn xn vss cparasitic c=20f
-xwop outp vss cparasitic c=40f
-xwon outn vss cparasitic c=40f
-xwip inp vss cparasitic c=20f
-xwin inn vss cparasitic c=20f
 .ends ota_core

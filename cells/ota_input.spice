@@ -18,8 +18,8 @@ xm2 tail vtail vss vss sg13_lv_nmos w=120u l=1u ng=60  ; 15x the tail diode, 300
 * impedance of its own. Without it the common mode loop through the biquad's capacitors latches.
 xm3a xp cmx vdd vdd sg13_lv_pmos w=52u l=1u ng=26      ; Vsg near vdd/2 puts xp midway between the gate levels
 xm3b xn cmx vdd vdd sg13_lv_pmos w=52u l=1u ng=26
-xr1a xp cmx vss rppd w=0.5u l=190u                     ; 100 kOhm, light against the pair's output resistance
-xr1b xn cmx vss rppd w=0.5u l=190u
+xr1a xp cmx vss rppd w=0.5u l=23.115u b=7 ps=0.18u     ; 100 kOhm, light against the pair's output resistance
+xr1b xn cmx vss rppd w=0.5u l=23.115u b=7 ps=0.18u
 xc1a xp cmx cap_cmim w=18u l=18u                        ; keeps the load's common-mode hold above the loop's crossover
 xc1b xn cmx cap_cmim w=18u l=18u
 .ends ota_input
