@@ -14,7 +14,8 @@ DRIFT_LIMIT_PCT = 0.1
 TIMEOUT = 60  # s, a point that oscillates crawls through the transient
 
 AMPLIFIERS = {"a1": ("vg1p", "vg1n", "bpp", "bpn"), "a2": ("vg2p", "vg2n", "lpp", "lpn")}
-OUTPUT_DEVICES = {"mnp": "nmos", "mnn": "nmos", "mpp": "pmos", "mpn": "pmos"}
+OUTPUT_DEVICES = {"mnp": ("nmos", "outp", "gnp", "vss"), "mnn": ("nmos", "outn", "gnn", "vss"),
+                  "mpp": ("pmos", "outp", "gpp", "vdd"), "mpn": ("pmos", "outn", "gpn", "vdd")}  # kind, drain, gate, source
 GATE_SOURCES = {"m6p": "pmos", "m6n": "pmos", "m7p": "nmos", "m7n": "nmos",
                 "m8p": "nmos", "m8n": "nmos", "m9p": "pmos", "m9n": "pmos"}
 
@@ -28,22 +29,46 @@ SOURCES = ("vsp sp 0 dc 0.6 ac 0.5 pulse(0.6 0.61 1u 10n 10n 100n)\n"
 FAILED_OP = re.compile(r"transient op|source stepping failed|dc solution failed", re.IGNORECASE)
 
 
-def probes():
-    """Label, unit and expression of every quantity read from a run."""
+def output_fingers(netlist):
+    """The instance path of every finger of each output device inside the core.
+
+    The schematic holds one instance per device inside ota_output. An extracted core is flat,
+    with one instance per finger and its drain and source in either order, so there the
+    fingers are found by their nets. [ids] is a finger's channel current in either order.
+    """
+    text = netlist.lower()
+    if re.search(r"(?m)^\.subckt ota_output ", text):
+        return {device: [f"xoutput.x{device}"] for device in OUTPUT_DEVICES}
+    core = re.search(r"(?ms)^\.subckt ota_core .*?^\.ends", text)
+    if not core:
+        raise ValueError("the netlist holds neither ota_output nor a flat ota_core")
+    found = {}
+    for device, (kind, drain, gate, source) in OUTPUT_DEVICES.items():
+        found[device] = [name for name, *nets, model in re.findall(r"(?m)^(x\S+) (\S+) (\S+) (\S+) \S+ (sg13_lv_\w+)", core[0])
+                         if model == f"sg13_lv_{kind}" and nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
+        if not found[device]:
+            raise ValueError(f"the extracted ota_core has no finger of {device}")
+    return found
+
+
+def probes(fingers):
+    """Label, unit and expression of every quantity read from a run, and the vectors to save."""
     found = []
     for amp, (inp, inn, outp, outn) in AMPLIFIERS.items():
         # Each op-amp's input holds its offset plus its output over its DC gain, and both outputs are
         # millivolts (A1's equals A2's input, since R2 carries no DC current, and A2's is about 2.2
         # times A1's offset). The output term is printed because A2's DC gain is only 30 to 40 dB.
-        found.append((f"offset_{amp}", "mv", f"v(xdut.{inp}) - v(xdut.{inn})"))
-        found.append((f"{amp}_output", "mv", f"v({outp}) - v({outn})"))
+        found.append((f"offset_{amp}", "mv", f"v(xdut.{inp}) - v(xdut.{inn})", []))
+        found.append((f"{amp}_output", "mv", f"v({outp}) - v({outn})", []))
         for side, reference in (("n", "vrefn"), ("p", "vrefp")):
             found.append((f"{amp}_gate_{side}_error", "mv",
-                          f"(v(xdut.x{amp}.g{side}p) + v(xdut.x{amp}.g{side}n)) / 2 - v(xdut.x{amp}.{reference})"))
-        for device, kind in OUTPUT_DEVICES.items():
-            found.append((f"{amp}_{device}", "ua", f"@n.xdut.x{amp}.xcore.xoutput.x{device}.nsg13_lv_{kind}[ids]"))
+                          f"(v(xdut.x{amp}.g{side}p) + v(xdut.x{amp}.g{side}n)) / 2 - v(xdut.x{amp}.{reference})", []))
+        for device, (kind, *_) in OUTPUT_DEVICES.items():
+            vectors = [f"@n.xdut.x{amp}.xcore.{path}.nsg13_lv_{kind}[ids]" for path in fingers[device]]
+            found.append((f"{amp}_{device}", "ua", " + ".join(vectors), vectors))
         for device, kind in GATE_SOURCES.items():
-            found.append((f"{amp}_{device}", "ua", f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{kind}[ids]"))
+            vector = f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{kind}[ids]"
+            found.append((f"{amp}_{device}", "ua", vector, [vector]))
     return found
 
 
@@ -104,10 +129,10 @@ def settle(run, name, guess=""):
 
 def simulate(run, name, point):
     """Figures at the end of a transient from the operating point, with their drift and move."""
-    quantities = probes()
-    labels = " ".join(label for label, _, _ in quantities)
-    lets = "".join(f"let {label} = {expression}\n" for label, _, expression in quantities)
-    currents = " ".join(expression for _, unit, expression in quantities if unit == "ua")
+    quantities = probes(output_fingers(run.netlist.read_text()))
+    labels = " ".join(label for label, _, _, _ in quantities)
+    lets = "".join(f"let {label} = {expression}\n" for label, _, expression, _ in quantities)
+    currents = " ".join(vector for _, _, _, vectors in quantities for vector in vectors)
     gain_lets = "".join(f"let {label} = {expression}\n" for label, expression in gain_probes())
     gain_labels = " ".join(label for label, _ in gain_probes())
     control = (f"save all {currents}\n"
@@ -126,7 +151,7 @@ def simulate(run, name, point):
                                       f"log in {run.folder / name}.log")
 
     # Read back
-    names = [label for label, _, _ in quantities]
+    names = [label for label, _, _, _ in quantities]
     _, start = ngspice.read_wrdata(run.folder / outputs[0], names)
     time, wave = ngspice.read_wrdata(run.folder / outputs[1], names)
     _, ac = ngspice.read_wrdata(run.folder / outputs[2], [label for label, _ in gain_probes()])
@@ -136,7 +161,7 @@ def simulate(run, name, point):
     # Settled values
     result = {"value": {}, "drift": {}, "move": {}, "gain": {}}
     window = time >= SETTLE - WINDOW
-    for label, unit, _ in quantities:
+    for label, unit, _, _ in quantities:
         trace = wave[label]
         final = trace[-1]
         if unit == "mv":
@@ -216,7 +241,7 @@ def measure(run):
         figures[f"{amp}_output_term_uv"] = 1e3 * sample["value"][f"{amp}_output"] / gain
 
     # Settling
-    units = {label: unit for label, unit, _ in probes()}
+    units = {label: unit for label, unit, _, _ in probes(output_fingers(run.netlist.read_text()))}
     for kind in ("drift", "move"):
         for unit, suffix in (("mv", "mv"), ("ua", "pct")):
             figures[f"{kind}_{suffix}"] = max(result[kind][label] for result in (sample, nominal)

@@ -5,6 +5,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+try:
+    import gdstk
+except ImportError:  # the PCell and picture steps run in KLayout's Python, which may lack it
+    gdstk = None
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -40,7 +45,7 @@ RIGHT = ["vdd", "xp", "xn", LOAD_GATE, "outp", "outn"]
 # LAYERS
 ACTIV, GATPOLY, CONT, METAL1, PSD, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (19, 0), (10, 0)
 VIA2, METAL3, NWELL, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (31, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1, MIM = (125, 0), (126, 0), (36, 0)
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 LABEL = {METAL3: (30, 25)}
 
 GRID = 0.005
@@ -87,7 +92,6 @@ def klayout_python(*arguments):
 
 def pcell(library, name, **params):
     """A PCell's GDS in build/pcells, made by KLayout one at a time."""
-    import gdstk
     folder = BUILD / "pcells"
     folder.mkdir(parents=True, exist_ok=True)
     text = {key: (value if isinstance(value, str) else f"{value:g}u") for key, value in params.items()}
@@ -111,7 +115,6 @@ class Sheet:
         self.cell = cell
 
     def box(self, layer, x0, y0, x1, y1):
-        import gdstk
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -169,7 +172,6 @@ def finger_row(library, sheet, wiring, kind, width, length, gates, stripes, x0, 
     """
     count = len(gates)
     device = pcell(library, kind, w=width * count, l=length, ng=str(count))
-    import gdstk
     sheet.cell.add(gdstk.Reference(device, (x0, y0)))
     poly = [(x0 + a, x0 + c) for a, _, c, _ in shapes(device, GATPOLY)]
     metal = [(x0 + (a + c) / 2) for a, _, c, _ in shapes(device, METAL1)]
@@ -284,9 +286,7 @@ def shared_row(device, source, gate, drain_a, drain_b):
 def passives(library, sheet, wiring, x0, y0):
     """Hold capacitors in a column, sense resistors beside them. Each terminal reaches its
     trunk on a Metal4 line."""
-    import gdstk
     cap = pcell(library, "cmim", w=HOLD_CAPACITOR["w"], l=HOLD_CAPACITOR["l"])
-    mim = shapes(cap, MIM)[0]
     plate = shapes(cap, METAL5)[0]
     top = shapes(cap, TOPMETAL1)[0]
     x = x0
@@ -333,8 +333,6 @@ def passives(library, sheet, wiring, x0, y0):
 
 
 def main():
-    import gdstk
-
     library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
     top = library.new_cell("ota_core")
     sheet, wiring = Sheet(top), Wiring()
