@@ -8,6 +8,9 @@ from kokab import biquad, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("ota_core", "ota", "kokab")
+# A configuration about one block lists that block alone, and the others stay schematic.
+LEAVES = ("ota_input", "ota_ff", "ota_output", "ota_shift", "ota_erramp_n", "ota_erramp_p",
+          "ota_cmfb", "ota_bias", "trim_bank")
 FOCUS = 5e6
 
 SURROUNDINGS = """
@@ -65,7 +68,7 @@ class Run:
     def includes(self):
         cells = self.netlist.read_text().lower()
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in PARENTS
+        lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEAVES + PARENTS
                   if f".subckt {name} " not in cells]
         return "\n".join(lines) + "\n"
 
