@@ -163,7 +163,10 @@ def main(argv=None):
             found, layers = spacing(layout, cell, rule, names, width, run, space)
             violations += found
             checked.update(layers)
-            print(f"{rule}: {', '.join(layers) or 'no layer drawn'} checked, {len(found)} violations")
+            if layers:
+                print(f"{rule}: {', '.join(layers)} checked, {len(found)} violations")
+            else:
+                print(f"{rule}: nothing drawn on {', '.join(names)}")
         if not checked:
             missing.append("the spacing rules need a metal layer, and the layout holds none")
 

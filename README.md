@@ -7,8 +7,9 @@ op-amps use a regulated class-AB output stage, in which two error amplifiers hol
 gate levels at references taken from replicas of the output devices. Every integrating
 capacitor has a 4-bit trim bank set by static pins.
 
-This is a first cut on transistors (schematic). The op-amp core is not drawn yet, and the
-model of the op-amp is not built yet; both stand in `signoff/pending`.
+This is a first cut on transistors. The op-amp core `ota_core` is drawn by a gdstk script
+and simulated as extracted from its layout (`doc/layout.rst`); the other blocks are
+schematic. The model of the op-amp is not built yet and stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -88,11 +89,14 @@ Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means e
 stands in `signoff/pending`.
 
 Also used: ngspice with the IHP SG13G2 models under `$PDK_ROOT`, Python 3 with numpy, scipy,
-matplotlib and pytest.
+matplotlib, pytest and gdstk, and KLayout's Python module with the kit's PCells for the
+layout.
 
 | make target | what it does |
 |---|---|
 | `make tables` | gm/ID and fT tables from ngspice (`tables/`) |
+| `make layout` | `build/gds/ota_core.gds` and its picture `doc/ota_core_layout.png` |
+| `make rules` | our own LU.b and wide-line spacing checks on that GDS |
 | `make bench BENCH=trim CORNER=tt` | one bench at one corner |
 | `make signoff` | the whole sign-off run |
 | `make test` | the measurement code's tests |
@@ -122,6 +126,7 @@ follows the input common mode (see `doc/failures.rst`).
 ## Documents
 
 - `doc/sizing.rst`: operating points from the gm/ID tables, headroom checks.
+- `doc/layout.rst`: the drawn op-amp core, its checks and its extracted figures.
 - `doc/design_review.rst`: the design review's findings and what covers each.
 - `doc/porting.rst`: changes from the published 1.8 V design.
 - `doc/failures.rst`: design failures, their causes and fixes, and attempts at unmet rows.
