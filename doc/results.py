@@ -30,7 +30,8 @@ def span(found):
 
 def table(commit):
     limits, corners, values, statuses, pending = load()
-    lines = [f"Figures from `signoff run signoff/kokab.toml` on commit {commit}, all from the schematic. "
+    lines = [f"Figures from `signoff run signoff/kokab.toml` on commit {commit}, with ota_core extracted from its layout "
+             "and the other blocks from their schematics. "
              "A range is the spread over ramps or mismatch samples at that corner.", "",
              "| row | limit | " + " | ".join(corners) + " | status |",
              "|---" * (len(corners) + 3) + "|"]

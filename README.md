@@ -38,34 +38,34 @@ also listed in `signoff/pending` with its reason. The table is written by `doc/r
 from that run's `spec/values.csv` and `spec/table.md`.
 
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit 0727df4, all from the schematic. A range is the spread over ramps or mismatch samples at that corner.
+Figures from `signoff run signoff/kokab.toml` on commit 6bec874, with ota_core extracted from its layout and the other blocks from their schematics. A range is the spread over ramps or mismatch samples at that corner.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | min -1.0 max 1.5 dB | 0.3274 | - | - | - | - | met on the schematic |
-| function | min -1.0 max 1.5 dB | 0.3274 | 0.5029 | 0.486 | 0.2053 | 0.2 | met on the schematic |
-| f0 | min 4.75 max 5.25 MHz | 5.057 | 4.886 | 5.032 | 4.952 | 4.93 | met on the schematic |
-| q | min 3.2 max 4.8  | 3.684 | 3.605 | 3.65 | 3.743 | 3.513 | met on the schematic |
-| gain_a1 | min 30 dB | 36.7 | 34.51 | 37.62 | 38.99 | 36.73 | met on the schematic |
-| gain_a2 | min 30 dB | 36.69 | 34.51 | 37.61 | 38.98 | 36.73 | met on the schematic |
-| pm_a1 | min 45 deg | 49.38 | 52.42 | 52.55 | 45.19 | 51.28 | met on the schematic |
-| pm_a2 | min 45 deg | 46.48 | 48.91 | 49.38 | 42.99 | 48.29 | missed on the schematic, pending |
-| pm_cmfb_a1 | min 45 deg | 95.56 | 171.5 | 81.28 | 94.95 | 161.3 | met on the schematic |
-| pm_cmfb_a2 | min 45 deg | 86.09 | 156.9 | 69.81 | 86.95 | 155.4 | met on the schematic |
-| pm_errn_a1 | min 45 deg | 87.19 | 89.23 | 87.52 | 84.13 | 88.2 | met on the schematic |
-| pm_errp_a1 | min 45 deg | 87.46 | 88.24 | 86.81 | 86.32 | 87.68 | met on the schematic |
-| pm_errn_a2 | min 45 deg | 87.16 | 89.22 | 87.52 | 84.07 | 88.19 | met on the schematic |
-| pm_errp_a2 | min 45 deg | 87.45 | 88.25 | 86.82 | 86.3 | 87.7 | met on the schematic |
-| startup_cm | max 10 mV | 2.161 | 3.3 | 2.087 | 1.69 | 551.8 to 551.9 | missed on the schematic, pending |
-| startup_gate | max 10 mV | 3.048 | 6.969 | 1.99 | 5.801 | 404.8 to 404.9 | missed on the schematic, pending |
-| im3 | max -60 dBc | -62.62 | -58.4 | -61.61 | -60.96 | -59.91 | missed on the schematic, pending |
+| function_tt | min -1.0 max 1.5 dB | 0.3281 | - | - | - | - | met on the schematic |
+| function | min -1.0 max 1.5 dB | 0.3281 | 0.5039 | 0.4867 | 0.2056 | 0.2005 | met on the schematic |
+| f0 | min 4.75 max 5.25 MHz | 5.053 | 4.882 | 5.028 | 4.95 | 4.927 | met on the schematic |
+| q | min 3.2 max 4.8  | 3.697 | 3.621 | 3.661 | 3.753 | 3.525 | met on the schematic |
+| gain_a1 | min 30 dB | 36.66 | 34.46 | 37.58 | 38.96 | 36.7 | met on the schematic |
+| gain_a2 | min 30 dB | 36.66 | 34.47 | 37.58 | 38.95 | 36.7 | met on the schematic |
+| pm_a1 | min 45 deg | 50.65 | 53.65 | 53.74 | 46.47 | 52.63 | met on the schematic |
+| pm_a2 | min 45 deg | 47.69 | 50.07 | 50.53 | 44.21 | 49.57 | missed on the schematic, pending |
+| pm_cmfb_a1 | min 45 deg | 86.36 | 175.1 | 73.83 | 84.8 | 163.9 | met on the schematic |
+| pm_cmfb_a2 | min 45 deg | 75.73 | 156.9 | 60.14 | 75.87 | 155 | met on the schematic |
+| pm_errn_a1 | min 45 deg | 87.2 | 89.22 | 87.52 | 84.15 | 88.19 | met on the schematic |
+| pm_errp_a1 | min 45 deg | 87.47 | 88.25 | 86.82 | 86.34 | 87.7 | met on the schematic |
+| pm_errn_a2 | min 45 deg | 87.17 | 89.22 | 87.52 | 84.08 | 88.18 | met on the schematic |
+| pm_errp_a2 | min 45 deg | 87.46 | 88.26 | 86.84 | 86.32 | 87.71 | met on the schematic |
+| startup_cm | max 10 mV | - | - | - | - | - | not measured, pending |
+| startup_gate | max 10 mV | - | - | - | - | - | not measured, pending |
+| im3 | max -60 dBc | -62.56 | -58.3 | -61.54 | -60.91 | -59.85 | missed on the schematic, pending |
 | im3_tone_low | min 0.38 Vppd | 0.3999 | 0.3999 | 0.3999 | 0.3999 | 0.3999 | met on the schematic |
-| im3_tone_high | max 0.42 Vppd | 0.4 | 0.4001 | 0.4001 | 0.4001 | 0.4001 | met on the schematic |
-| noise | max 60 uV rms | - | 72.5 | - | - | - | missed on the schematic, pending |
-| offset_a1 | max 2 mV | 1.322 | 1.33 | 1.375 | 1.33 | 1.386 | met on the schematic |
-| offset_a2 | max 2 mV | 1.561 | 1.606 | 1.559 | 1.535 | 1.518 | met on the schematic |
-| iq_spread | max 20 % | 4.119 to 14.69 | 2.952 to 13.61 | 3.337 to 17.99 | 4.441 to 16.34 | 3.446 to 17.25 | met on the schematic |
-| iq_spread_stretch | max 10 % | 4.119 to 14.69 | 2.952 to 13.61 | 3.337 to 17.99 | 4.441 to 16.34 | 3.446 to 17.25 | missed on the schematic (stretch) |
+| im3_tone_high | max 0.42 Vppd | 0.4001 | 0.4001 | 0.4001 | 0.4001 | 0.4001 | met on the schematic |
+| noise | max 60 uV rms | - | 72.54 | - | - | - | missed on the schematic, pending |
+| offset_a1 | max 2 mV | 1.543 | 1.497 | 1.493 | 1.578 | 1.467 | met on the schematic |
+| offset_a2 | max 2 mV | 1.242 | 1.237 | 1.243 | 1.251 | 1.227 | met on the schematic |
+| iq_spread | max 20 % | 5.284 to 20.31 | 4.657 to 19.49 | 6.79 to 24.16 | 6.406 to 21.87 | 6.695 to 23.76 | missed on the schematic, pending |
+| iq_spread_stretch | max 10 % | 5.284 to 20.31 | 4.657 to 19.49 | 6.79 to 24.16 | 6.406 to 21.87 | 6.695 to 23.76 | missed on the schematic (stretch) |
 | power | max 6 mW | 4.662 | - | - | - | - | met on the schematic |
 | model_agreement | max 3 dB | - | - | - | - | - | not measured, pending |
 | model_band_stretch | max -70 dBc | - | - | - | - | - | not measured (stretch) |
