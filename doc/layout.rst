@@ -63,7 +63,8 @@ kit's rules on the built GDS, ``layout/rules.py``:
 
 - LU.b: every part of N+Activ inside PWell lies within 20 um of a substrate tie (pSD Activ in
   PWell), measured as a true distance. The kit's deck flags only an N+ area that no tie
-  reaches at all, so an area that is partly out of reach passes there and fails here.
+  reaches at all (its latch-up table sizes the ties and keeps the N+ areas that do not
+  touch them), so an area that is partly out of reach passes there and fails here.
 - M1.e and M1.f, Mn.e and Mn.f on Metal2 to Metal5, and TM2.bR: the space beside a line wider
   than the rule's width, over a parallel run longer than the rule's run.
 
@@ -90,34 +91,57 @@ own rule checks         0 violations (TopMetal2 is not drawn)
 The extracted wiring on the first-stage outputs is larger than the schematic's estimate,
 because every net runs to a trunk at the side of the rows:
 
-=========  ==============  =================
-net        extracted (fF)  estimated (fF)
-=========  ==============  =================
-xp, xn     67, 73          20
-outp, outn 66, 60          40
-inp, inn   48, 44          20
-=========  ==============  =================
+==========  ==============  =================
+net         extracted (fF)  estimated (fF)
+==========  ==============  =================
+xp, xn      67, 73          20
+outp, outn  66, 60          40
+inp, inn    48, 44          20
+==========  ==============  =================
 
-The gain at 5 MHz of the first op-amp (``gain.a1_db``, row ``gain_core``) with the core
-extracted, and at tt on the schematic:
+The gain at 5 MHz of the first op-amp (``gain.a1_db``, row ``gain_core``), with the core
+extracted and on the schematic with its estimated wire loads (the sign-off run recorded in
+the README before the core was drawn):
 
-=================  =============  ==========
-corner             extracted (dB) schematic
-=================  =============  ==========
-tt                 36.66          36.70
-slow_hot           34.46
-slow_cold          37.58
-fast_cold          38.96
-slow_cold_lowrc    36.70
-=================  =============  ==========
+=================  ==============  ==============
+corner             extracted (dB)  schematic (dB)
+=================  ==============  ==============
+tt                 36.66           36.70
+slow_hot           34.46           34.51
+slow_cold          37.58           37.62
+fast_cold          38.96           38.99
+slow_cold_lowrc    36.70           36.73
+=================  ==============  ==============
 
-The schematic figure is from the schematic with its estimated wire loads, before they were
-removed. At tt the phase at 5 MHz moves from -32.4 to -33.4 degrees.
+At tt the phase at 5 MHz moves from -32.4 to -33.4 degrees.
+
+Effect on the biquad
+--------------------
+
+A whole ``signoff run signoff/kokab.toml`` with the core extracted moved these rows against
+the schematic run:
+
+- pm_a1 at fast_cold rises from 45.2 to 46.5 degrees, and pm_a2 from 43.0 to 44.2 degrees,
+  which is still under 45 and stays pending.
+- im3 at slow_hot is -58.3 dBc against -58.4 dBc.
+- iq_spread reaches 24.2 % at slow_cold (10 of 100 samples over 20 %) against 18.0 % at most
+  on the schematic. The extracted netlist draws mismatch for each finger, so the same seeds
+  give other samples, and 20 samples at a corner do not show whether the spread itself grew.
+  The row stands in ``signoff/pending``.
+- The start-up run at slow_cold_lowrc with the 100 ns ramp did not finish within its 30
+  minute limit, so the start-up rows were not measured in that run.
+
+Each op-amp core now holds 366 transistor fingers (28 of them dummies), its four passives and
+93 wiring capacitors instead of 18 devices, so simulations take longer. The gain bench at tt
+took 95 s against 37 s on the schematic, and the whole run took 57 minutes while other
+simulations shared the machine.
 
 Not done
 --------
 
 - There is no guard ring around the pairs and no shield between the input and output nets.
+- No check sees the matching itself. A slip that keeps the wiring but breaks a centroid, such
+  as a second row that repeats the first instead of swapping it, passes DRC and LVS.
 - Antenna, density, electromigration and resistance extraction are not checked.
 - The trunks make the long wires above. A tighter floorplan with the output devices next to
   the first stage would cut the first-stage output capacitance.
