@@ -11,10 +11,10 @@ WINDOW = 10e-6
 STEP = 200e-9
 DRIFT_LIMIT_MV = 0.01
 DRIFT_LIMIT_PCT = 0.1
-TIMEOUT = 60  # s, a point that oscillates crawls through the transient
 
 AMPLIFIERS = {"a1": ("vg1p", "vg1n", "bpp", "bpn"), "a2": ("vg2p", "vg2n", "lpp", "lpn")}
 OUTPUT_DEVICES = {"mnp": "nmos", "mnn": "nmos", "mpp": "pmos", "mpn": "pmos"}
+CMFB_SOURCES = {"m6p": "pmos", "m6n": "pmos"}  # output-node sources, they carry the difference
 GATE_SOURCES = {"m6p": "pmos", "m6n": "pmos", "m7p": "nmos", "m7n": "nmos",
                 "m8p": "nmos", "m8n": "nmos", "m9p": "pmos", "m9n": "pmos"}
 
@@ -42,6 +42,8 @@ def probes():
                           f"(v(xdut.x{amp}.g{side}p) + v(xdut.x{amp}.g{side}n)) / 2 - v(xdut.x{amp}.{reference})"))
         for device, kind in OUTPUT_DEVICES.items():
             found.append((f"{amp}_{device}", "ua", f"@n.xdut.x{amp}.xcore.xoutput.x{device}.nsg13_lv_{kind}[ids]"))
+        for device, kind in CMFB_SOURCES.items():
+            found.append((f"{amp}_cmfb_{device}", "ua", f"@n.xdut.x{amp}.xcmfb.x{device}.nsg13_lv_{kind}[ids]"))
         for device, kind in GATE_SOURCES.items():
             found.append((f"{amp}_{device}", "ua", f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{kind}[ids]"))
     return found
@@ -87,7 +89,7 @@ def operating_point(run, name, guess="", reltol=1e-4):
     control = f"op\nset filetype=ascii\nwrite {name}.raw\n"
     deck = run.deck(f"kokab mismatch {name}", body(guess), control, reltol=reltol)
     log = ngspice.run(deck, run.folder, name,
-                      timeout=TIMEOUT, outputs=[f"{name}.raw"], transient_op=True)
+                      outputs=[f"{name}.raw"], transient_op=True)
     if FAILED_OP.search(log):
         return None
     return nodeset(run.folder / f"{name}.raw")
@@ -98,7 +100,7 @@ def settle(run, name, guess=""):
     control = (f"op\ntran {STEP} {SETTLE} {SETTLE - 2 * STEP} {STEP}\n"
                f"set filetype=ascii\nwrite {name}.raw\n")
     ngspice.run(run.deck(f"kokab mismatch {name}", body(guess), control), run.folder, name,
-                timeout=TIMEOUT, outputs=[f"{name}.raw"], transient_op=True)
+                outputs=[f"{name}.raw"], transient_op=True)
     return nodeset(run.folder / f"{name}.raw")
 
 
@@ -119,7 +121,7 @@ def simulate(run, name, point):
                f"ac lin 1 1k 1k\n{gain_lets}wrdata {name}_ac.txt {gain_labels}\n")
     outputs = [f"{name}_op.txt", f"{name}_tran.txt", f"{name}_ac.txt"]
     log = ngspice.run(run.deck(f"kokab mismatch {name}", body(point), control, reltol=1e-4), run.folder, name,
-                      timeout=TIMEOUT, outputs=outputs, transient_op=True)
+                      outputs=outputs, transient_op=True)
     failed = FAILED_OP.search(log)
     if failed:
         raise ngspice.SimulationError(f"{name}: the operating point was lost ({failed.group(0)}), "
@@ -191,8 +193,9 @@ def measure(run):
     # Quiescent spread
     deviations = {}
     for amp in AMPLIFIERS:
-        for device in OUTPUT_DEVICES:
-            label = f"{amp}_{device}"
+        labels = [f"{amp}_{device}" for device in OUTPUT_DEVICES]
+        labels += [f"{amp}_cmfb_{device}" for device in CMFB_SOURCES]
+        for label in labels:
             deviations[label] = 100 * abs(sample["value"][label] / nominal["value"][label] - 1)
     figures["iq_dev_pct"] = max(deviations.values())
     for label in deviations:

@@ -13,14 +13,15 @@ def measure(run):
     surroundings = surroundings.replace("rsn sn inn 100", "rsn sn inn 100 noisy=0")
     assert surroundings.count("noisy=0") == 2
 
-    control = ("op\n"
+    control = ("op\n" + bench.state_lines() +
                "noise v(lpp, lpn) vsp dec 50 5k 10meg\n"
                "setplot noise1\nwrdata onoise.txt onoise_spectrum\n"
                "ac dec 50 5k 10meg\n"
                "let h = (v(lpp) - v(lpn)) / (v(sp) - v(sn))\nwrdata gain.txt h\n")
     body = surroundings + bench.ac_source() + bench.trim_sources(code) + bench.DUT
-    ngspice.run(run.deck("kokab noise", body, control), run.folder, "noise",
-                outputs=["onoise.txt", "gain.txt"])
+    log = ngspice.run(run.deck("kokab noise", body, control), run.folder, "noise",
+                      outputs=["onoise.txt", "gain.txt"], transient_op=True)
+    bench.check_state(log, "noise")
     freq, out = ngspice.read_wrdata(run.folder / "onoise.txt", ["onoise_spectrum"])
     freq_ac, gain = ngspice.read_wrdata(run.folder / "gain.txt", ["h"])
     if freq_ac[0] > BAND[0] or freq_ac[-1] < BAND[1]:

@@ -210,59 +210,18 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
 
 # FIGURES
 def margins(freq, gains):
-    """(phase margin, crossover) of every loop that crosses, and the reason for each that does not."""
+    """(phase margin, crossover) of every loop that crosses, and the reason for each that does not.
+
+    The margin is the lowest over every crossing of |T| = 1, not only the first fall.
+    """
     found, missing = {}, {}
     for loop_name, gain in gains.items():
         try:
-            degrees, crossover = loop.margin(freq, gain)
+            found[loop_name] = loop.margin(freq, gain)
         except loop.NoCrossover as reason:
             peak = np.argmax(np.abs(gain))
             missing[loop_name] = f"{reason}, largest |T| {abs(gain[peak]):.3g} near {freq[peak] / 1e6:.3g} MHz"
-            continue
-
-        # The differential loop of A1 starts near -180 degrees, because RQ and the crossed Rf
-        # close a positive loop round A2 once A1 is broken. Its phase is taken on the lagging
-        # branch, so a margin above 180 degrees is brought back by one turn.
-        if degrees > 180:
-            degrees -= 360
-        found[loop_name] = (degrees, crossover)
     return found, missing
-
-
-def between(freq, values, index, fraction):
-    """Value at a fraction of the step after index, interpolated on log frequency."""
-    spot = np.log(freq[index:index + 2])
-    return (values[index] + fraction * (values[index + 1] - values[index]),
-            float(np.exp(spot[0] + fraction * (spot[1] - spot[0]))))
-
-
-def phase_crossings(freq, gain):
-    """(|T| in dB, frequency) at every crossing of the negative real axis, in either sense.
-
-    The phase is not unwrapped here, because a loop whose phase climbs through +180 degrees
-    crosses the same axis as one that falls through -180.
-    """
-    level = 20 * np.log10(np.abs(gain))
-    found = []
-    for index in np.flatnonzero(np.sign(gain.imag[:-1]) != np.sign(gain.imag[1:])):
-        fraction = gain.imag[index] / (gain.imag[index] - gain.imag[index + 1])
-        real, _ = between(freq, gain.real, index, fraction)
-        if real < 0:
-            found.append(between(freq, level, index, fraction))
-    return found
-
-
-def unity_crossings(freq, gain):
-    """(frequency, phase of T in degrees, rising or falling) at every crossing of |T| = 1."""
-    level = np.log(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    found = []
-    for index in np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:])):
-        fraction = level[index] / (level[index] - level[index + 1])
-        degrees, frequency = between(freq, phase, index, fraction)
-        found.append((frequency, (degrees + 180) % 360 - 180,
-                      "rising" if level[index + 1] > level[index] else "falling"))
-    return found
 
 
 def measure(run):
@@ -278,30 +237,20 @@ def measure(run):
         figures[f"pm_{loop_name}_deg"] = degrees
         figures[f"crossover_{loop_name}_mhz"] = crossover / 1e6
 
-    # Gain margin of the output common-mode loops
-    # The margin is -|T| in dB at the first crossing of -180 degrees, so it is negative when
-    # |T| is still above 1 there. Every crossing of |T| = 1 and of -180 degrees is listed when
-    # there is more than one, because the phase margin above is taken at the first fall only.
-    for amplifier in AMPLIFIERS:
-        loop_name = f"cmfb_{amplifier}"
-        unity = unity_crossings(freq, gains[loop_name])
+    # Every crossing of |T| = 1 and of -180 degrees
+    for loop_name, gain in gains.items():
+        unity = loop.crossings(freq, gain)
         if len(unity) > 1:
-            listed = ", ".join(f"{direction} at {frequency / 1e6:.3g} MHz with T at {degrees:.1f} deg"
-                               for frequency, degrees, direction in unity)
+            listed = ", ".join(f"{direction} at {frequency / 1e6:.3g} MHz with {degrees:.1f} deg of margin"
+                               for degrees, frequency, direction in unity)
             print(f"loop {loop_name} crosses |T| = 1 {len(unity)} times: {listed}")
-
-        crossings = phase_crossings(freq, gains[loop_name])
-        if not crossings:
-            print(f"gm_{loop_name}_db not given, T does not reach -180 degrees "
-                  f"from {freq[0]:g} to {freq[-1]:g} Hz")
-            continue
-        if len(crossings) > 1:
-            listed = ", ".join(f"|T| {level:.1f} dB at {frequency / 1e6:.3g} MHz"
-                               for level, frequency in crossings)
-            print(f"loop {loop_name} reaches -180 degrees {len(crossings)} times: {listed}")
-        level, frequency = crossings[0]
-        figures[f"gm_{loop_name}_db"] = -level
-        figures[f"f180_{loop_name}_mhz"] = frequency / 1e6
+        axis = loop.gain_margins(freq, gain)
+        if axis:
+            listed = ", ".join(f"{level:.1f} dB at {frequency / 1e6:.3g} MHz" for level, frequency in axis)
+            print(f"loop {loop_name} gain margin at each -180 degree crossing: {listed}")
+            level, frequency = min(axis)
+            figures[f"gm_{loop_name}_db"] = level
+            figures[f"f180_{loop_name}_mhz"] = frequency / 1e6
 
     # Gate loops take the lowest of their own break and both breaks together
     for amplifier in AMPLIFIERS:

@@ -18,6 +18,11 @@ rsn sn inn 100
 * RAMP TIME FOR THE MEASURES
 vtramp tramp 0 {tramp}
 
+* The timestep runs up to 100 ns, which aliases a common-mode oscillation near 6 MHz. Edges
+* every 2 ns on this spare node force steps of 2 ns or less over the final window.
+vfine fine 0 pulse(0 0.1 48.9u 1n 1n 0 2n)
+rfine fine 0 1k
+
 * TRIM CODE 8
 vt3 t3 0 pwl(0 0 {tramp} {vdd})
 vt2 t2 0 0
@@ -73,11 +78,20 @@ meas tran gp1_peak max gb from=$&tsettle to=$&tend
 meas tran gn2_peak max gc from=$&tsettle to=$&tend
 meas tran gp2_peak max gd from=$&tsettle to=$&tend
 
+* DIFFERENTIAL OUTPUT, LAST 1 US
+* A latch with the outputs railed in antiphase keeps the common mode right.
+let d1 = abs(v(bpp) - v(bpn))
+let d2 = abs(v(lpp) - v(lpn))
+meas tran d1_max max d1 from=$&twin to=$&tend
+meas tran d2_max max d2 from=$&twin to=$&tend
+
 let cm_error_mv = 1000*max(cm1_max, cm2_max)
+let diff_error_mv = 1000*max(d1_max, d2_max)
 let gate_error_mv = 1000*max(max(gn1_max, gp1_max), max(gn2_max, gp2_max))
 let gate_overshoot_mv = 1000*max(max(gn1_peak, gp1_peak), max(gn2_peak, gp2_peak))
 echo "cm_error_mv = $&cm_error_mv"
 echo "gate_error_mv = $&gate_error_mv"
 echo "gate_overshoot_mv = $&gate_overshoot_mv"
+echo "diff_error_mv = $&diff_error_mv"
 .endc
 .end

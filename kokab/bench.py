@@ -1,5 +1,6 @@
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -34,8 +35,9 @@ xcbn bpn 0 cap_cmim w=14u l=14u
 
 DUT = "xdut vdd 0 inp inn lpp lpn bpp bpn vcm ib1 ib2 t3 t2 t1 t0 kokab\n"
 
-# Largest error of any output common mode or gate level at the operating point
-STATE_LIMIT = 0.03
+# Largest error of any output common mode or gate level at the operating point, from the
+# start-up rows, whose errors these are
+STATE_ROWS = {"cm": "startup_cm", "gn": "startup_gate", "gp": "startup_gate"}
 STATE = {
     "state_cm_a1": "(v(bpp) + v(bpn))/2 - v(vcm)",
     "state_cm_a2": "(v(lpp) + v(lpn))/2 - v(vcm)",
@@ -44,6 +46,20 @@ STATE = {
     "state_gn_a2": "(v(xdut.xa2.gnp) + v(xdut.xa2.gnn))/2 - v(xdut.xa2.vrefn)",
     "state_gp_a2": "(v(xdut.xa2.gpp) + v(xdut.xa2.gpn))/2 - v(xdut.xa2.vrefp)",
 }
+
+
+def state_limits():
+    """Volts allowed on each STATE entry, from the limits of its start-up row."""
+    if not ngspice.LIMITS.is_file():
+        raise ngspice.SimulationError(f"limits file {ngspice.LIMITS} is missing")
+    rows = {row["name"]: row for row in tomllib.loads(ngspice.LIMITS.read_text())["spec"]}
+    limits = {}
+    for name in STATE:
+        row = rows.get(STATE_ROWS[name.split("_")[1]])
+        if row is None or "max" not in row or row.get("unit") != "mV":
+            raise ngspice.SimulationError(f"no start-up row in mV gives the state limit of {name}")
+        limits[name] = row["max"] / 1000
+    return limits
 
 
 class Run:
@@ -91,7 +107,8 @@ def check_state(log, where):
     the state it reached is checked instead of the route it took.
     """
     found = ngspice.require(ngspice.values(log), STATE)
-    wrong = {name: value for name, value in found.items() if abs(value) > STATE_LIMIT}
+    limits = state_limits()
+    wrong = {name: value for name, value in found.items() if abs(value) > limits[name]}
     if wrong:
         listed = ", ".join(f"{name} {1000 * value:+.1f} mV" for name, value in wrong.items())
         raise ngspice.SimulationError(f"{where} settled out of regulation: {listed}")

@@ -25,8 +25,7 @@ def tian(v1, i1, v2, i2):
     return n / (1 - n)
 
 
-def margin(freq, t):
-    """(Phase margin in degrees, crossover frequency) where |T| first falls through 1."""
+def _checked(freq, t):
     freq = np.asarray(freq, dtype=float)
     t = np.asarray(t, dtype=complex)
     if freq.shape != t.shape or freq.ndim != 1 or freq.size < 2:
@@ -37,24 +36,81 @@ def margin(freq, t):
         raise ValueError("frequencies must be positive and increasing")
     if np.any(t == 0):
         raise ValueError("loop gain is zero at some frequency")
+    return freq, t
 
-    # First fall through |T| = 1
+
+def _between(freq, values, index, fraction):
+    """Value at a fraction of the step after index, and its frequency on a log scale."""
+    spot = np.log(freq[index:index + 2])
+    return (values[index] + fraction * (values[index + 1] - values[index]),
+            float(np.exp(spot[0] + fraction * (spot[1] - spot[0]))))
+
+
+def phase(t):
+    """Unwrapped phase of T in degrees, its first point in (-270, 90].
+
+    A loop whose T starts near -180 degrees is thereby read on the lagging branch whichever
+    side of the axis its first point falls.
+    """
+    degrees = np.degrees(np.unwrap(np.angle(t)))
+    return degrees - 360 * np.ceil((degrees[0] - 90) / 360)
+
+
+def crossings(freq, t):
+    """(phase margin, frequency, 'falling' or 'rising') at every crossing of |T| = 1.
+
+    The margin is 180 degrees plus the unwrapped phase. Above 180 it is read the other way
+    round the circle, because T then leads towards -1 through the upper half-plane.
+    """
+    freq, t = _checked(freq, t)
     level = np.log(np.abs(t))
-    falls = np.flatnonzero((level[:-1] >= 0) & (level[1:] < 0))
-    if falls.size == 0:
-        if level.min() >= 0:
+    degrees = phase(t)
+    found = []
+    for index in np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:])):
+        fraction = level[index] / (level[index] - level[index + 1])
+        at, frequency = _between(freq, degrees, index, fraction)
+        value = float(180 + at)
+        if value > 180:
+            value = 360 - value
+        found.append((value, frequency, "rising" if level[index + 1] > level[index] else "falling"))
+    return found
+
+
+def margin(freq, t):
+    """(Phase margin in degrees, crossover frequency), the lowest over every crossing of |T| = 1.
+
+    A loop needs at least one fall through |T| = 1, or it has no crossover.
+    """
+    freq, t = _checked(freq, t)
+    found = crossings(freq, t)
+    if not any(direction == "falling" for _, _, direction in found):
+        level = np.abs(t)
+        if level.min() >= 1:
             raise NoCrossover(f"|T| stays above 1 up to {freq[-1]:g} Hz")
-        if level.max() < 0:
+        if level.max() < 1:
             raise NoCrossover(f"|T| stays below 1 from {freq[0]:g} Hz")
         raise NoCrossover("|T| rises through 1 but never falls through it")
-    index = falls[0]
+    value, frequency, _ = min(found, key=lambda crossing: crossing[0])
+    return value, frequency
 
-    # Interpolate on log frequency
-    fraction = level[index] / (level[index] - level[index + 1])
-    phase = np.degrees(np.unwrap(np.angle(t)))
-    crossing = math.exp(np.log(freq[index]) + fraction * np.log(freq[index + 1] / freq[index]))
-    phase_at = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(180 + phase_at), crossing
+
+def gain_margins(freq, t):
+    """(gain margin in dB, frequency) at every crossing of the negative real axis.
+
+    The margin is -20 log |T| there, so it is negative where |T| is still above 1. The phase is
+    not unwrapped, because a loop whose phase climbs through +180 degrees crosses the same
+    axis as one that falls through -180.
+    """
+    freq, t = _checked(freq, t)
+    level = 20 * np.log10(np.abs(t))
+    found = []
+    for index in np.flatnonzero(np.sign(t.imag[:-1]) != np.sign(t.imag[1:])):
+        fraction = t.imag[index] / (t.imag[index] - t.imag[index + 1])
+        real, _ = _between(freq, t.real, index, fraction)
+        if real < 0:
+            at, frequency = _between(freq, level, index, fraction)
+            found.append((float(-at), frequency))
+    return found
 
 
 def worst(margins):

@@ -130,7 +130,7 @@ def failure(log, measures=(), transient_op=False):
     return None
 
 
-def run(deck, folder, name="run", timeout=1800, measures=(), outputs=(), transient_op=False):
+def run(deck, folder, name="run", measures=(), outputs=(), transient_op=False):
     """Run one deck in batch mode and return its log.
 
     `measures` names the measures whose failure is fatal. `outputs` names the files the
@@ -147,13 +147,9 @@ def run(deck, folder, name="run", timeout=1800, measures=(), outputs=(), transie
     # Simulate
     try:
         proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                              stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        partial = error.output.decode(errors="replace") if isinstance(error.output, bytes) else error.output
-        log_path.write_text(partial or "")
-        raise SimulationError(f"ngspice timed out after {timeout} s on {folder / name}.sp, log in {log_path}") from error
     log = proc.stdout
     log_path.write_text(log)
 

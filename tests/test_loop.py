@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from kokab import ngspice
-from kokab.loop import NoCrossover, margin, tian, worst
+from kokab.loop import NoCrossover, crossings, gain_margins, margin, tian, worst
 
 
 def exact_margin(gain):
@@ -44,6 +44,87 @@ def test_no_crossover_raises(scale):
     freq = np.logspace(2, 6, 101)
     with pytest.raises(NoCrossover):
         margin(freq, scale * two_pole(freq))
+
+
+def three_crossings(f):
+    # Slow path falling through 1 near 1.4 MHz, a fast path lifting |T| above 1 again from
+    # about 5.7 MHz, and four poles that bring the last fall near 34 MHz with the least phase
+    s = 2j * np.pi * f
+    w = 2 * np.pi
+    slow = 10 / (1 + s / (w * 0.2e6))
+    fast = 1.6 * (s / (w * 5e6)) / (1 + s / (w * 5e6))
+    return (slow + fast) / ((1 + s / (w * 60e6)) ** 2 * (1 + s / (w * 80e6)) ** 2)
+
+
+def exact_crossings(gain, freq):
+    level = np.log(np.abs(gain(freq)))
+    brackets = np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:]))
+    found = []
+    for index in brackets:
+        crossing = brentq(lambda f: abs(gain(f)) - 1, freq[index], freq[index + 1])
+        degrees = np.degrees(np.angle(gain(crossing)))
+        found.append((180 - abs(degrees), crossing))
+    return found
+
+
+def test_every_crossing_is_found():
+    freq = np.logspace(3, 10, 701)
+    expected = exact_crossings(three_crossings, np.logspace(3, 10, 20001))
+    found = crossings(freq, three_crossings(freq))
+    assert [direction for _, _, direction in found] == ["falling", "rising", "falling"]
+    for (degrees, frequency, _), (exact, exact_frequency) in zip(found, expected):
+        assert degrees == pytest.approx(exact, abs=0.5)
+        assert frequency == pytest.approx(exact_frequency, rel=0.01)
+
+
+def test_margin_is_lowest_over_crossings():
+    freq = np.logspace(3, 10, 701)
+    expected = exact_crossings(three_crossings, np.logspace(3, 10, 20001))
+    first, last = expected[0], expected[-1]
+    assert first[0] > last[0] + 15
+    degrees, crossing = margin(freq, three_crossings(freq))
+    assert degrees == pytest.approx(last[0], abs=0.5)
+    assert crossing == pytest.approx(last[1], rel=0.01)
+
+    # The rising crossing leads through the upper half-plane and is far from -1
+    rising = crossings(freq, three_crossings(freq))[1][0]
+    assert 150 < rising < 180
+
+
+def test_gain_margin_at_every_axis_crossing():
+    freq = np.logspace(3, 10, 701)
+    found = gain_margins(freq, three_crossings(freq))
+    exact = brentq(lambda f: three_crossings(f).imag, 50e6, 100e6)
+    assert len(found) == 1
+    assert found[0][1] == pytest.approx(exact, rel=0.01)
+    assert found[0][0] == pytest.approx(-20 * np.log10(abs(three_crossings(exact))), abs=0.1)
+
+    # A loop with |T| above 1 at -180 degrees has a negative margin there
+    louder = gain_margins(freq, 4 * three_crossings(freq))
+    assert louder[0][0] == pytest.approx(found[0][0] - 20 * np.log10(4), abs=0.1)
+    assert louder[0][0] < 0
+
+
+def positive_at_dc(f):
+    # A loop that is positive at DC, as with a right-half-plane pole, so T starts at -180
+    # degrees and leads from there
+    s = 2j * np.pi * f
+    return -1000 / ((1 - s / (2 * np.pi * 10e3)) * (1 + s / (2 * np.pi * 20e6)))
+
+
+@pytest.mark.parametrize("turn", [0.0, -1.0])
+def test_loop_starting_near_minus_180_reads_the_lagging_branch(turn):
+    # A turn of -1 degree puts the first sample just above the axis, where np.angle reads +179
+    def gain(f):
+        return positive_at_dc(f) * np.exp(1j * np.radians(turn))
+
+    freq = np.logspace(2, 10, 401)
+    assert (np.degrees(np.angle(gain(freq[0]))) > 0) == (turn < 0)
+    crossing = brentq(lambda f: abs(gain(f)) - 1, 1e3, 1e10)
+    expected = 180 - abs(np.degrees(np.angle(gain(crossing))))
+    assert expected == pytest.approx(65.6 + turn, abs=0.3)
+    degrees, _ = margin(freq, gain(freq))
+    assert degrees == pytest.approx(expected, abs=0.5)
 
 
 def test_worst():

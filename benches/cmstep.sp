@@ -1,0 +1,84 @@
+kokab cmstep: output common-mode step through vcm, both op-amps closed
+.include cells/ota_core.spice
+.include cells/ota.spice
+.include cells/kokab.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+ib1 vdd ib1 20u
+ib2 vdd ib2 20u
+
+* A 20 mV step on vcm moves every CMFB target at once and kicks both common-mode loops and
+* the input-pair tail path. It comes 1 us into the run, so a transient that rests on an
+* unstable operating point is disturbed before it is read.
+vcm vcm 0 pwl(0 0.6 1u 0.6 1.002u 0.62)
+
+* TRIM CODE 8
+vt3 t3 0 {vdd}
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+
+* SOURCE AT THE COMMON MODE THROUGH 100 OHM
+vsp sp 0 0.6
+vsn sn 0 0.6
+rsp sp inp 100
+rsn sn inn 100
+
+xdut vdd 0 inp inn lpp lpn bpp bpn vcm ib1 ib2 t3 t2 t1 t0 kokab
+
+* NEXT-STAGE LOADS
+xrlp lpp vcm 0 rppd w=2u l=38u
+xrln lpn vcm 0 rppd w=2u l=38u
+xclp lpp 0 cap_cmim w=18u l=18u
+xcln lpn 0 cap_cmim w=18u l=18u
+xrbp bpp vcm 0 rppd w=2u l=77u
+xrbn bpn vcm 0 rppd w=2u l=77u
+xcbp bpp 0 cap_cmim w=14u l=14u
+xcbn bpn 0 cap_cmim w=14u l=14u
+
+.option method=gear
+.control
+set num_threads=1
+save v(vcm) v(lpp) v(lpn) v(bpp) v(bpn)
+* A 2 ns step resolves any common-mode ringing up to about 50 MHz
+tran 1n 12u 0 2n
+let e1 = (v(bpp) + v(bpn))/2 - v(vcm)
+let e2 = (v(lpp) + v(lpn))/2 - v(vcm)
+let c1 = (v(bpp) + v(bpn))/2
+let c2 = (v(lpp) + v(lpn))/2
+
+* SETTLED ERROR AND RIPPLE, LAST 1 US
+let a1 = abs(e1)
+let a2 = abs(e2)
+meas tran e1_max max a1 from=11u to=12u
+meas tran e2_max max a2 from=11u to=12u
+meas tran r1_late pp c1 from=11u to=12u
+meas tran r2_late pp c2 from=11u to=12u
+
+* EARLY RIPPLE, FOR GROWTH
+meas tran r1_early pp c1 from=3u to=4u
+meas tran r2_early pp c2 from=3u to=4u
+
+* OVERSHOOT PAST THE FINAL VALUE
+meas tran c1_start avg c1 from=0.5u to=1u
+meas tran c2_start avg c2 from=0.5u to=1u
+meas tran c1_final avg c1 from=11u to=12u
+meas tran c2_final avg c2 from=11u to=12u
+meas tran c1_peak max c1 from=1u to=12u
+meas tran c2_peak max c2 from=1u to=12u
+
+let cm_error_mv = 1000*max(e1_max, e2_max)
+let cm_ripple_mv = 1000*max(r1_late, r2_late)
+let o1 = 100*(c1_peak - c1_final)/(c1_final - c1_start)
+let o2 = 100*(c2_peak - c2_final)/(c2_final - c2_start)
+let g1 = r1_late/r1_early
+let g2 = r2_late/r2_early
+echo "cm_error_mv = $&cm_error_mv"
+echo "cm_ripple_mv = $&cm_ripple_mv"
+echo "overshoot_a1_pct = $&o1"
+echo "overshoot_a2_pct = $&o2"
+echo "ripple_growth_a1 = $&g1"
+echo "ripple_growth_a2 = $&g2"
+.endc
+.end
