@@ -8,10 +8,11 @@ vdd vdd 0 {vdd}
 ib1 vdd ib1 20u
 ib2 vdd ib2 20u
 
-* A 20 mV step on vcm moves every CMFB target at once and kicks both common-mode loops and
-* the input-pair tail path. It comes 1 us into the run, so a transient that rests on an
-* unstable operating point is disturbed before it is read.
-vcm vcm 0 pwl(0 0.6 1u 0.6 1.002u 0.62)
+* A 200 mV dip of vcm for 1 us moves every CMFB target at once and drives both common-mode
+* loops and the input-pair tail path out of their small-signal range, where a loop that is
+* only conditionally stable falls into a limit cycle. It comes 1 us into the run, so a
+* transient that rests on an unstable operating point is disturbed before it is read.
+vcm vcm 0 pwl(0 0.6 1u 0.6 1.002u 0.4 2u 0.4 2.002u 0.6)
 
 * TRIM CODE 8
 vt3 t3 0 {vdd}
@@ -60,18 +61,18 @@ meas tran r2_late pp c2 from=11u to=12u
 meas tran r1_early pp c1 from=3u to=4u
 meas tran r2_early pp c2 from=3u to=4u
 
-* OVERSHOOT PAST THE FINAL VALUE
-meas tran c1_start avg c1 from=0.5u to=1u
-meas tran c2_start avg c2 from=0.5u to=1u
+* OVERSHOOT PAST THE FINAL VALUE, AFTER THE RETURN
+meas tran c1_low avg c1 from=1.8u to=2u
+meas tran c2_low avg c2 from=1.8u to=2u
 meas tran c1_final avg c1 from=11u to=12u
 meas tran c2_final avg c2 from=11u to=12u
-meas tran c1_peak max c1 from=1u to=12u
-meas tran c2_peak max c2 from=1u to=12u
+meas tran c1_peak max c1 from=2u to=12u
+meas tran c2_peak max c2 from=2u to=12u
 
 let cm_error_mv = 1000*max(e1_max, e2_max)
 let cm_ripple_mv = 1000*max(r1_late, r2_late)
-let o1 = 100*(c1_peak - c1_final)/(c1_final - c1_start)
-let o2 = 100*(c2_peak - c2_final)/(c2_final - c2_start)
+let o1 = 100*(c1_peak - c1_final)/(c1_final - c1_low)
+let o2 = 100*(c2_peak - c2_final)/(c2_final - c2_low)
 let g1 = r1_late/r1_early
 let g2 = r2_late/r2_early
 echo "cm_error_mv = $&cm_error_mv"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kokab import biquad, ngspice, trim
+from kokab import biquad, im3, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("ota_core", "ota", "kokab")
@@ -162,6 +162,46 @@ def at_focus(freq, value, f=FOCUS):
     """Complex value at f by interpolation of real and imaginary parts on log frequency."""
     x = np.log(freq)
     return complex(np.interp(np.log(f), x, value.real), np.interp(np.log(f), x, value.imag))
+
+
+def tone_sources(amplitudes, tones):
+    """Two sine sources in series on each side of the input, in antiphase between the sides."""
+    (a_low, a_high), (f_low, f_high) = amplitudes, tones
+    return (f"vsp3 sp sp4 dc 0.6 sin(0.6 {a_low / 2:.6g} {f_low:g})\n"
+            f"vsp4 sp4 0 dc 0 sin(0 {a_high / 2:.6g} {f_high:g})\n"
+            f"vsn3 sn sn4 dc 0.6 sin(0.6 {-a_low / 2:.6g} {f_low:g})\n"
+            f"vsn4 sn4 0 dc 0 sin(0 {-a_high / 2:.6g} {f_high:g})\n")
+
+
+def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None):
+    """Tone levels and IM3 at LP, each tone level_vppd at LP, from a transient after settle.
+
+    probes maps a label to a voltage expression whose peak-to-peak over the record is
+    returned under "ripple".
+    """
+    probes = probes or {}
+
+    # Tone levels from the source to LP
+    freq, data = biquad_ac(run, code, [("hs", "v(lpp) - v(lpn)")], name="levels")
+    gains = [abs(at_focus(freq, data["hs"], f)) for f in tones]
+    amplitudes = [level_vppd / 2 / gain for gain in gains]
+
+    # Two-tone transient
+    stop = settle + record
+    saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()))
+    lets = "".join(f"let {label} = {expression}\n" for label, expression in probes.items())
+    vectors = " ".join(["lp"] + list(probes))
+    control = (f"save {saves}\ntran 0.5n {stop:g} 0 0.5n\n"
+               f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n")
+    body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
+    ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
+    time, traces = ngspice.read_wrdata(run.folder / "im3.txt", ["lp"] + list(probes))
+    t, v = im3.resample(time, traces["lp"], settle, stop, samples)
+    result = im3.two_tone(t, v, *tones)
+    window = time >= settle
+    result["ripple"] = {label: float(traces[label][window].max() - traces[label][window].min())
+                        for label in probes}
+    return result
 
 
 def report(figures):

@@ -18,7 +18,7 @@ def two_tone(t, v, f1, f2):
     """Tone amplitudes (Vpp) and IM3 (dBc of the smaller tone) of a coherent two-tone record.
 
     Samples are taken at t0 + n dt for n < N, and the record spans N dt, which must be a
-    whole number (at least 2) of periods of the tones' common frequency.
+    whole number (at least 1) of periods of the tones' common frequency.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -41,8 +41,8 @@ def two_tone(t, v, f1, f2):
     if abs(periods - round(periods)) > PERIOD_TOLERANCE:
         raise ValueError(f"record spans {periods:.6f} periods of {common:g} Hz, not a whole number")
     periods = round(periods)
-    if periods < 2:
-        raise ValueError(f"record spans {periods} period of {common:g} Hz, at least 2 are needed")
+    if periods < 1:
+        raise ValueError(f"record spans no whole period of {common:g} Hz")
 
     # Bins
     tone1 = round(f1 / common) * periods

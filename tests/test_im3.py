@@ -30,6 +30,17 @@ def test_known_im3(f1, f2, low_dbc, high_dbc):
     assert result["im3_dbc"] == pytest.approx(-62.0, abs=0.05)
 
 
+@pytest.mark.parametrize("f1, f2", [(4.8e6, 4.9e6), (4.9e6, 4.8e6)])
+def test_one_period_of_close_tones(f1, f2):
+    # 10 us is one period of the 100 kHz common frequency; -58 dBc sits at 5.0 MHz
+    lower_dbc, upper_dbc = (-66.0, -58.0) if f1 < f2 else (-58.0, -66.0)
+    t, v = record(f1, f2, 0.40, 0.39, lower_dbc, upper_dbc, samples=int(RATE * 10e-6))
+    result = two_tone(t, v, f1, f2)
+    assert result["im3_2f1_f2_dbc"] == pytest.approx(lower_dbc, abs=0.05)
+    assert result["im3_2f2_f1_dbc"] == pytest.approx(upper_dbc, abs=0.05)
+    assert result["im3_dbc"] == pytest.approx(-58.0, abs=0.05)
+
+
 def test_truncated_record_raises():
     t, v = record(3e6, 4e6, 0.4, 0.38, -70, -62)
     with pytest.raises(ValueError, match="not a whole number"):
@@ -37,7 +48,6 @@ def test_truncated_record_raises():
 
 
 @pytest.mark.parametrize("f1, f2, samples, message", [
-    (3e6, 4e6, 256, "at least 2"),
     (3e6, 6e6, 1280, "falls on a tone or DC"),
     (3e6, 9e6, 1280, "falls on a tone or DC"),
     (100e6, 130e6, 1280, "tones alias"),
