@@ -3,7 +3,7 @@ CONFIG = signoff/kokab.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup tables bench signoff test plots trim-bank sweep-codes crossings
+.PHONY: setup tables bench signoff test plots trim-bank sweep-codes crossings mismatch-100
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
@@ -32,3 +32,8 @@ sweep-codes:
 
 crossings:
 	PYTHONPATH=. $(PYTHON) sweeps/crossings.py
+
+mismatch-100:
+	mkdir -p build
+	signoff sim $(CONFIG) mismatch --corner tt --samples 100 > build/mismatch_100_tt.log
+	signoff sim $(CONFIG) mismatch --corner slow_cold --samples 100 > build/mismatch_100_slow_cold.log
