@@ -123,19 +123,33 @@ Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
 1. PMOS error amplifier at 0.5 uA with 20 pF: slow_cold and slow_hot stuck for 20 us with
    the outputs high, then oscillating (full run, commit 552ab67); slow_cold_lowrc met.
 2. The same amplifier at 2 uA and a start-up pair beside the input pair: slow_cold and
-   slow_hot met, slow_cold_lowrc at 552 mV with both ramps (full run, commit 665d69e). A
-   70 us scratch run at slow_cold_lowrc shows a common-mode relaxation with a period near
-   20 us.
+   slow_hot met, slow_cold_lowrc at 552 mV with both ramps (full run, commit 665d69e).
 3. The same amplifier at 1 uA: slow_cold and slow_hot met, slow_cold_lowrc at 550 mV with the
    100 ns ramp and a 'timestep too small' stop with the 10 us ramp (scratch start-up runs).
    Reverted to 2 uA.
 
+All three attempts aimed at the PMOS gate loop, which was the wrong cause. An earlier note
+here read the slow_cold_lowrc waveform as a common-mode relaxation with a period near 20 us.
+That was aliasing: the start-up deck let the step grow to 100 ns, and a scratch run of
+100 us at a fine step showed a sustained 6.2 MHz rail-to-rail oscillation of the output
+common mode that starts at 12.5 us and never decays. The input-pair tail collapses to 3 mV
+for 60 ns of each cycle, both pairs are off, and the error amplifiers' outputs move by 10 mV
+or less. The start-up deck now forces steps of 2 ns or less over its final window.
+
 The output common-mode loop broken at the CMFB source gates (stability bench,
-slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes 180 degrees near 34 MHz
-with |T| about 16 dB. The printed pm_cmfb margin takes the first crossing, so it does not
-describe that loop, and the loop with the CMFB broken may have right-half-plane poles. We take
-this as the likely cause of the relaxation above. A Nyquist count or a closed-loop
-common-mode step was not run.
+slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes -180 degrees near 34 MHz
+with |T| about +16 dB. The stability bench took the first crossing only, so it printed
+161 degrees. It now takes the lowest margin over every crossing and gives -80.9 and
+-68.4 degrees for the two op-amps there (``signoff sim ... stability --corner
+slow_cold_lowrc``, cells of commit cd1df3f), with the gain margin at each -180 degree crossing
+printed (-16.3 dB at 33.9 MHz for A1). A 20 mV step of vcm settles at that corner, so the
+closed loop is stable for small signals and the broken loop has right-half-plane poles. The
+loop is only conditionally stable, and a large disturbance that lowers its gain puts it
+into the limit cycle. The new cmstep bench dips vcm by 200 mV for 1 us and reproduces it:
+965 mV peak-to-peak of output common mode over the last 1 us of 11 us, with a growth ratio
+of 0.98 from 3 us to 11 us (cmstep, slow_cold_lowrc, schematic, cells of commit cd1df3f).
+At tt the same dip settles to 2.2 mV of error with 0.08 uV of ripple. The function row passed at this corner only because
+its 6 us transient starts from the operating point.
 
 Phase margin of A2 at fast_cold (45 degrees):
 
