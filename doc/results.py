@@ -1,5 +1,6 @@
 import csv
 import re
+from kokab import ngspice
 import sys
 import tomllib
 from pathlib import Path
@@ -12,6 +13,8 @@ START, END = "<!-- results start -->", "<!-- results end -->"
 
 def load():
     limits = tomllib.loads((ROOT / "signoff" / "kokab.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "kokab.toml").read_text()).get("spec", [])
+    limits["spec"] = limits["spec"] + [dict(row, own=True) for row in own]
     corners = [corner["name"] for corner in limits["corner"]]
     with open(SPEC / "values.csv") as handle:
         values = list(csv.DictReader(handle))
@@ -30,8 +33,11 @@ def span(found):
 
 def table(commit):
     limits, corners, values, statuses, pending = load()
-    lines = [f"Figures from `signoff run signoff/kokab.toml` on commit {commit}, all from the schematic. "
-             "A range is the spread over ramps or mismatch samples at that corner.", "",
+    netlists = sorted({row["netlist"] for row in values if row.get("netlist")})
+    lines = [f"Figures from `signoff run signoff/kokab.toml` on commit {commit}, from the "
+             f"{' and the '.join(netlists) or 'unknown'} netlist (each row's status says which). "
+             "A range is the spread over ramps, crossings or mismatch samples at that corner. "
+             "Rows marked (own) are the project's own, outside the specification's.", "",
              "| row | limit | " + " | ".join(corners) + " | status |",
              "|---" * (len(corners) + 3) + "|"]
     for spec, status in zip(limits["spec"], statuses):
@@ -45,7 +51,37 @@ def table(commit):
             cells.append(span(found) if found else "-")
         if spec["name"] in pending:
             status += ", pending"
-        lines.append(f"| {spec['name']} | {bounds} {unit} | " + " | ".join(cells) + f" | {status} |")
+        name = spec["name"] + (" (own)" if spec.get("own") else "")
+        lines.append(f"| {name} | {bounds} {unit} | " + " | ".join(cells) + f" | {status} |")
+    return "\n".join(lines)
+
+
+QUIESCENT = {
+    "output NMOS": ("mnp", "mnn"),
+    "output PMOS": ("mpp", "mpn"),
+    "CMFB output-node sources": ("cmfb_m6p", "cmfb_m6n"),
+}
+
+
+def quiescent():
+    """Mismatch-free output-branch currents per corner, from the first mismatch sample's log."""
+    limits = tomllib.loads((ROOT / "signoff" / "kokab.limits.toml").read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    lines = ["| corner | " + " | ".join(f"{group} (uA)" for group in QUIESCENT) + " |",
+             "|---" * (len(QUIESCENT) + 1) + "|"]
+    for corner in corners:
+        log = SPEC / "mismatch" / f"{corner}_sample_1" / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing")
+        found = ngspice.values(log.read_text())
+        cells = []
+        for devices in QUIESCENT.values():
+            names = [f"{amp}_{device}_nominal_ua" for amp in ("a1", "a2") for device in devices]
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise SystemExit(f"{log} lacks {', '.join(missing)}")
+            cells.append(span([found[name] for name in names]))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -57,4 +93,6 @@ if __name__ == "__main__":
         raise SystemExit("README.md has no results markers")
     head, rest = text.split(START)
     _, tail = rest.split(END)
-    README.write_text(f"{head}{START}\n{table(sys.argv[1])}\n{END}{tail}")
+    currents = ("Mismatch-free quiescent currents of both op-amps (mismatch bench, the same run), "
+                "the spread over the two sides and the two op-amps:")
+    README.write_text(f"{head}{START}\n{table(sys.argv[1])}\n\n{currents}\n\n{quiescent()}\n{END}{tail}")
