@@ -34,7 +34,16 @@ model of the op-amp is not built yet; both stand in `signoff/pending`.
 
 Figures per corner from the whole `signoff run`. Status is signoff's own word; a missed row is
 also listed in `signoff/pending` with its reason. The table is written by `doc/results.py`
-from that run's `spec/values.csv` and `spec/table.md`.
+from that run's `spec/values.csv` and `spec/table.md` (`PYTHONPATH=. python3 doc/results.py COMMIT`).
+
+Two benches show at every corner that no loop oscillates, because the function, AC and
+mismatch benches start from an operating point, where an unstable loop can rest. The
+cmstep bench dips vcm by 200 mV for 1 us, which drives both common-mode loops and the gate
+loops out of their small-signal range, and reads the output common mode over the last 1 us
+of 11 us at a step of 2 ns or less. The startup bench ramps the supply from 0 and reads the
+common mode, the gate levels and the differential output over its last 1 us, also at a step
+of 2 ns or less. The stability bench gives the margin of every loop at every crossing of
+|T| = 1 and the gain margin at every -180 degree crossing.
 
 <!-- results start -->
 Figures from `signoff run signoff/kokab.toml` on commit 0727df4, all from the schematic. A range is the spread over ramps or mismatch samples at that corner.
