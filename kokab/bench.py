@@ -1,10 +1,11 @@
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from kokab import biquad, ngspice, trim
+from kokab import biquad, im3, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("ota_core", "ota", "kokab")
@@ -37,8 +38,9 @@ xcbn bpn 0 cap_cmim w=14u l=14u
 
 DUT = "xdut vdd 0 inp inn lpp lpn bpp bpn vcm ib1 ib2 t3 t2 t1 t0 kokab\n"
 
-# Largest error of any output common mode or gate level at the operating point
-STATE_LIMIT = 0.03
+# Largest error of any output common mode or gate level at the operating point, from the
+# start-up rows, whose errors these are
+STATE_ROWS = {"cm": "startup_cm", "gn": "startup_gate", "gp": "startup_gate"}
 STATE = {
     "state_cm_a1": "(v(bpp) + v(bpn))/2 - v(vcm)",
     "state_cm_a2": "(v(lpp) + v(lpn))/2 - v(vcm)",
@@ -47,6 +49,20 @@ STATE = {
     "state_gn_a2": "(v(xdut.xa2.gnp) + v(xdut.xa2.gnn))/2 - v(xdut.xa2.vrefn)",
     "state_gp_a2": "(v(xdut.xa2.gpp) + v(xdut.xa2.gpn))/2 - v(xdut.xa2.vrefp)",
 }
+
+
+def state_limits():
+    """Volts allowed on each STATE entry, from the limits of its start-up row."""
+    if not ngspice.LIMITS.is_file():
+        raise ngspice.SimulationError(f"limits file {ngspice.LIMITS} is missing")
+    rows = {row["name"]: row for row in tomllib.loads(ngspice.LIMITS.read_text())["spec"]}
+    limits = {}
+    for name in STATE:
+        row = rows.get(STATE_ROWS[name.split("_")[1]])
+        if row is None or "max" not in row or row.get("unit") != "mV":
+            raise ngspice.SimulationError(f"no start-up row in mV gives the state limit of {name}")
+        limits[name] = row["max"] / 1000
+    return limits
 
 
 class Run:
@@ -94,7 +110,8 @@ def check_state(log, where):
     the state it reached is checked instead of the route it took.
     """
     found = ngspice.require(ngspice.values(log), STATE)
-    wrong = {name: value for name, value in found.items() if abs(value) > STATE_LIMIT}
+    limits = state_limits()
+    wrong = {name: value for name, value in found.items() if abs(value) > limits[name]}
     if wrong:
         listed = ", ".join(f"{name} {1000 * value:+.1f} mV" for name, value in wrong.items())
         raise ngspice.SimulationError(f"{where} settled out of regulation: {listed}")
@@ -148,6 +165,46 @@ def at_focus(freq, value, f=FOCUS):
     """Complex value at f by interpolation of real and imaginary parts on log frequency."""
     x = np.log(freq)
     return complex(np.interp(np.log(f), x, value.real), np.interp(np.log(f), x, value.imag))
+
+
+def tone_sources(amplitudes, tones):
+    """Two sine sources in series on each side of the input, in antiphase between the sides."""
+    (a_low, a_high), (f_low, f_high) = amplitudes, tones
+    return (f"vsp3 sp sp4 dc 0.6 sin(0.6 {a_low / 2:.6g} {f_low:g})\n"
+            f"vsp4 sp4 0 dc 0 sin(0 {a_high / 2:.6g} {f_high:g})\n"
+            f"vsn3 sn sn4 dc 0.6 sin(0.6 {-a_low / 2:.6g} {f_low:g})\n"
+            f"vsn4 sn4 0 dc 0 sin(0 {-a_high / 2:.6g} {f_high:g})\n")
+
+
+def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None):
+    """Tone levels and IM3 at LP, each tone level_vppd at LP, from a transient after settle.
+
+    probes maps a label to a voltage expression whose peak-to-peak over the record is
+    returned under "ripple".
+    """
+    probes = probes or {}
+
+    # Tone levels from the source to LP
+    freq, data = biquad_ac(run, code, [("hs", "v(lpp) - v(lpn)")], name="levels")
+    gains = [abs(at_focus(freq, data["hs"], f)) for f in tones]
+    amplitudes = [level_vppd / 2 / gain for gain in gains]
+
+    # Two-tone transient
+    stop = settle + record
+    saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()))
+    lets = "".join(f"let {label} = {expression}\n" for label, expression in probes.items())
+    vectors = " ".join(["lp"] + list(probes))
+    control = (f"save {saves}\ntran 0.5n {stop:g} 0 0.5n\n"
+               f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n")
+    body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
+    ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
+    time, traces = ngspice.read_wrdata(run.folder / "im3.txt", ["lp"] + list(probes))
+    t, v = im3.resample(time, traces["lp"], settle, stop, samples)
+    result = im3.two_tone(t, v, *tones)
+    window = time >= settle
+    result["ripple"] = {label: float(traces[label][window].max() - traces[label][window].min())
+                        for label in probes}
+    return result
 
 
 def report(figures):
