@@ -17,19 +17,18 @@ KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 # DEVICE SIZES
 # Per device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
 DEVICES = {
-    "m1": ("nmos", 40, 0.5, 8),     # input pair xm1a, xm1b
+    "m1": ("nmos", 80, 1, 16),      # input pair xm1a, xm1b
     "m4": ("nmos", 2, 0.13, 1),     # start-up pair xm4a, xm4b
+    "m5": ("nmos", 32, 0.3, 8),     # cascodes xm5a, xm5b
     "m2": ("nmos", 120, 1, 60),     # input tail
-    "m3": ("pmos", 52, 1, 26),      # active load xm3a, xm3b
+    "m3": ("pmos", 32, 0.5, 8),     # loads xm3a, xm3b
     "mf": ("nmos", 64, 0.5, 16),    # feedforward pair xff.xm4a, xff.xm4b
-    "m5": ("nmos", 240, 1, 120),    # feedforward tail
+    "mt": ("nmos", 240, 1, 120),    # feedforward tail
     "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
     "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
 }
-SENSE_RESISTOR = {"w": 0.5, "l": 23.115, "b": 7, "ps": 0.18}  # xr1a, xr1b; None once removed
-HOLD_CAPACITOR = {"w": 18, "l": 18}                             # xc1a, xc1b
-LOAD_GATE = "cmx"
-PORTS = "inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vdd vss".split()
+LOAD_GATE = "vload"
+PORTS = "inp inn ffp ffn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss".split()
 
 # PLACEMENT
 TAIL_ROW_FINGERS = 30   # longest tail row before it folds into another
@@ -39,13 +38,12 @@ WELL_SPACE = 2.5        # NMOS rows to the PMOS well
 TRUNK_WIDTH = 0.8
 RAIL_WIDTH = 2.0
 TRUNK_SPACE = 0.6
-LEFT = ["vss", "vtail", "tail", "tailff", "inp", "inn", "vcm", "gnp", "gnn", "gpp", "gpn"]
-RIGHT = ["vdd", "xp", "xn", LOAD_GATE, "outp", "outn"]
+LEFT = ["vss", "vtail", "tail", "tailff", "inp", "inn", "ffp", "ffn", "vcm", "gnp", "gnn", "gpp", "gpn"]
+RIGHT = ["vdd", "dp", "dn", "vcasc", "xp", "xn", LOAD_GATE, "outp", "outn"]
 
 # LAYERS
 ACTIV, GATPOLY, CONT, METAL1, PSD, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (19, 0), (10, 0)
-VIA2, METAL3, NWELL, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (31, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+VIA2, METAL3, NWELL = (29, 0), (30, 0), (31, 0)
 LABEL = {METAL3: (30, 25)}
 
 GRID = 0.005
@@ -149,17 +147,13 @@ def shapes(cell, layer):
 
 
 class Wiring:
-    """Metal2 straps and Metal4 lines that reach each net's Metal3 trunk."""
+    """Metal2 straps that reach each net's Metal3 trunk."""
 
     def __init__(self):
         self.straps = {}   # net: [(y0, y1, x_far)]
-        self.lines = {}
 
     def strap(self, net, y0, y1, x_far):
         self.straps.setdefault(net, []).append((y0, y1, x_far))
-
-    def line(self, net, y0, y1, x_far):
-        self.lines.setdefault(net, []).append((y0, y1, x_far))
 
 
 # ROWS
@@ -282,56 +276,6 @@ def shared_row(device, source, gate, drain_a, drain_b):
     return [(kind, width / fingers, length, [gate] * (2 * fingers), stripes)]
 
 
-# PASSIVES
-def passives(library, sheet, wiring, x0, y0):
-    """Hold capacitors in a column, sense resistors beside them. Each terminal reaches its
-    trunk on a Metal4 line."""
-    cap = pcell(library, "cmim", w=HOLD_CAPACITOR["w"], l=HOLD_CAPACITOR["l"])
-    plate = shapes(cap, METAL5)[0]
-    top = shapes(cap, TOPMETAL1)[0]
-    x = x0
-    if SENSE_RESISTOR:
-        resistor = pcell(library, "rppd", w=SENSE_RESISTOR["w"], l=SENSE_RESISTOR["l"],
-                         b=str(SENSE_RESISTOR["b"]), ps=SENSE_RESISTOR["ps"])
-        pins = shapes(resistor, (8, 2))
-        box = resistor.bounding_box()
-        terminals = []
-        for side in ("xp", "xn"):
-            rx, ry = x - box[0][0], y0 + 2.0 - box[0][1]
-            sheet.cell.add(gdstk.Reference(resistor, (rx, ry)))
-            for pin, net in zip(pins, (side, LOAD_GATE)):
-                a, b, c, d = pin[0] + rx, pin[1] + ry, pin[2] + rx, pin[3] + ry
-                xm, ym = (a + c) / 2, (b + d) / 2
-                sheet.box(VIA1, xm - 0.095, ym - 0.095, xm + 0.095, ym + 0.095)
-                sheet.box(METAL2, a, ym - 0.2, c, ym + 0.2)
-                sheet.box(VIA2, xm - 0.095, ym - 0.095, xm + 0.095, ym + 0.095)
-                terminals.append((net, xm, ym))
-            x += box[1][0] - box[0][0] + 1.5
-        # Each terminal drops on Metal3 to a Metal4 line of its own below the resistors.
-        for order, (net, xm, ym) in enumerate(terminals):
-            low = y0 - 1.5 - order * 1.0
-            sheet.box(METAL3, xm - 0.23, low - 0.2, xm + 0.23, ym + 0.2)
-            sheet.box(VIA3, xm - 0.095, low - 0.095, xm + 0.095, low + 0.095)
-            wiring.line(net, low - 0.2, low + 0.2, (xm - 0.23, xm + 0.23))
-    column = x + 3.0
-    for index, side in enumerate(("xp", "xn")):
-        cx, cy = column - plate[0], y0 + index * (plate[3] - plate[1] + 2.0) - plate[1]
-        sheet.cell.add(gdstk.Reference(cap, (cx, cy)))
-        # TOP PLATE
-        middle = cy + (top[1] + top[3]) / 2
-        tab = cx + plate[0] - 2.6
-        sheet.box(TOPMETAL1, tab, middle - 0.82, cx + top[0] + 1.0, middle + 0.82)
-        sheet.box(TOPVIA1, tab + 0.42, middle - 0.21, tab + 0.84, middle + 0.21)
-        sheet.box(METAL5, tab + 0.32, middle - 0.31, tab + 0.94, middle + 0.31)
-        sheet.cuts(VIA4, tab + 0.32, middle - 0.31, tab + 0.94, middle + 0.31, 0.19, 0.22, 0.06)
-        wiring.line(side, middle - 0.31, middle + 0.31, (tab + 0.32, tab + 0.94))
-        # BOTTOM PLATE
-        low = cy + plate[1]
-        sheet.box(METAL5, cx + plate[0] - 1.6, low, cx + plate[0] + 0.1, low + 1.0)
-        sheet.cuts(VIA4, cx + plate[0] - 1.6, low, cx + plate[0] - 0.4, low + 1.0, 0.19, 0.22, 0.06)
-        wiring.line(LOAD_GATE, low, low + 1.0, (cx + plate[0] - 1.6, cx + plate[0] - 0.4))
-
-
 def main():
     library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
     top = library.new_cell("ota_core")
@@ -339,11 +283,12 @@ def main():
 
     # ROWS, BOTTOM TO TOP
     groups = [
-        tail_rows("m5", "vss", "vtail", "tailff"),
-        pair_rows("mf", 2, "tailff", "inp", "inn", "outn", "outp"),
+        tail_rows("mt", "vss", "vtail", "tailff"),
+        pair_rows("mf", 2, "tailff", "ffp", "ffn", "outn", "outp"),
         tail_rows("m2", "vss", "vtail", "tail"),
-        pair_rows("m1", 2, "tail", "inp", "inn", "xp", "xn"),
-        shared_row("m4", "tail", "vcm", "xp", "xn"),
+        pair_rows("m1", 2, "tail", "inp", "inn", "dp", "dn"),
+        shared_row("m4", "tail", "vcm", "dp", "dn"),
+        tail_rows("m5", "dp", "vcasc", "xp") + tail_rows("m5", "dn", "vcasc", "xn"),
         pair_rows("mn", 1, "vss", "gnp", "gnn", "outp", "outn"),
         pair_rows("mp", 1, "vdd", "gpp", "gpn", "outp", "outn"),
         pair_rows("m3", 2, "vdd", LOAD_GATE, LOAD_GATE, "xp", "xn"),
@@ -376,17 +321,15 @@ def main():
         size = RAIL_WIDTH if net in ("vss", "vdd") else TRUNK_WIDTH
         trunks[net] = (x, x + size)
         x += size + TRUNK_SPACE
-    passives(library, sheet, wiring, x + 2.0, 0.0)
 
     for net, (a, c) in trunks.items():
-        straps, lines = wiring.straps.get(net, []), wiring.lines.get(net, [])
-        if not straps and not lines:
+        straps = wiring.straps.get(net, [])
+        if not straps:
             raise SystemExit(f"the trunk of {net} reaches nothing")
-        for layer, cut, found in ((METAL2, VIA2, straps), (METAL4, VIA3, lines)):
-            for y0, y1, (left, right) in found:
-                sheet.box(layer, min(a, left), y0, max(c, right), y1)
-                sheet.cuts(cut, a, y0, c, y1, 0.19, 0.22, 0.06)
-        ys = [value for y0, y1, _ in straps + lines for value in (y0, y1)]
+        for y0, y1, (left, right) in straps:
+            sheet.box(METAL2, min(a, left), y0, max(c, right), y1)
+            sheet.cuts(VIA2, a, y0, c, y1, 0.19, 0.22, 0.06)
+        ys = [value for y0, y1, _ in straps for value in (y0, y1)]
         sheet.box(METAL3, a, min(ys), c, max(ys))
         if net in PORTS:
             top.add(gdstk.Label(net, ((a + c) / 2, (min(ys) + max(ys)) / 2), layer=LABEL[METAL3][0], texttype=LABEL[METAL3][1]))
