@@ -17,13 +17,13 @@ KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 # DEVICE SIZES
 # Per device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
 DEVICES = {
-    "m1": ("nmos", 80, 1, 16),      # input pair xm1a, xm1b
+    "m1": ("nmos", 80, 1, 8),      # input pair xm1a, xm1b
     "m4": ("nmos", 2, 0.13, 1),     # start-up pair xm4a, xm4b
-    "m5": ("nmos", 32, 0.3, 8),     # cascodes xm5a, xm5b
-    "m2": ("nmos", 120, 1, 60),     # input tail
-    "m3": ("pmos", 32, 0.5, 8),     # loads xm3a, xm3b
-    "mf": ("nmos", 64, 0.5, 16),    # feedforward pair xff.xm4a, xff.xm4b
-    "mt": ("nmos", 240, 1, 120),    # feedforward tail
+    "m5": ("nmos", 32, 0.3, 4),     # cascodes xm5a, xm5b
+    "m2": ("nmos", 120, 1, 12),     # input tail
+    "m3": ("pmos", 32, 0.5, 4),     # loads xm3a, xm3b
+    "mf": ("nmos", 64, 0.5, 8),    # feedforward pair xff.xm4a, xff.xm4b
+    "mt": ("nmos", 240, 1, 24),    # feedforward tail
     "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
     "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
 }
