@@ -12,7 +12,7 @@ SWEEP = "ac dec 50 1k 1g"
 # instances keep the new net (net_instance, or net_first_second for a group), the rest of
 # the cell keeps the old one, and both become ports of the copy.
 CMFB_SPLITS = [(("xm6p", "xm6n"), "vcmfb")]
-OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp")]
+OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp"), ("xinputcm", "vload")]
 KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
 AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}
 
@@ -137,6 +137,7 @@ def loops():
         found[f"errp_alone_{amplifier}"] = {gatep: 1}
         found[f"err_inphase_{amplifier}"] = {gaten: 1, gatep: 1}
         found[f"err_antiphase_{amplifier}"] = {gaten: 1, gatep: -1}
+        found[f"stage1_cm_{amplifier}"] = {f"{amplifier}_vload": 1}
     return found
 
 

@@ -13,13 +13,6 @@ xm4 vcmfb d1 vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xm5 tail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1       ; 5 uA
 xcc vcmfb vdd cap_cmim w=26u l=26u                      ; 1 pF
 
-* FAST PATH
-* The source gates follow the output common mode through these capacitors above a few MHz,
-* where the amplifier has run out of gain. Without them the common-mode loop through the
-* class-AB pair and the input pair's tail oscillates near 20 MHz.
-xckp outp vcmfb cap_cmim w=26u l=26u                    ; 1 pF
-xckn outn vcmfb cap_cmim w=26u l=26u
-
 * OUTPUT-NODE SOURCES
 xm6p outp vcmfb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12  ; 300 uA, carries the feedforward current
 xm6n outn vcmfb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12

@@ -1,0 +1,25 @@
+.subckt ota_input_cm xp xn vrefn vrefp vload vcasc tail vbn vbp vdd vss
+* REFERENCE
+* The first stage's common mode sits at the linear mean of the two gate levels, so each shifter
+* leg carries half their difference and the controlled sources stay mid-range. A drain-coupled
+* pair on vrefn and vrefp would read the higher of the two.
+xr1 vrefn vmid vss rppd w=0.5u l=380u                ; 200 kOhm each, below 1 uA from the replicas
+xr2 vmid vrefp vss rppd w=0.5u l=380u
+xc1 vmid vss cap_cmim w=10u l=10u
+
+* AMPLIFIER
+xm1a sense xp common vss sg13_lv_nmos w=8u l=2u ng=2
+xm1b sense xn common vss sg13_lv_nmos w=8u l=2u ng=2
+xm2a vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
+xm2b vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
+xm3 sense sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1      ; the loads' density, so vload sits at their Vsg
+xm4 vload sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
+xm5 common vbn vss vss sg13_lv_nmos w=0.8u l=1u ng=1       ; 2 uA
+
+* CASCODE BIAS
+* The chain ends on the input pair's own tail, so the pair keeps 0.15 V of Vds whatever the
+* input common mode does. Its diode is one cascode finger at that finger's current.
+xm6 vcasc vbp vdd vdd sg13_lv_pmos w=7.5u l=1u ng=3      ; 18.75 uA
+xm7 vcasc vcasc shift vss sg13_lv_nmos w=4u l=0.3u ng=1
+xr3 shift tail vss rppd w=1u l=34u                       ; 9 kOhm
+.ends ota_input_cm
