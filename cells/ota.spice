@@ -1,5 +1,5 @@
 .subckt ota vdd vss inp inn outp outn vcm ibias
-xcore inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss ota_core
+xcore inp inn inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss ota_core
 xinputcm xp xn vrefn vrefp vload vcasc tail ibias vbp vdd vss ota_input_cm
 xhold xp xn vload vss ota_input_hold
 xshift xp xn gnp gnn gpp gpn vctln vctlp ibias vbp vdd vss ota_shift

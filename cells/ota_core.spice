@@ -1,6 +1,6 @@
-.subckt ota_core inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss
+.subckt ota_core inp inn ffp ffn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss
 xinput inp inn xp xn vcm vtail vload vcasc tail vdd vss ota_input
-xff inp inn outp outn vtail vss ota_ff
+xff ffp ffn outp outn vtail vss ota_ff
 xoutput outp outn gnp gnn gpp gpn vdd vss ota_output
 
 * WIRE LOADS

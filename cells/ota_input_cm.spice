@@ -8,13 +8,15 @@ xr2 vmid vrefp vss rppd w=0.5u l=380u
 xc1 vmid vss cap_cmim w=10u l=10u
 
 * AMPLIFIER
+* Its output current moves the loads' resistive mean by at most about 0.4 V, so in a large
+* common-mode step the loads stay diodes and the amplifier cannot rail them.
 xm1a sense xp common vss sg13_lv_nmos w=8u l=2u ng=2
 xm1b sense xn common vss sg13_lv_nmos w=8u l=2u ng=2
 xm2a vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
 xm2b vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
-xm3 sense sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1      ; the loads' density, so vload sits at their Vsg
+xm3 sense sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
 xm4 vload sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
-xm5 common vbn vss vss sg13_lv_nmos w=0.8u l=1u ng=1       ; 2 uA
+xm5 common vbn vss vss sg13_lv_nmos w=0.8u l=1u ng=1     ; 2 uA
 
 * CASCODE BIAS
 * The chain ends on the input pair's own tail, so the pair keeps 0.15 V of Vds whatever the
