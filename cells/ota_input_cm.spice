@@ -7,11 +7,19 @@ xr1 vrefn vmid vss rppd w=0.5u l=380u                ; 200 kOhm each, below 1 uA
 xr2 vmid vrefp vss rppd w=0.5u l=380u
 xc1 vmid vss cap_cmim w=10u l=10u
 
+* SENSE
+* A drain-coupled pair on xp and xn would read their mean high by the square of the signal
+* swing, and the two-tone beat would reach the loads, so the amplifier reads a linear mean.
+xr4 xp xmean vss rppd w=0.5u l=760u                  ; 400 kOhm
+xr5 xn xmean vss rppd w=0.5u l=760u
+xc2 xp xmean cap_cmim w=8u l=8u
+xc3 xn xmean cap_cmim w=8u l=8u
+
 * AMPLIFIER
 * Its output current moves the loads' resistive mean by at most about 0.4 V, so in a large
 * common-mode step the loads stay diodes and the amplifier cannot rail them.
-xm1a sense xp common vss sg13_lv_nmos w=8u l=2u ng=2
-xm1b sense xn common vss sg13_lv_nmos w=8u l=2u ng=2
+xm1a sense xmean common vss sg13_lv_nmos w=8u l=2u ng=2
+xm1b sense xmean common vss sg13_lv_nmos w=8u l=2u ng=2
 xm2a vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
 xm2b vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
 xm3 sense sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
