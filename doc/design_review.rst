@@ -2,7 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before design by reviewers who had only the requirements and the plan,
-and a second reading of the plan added three cases (D1 to D3). The table keeps each finding
+and a second reading of the plan added three cases (D1 to D3). The first transistor cut
+showed further cases (F1 to F3), and the changes proposed after it were reviewed in the same
+way (F8 onwards). The rows below with an F are the ones that concern the signal path and its
+common-mode loops. The table keeps each finding
 with its failing case, its severity, what we did and the test or run that covers it. Where no
 test or run exists yet, the table says so, and the item is on the pending list.
 
@@ -109,3 +112,75 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - crossings sweep (recorded in the sweeps note). It found IM3 of -53.2 dBc at ff, 85 C,
        1.08 V and -54.0 dBc with wcs passives, and 6.07 mW at ff, 85 C, 1.32 V with bcs
        passives. Both are on the pending list.
+   * - F1
+     - The output CMFB's fast path (1 pF from each output to the source gates) held \|T\| near
+       1 from a few MHz to tens of MHz. At slow_cold_lowrc the loop crossed three times, had
+       +16 dB at -180 degrees near 34 MHz, and a supply ramp or a vcm dip ended in a 6.2 MHz
+       rail-to-rail limit cycle.
+     - high
+     - The first stage holds its own common mode (loads on a resistive mean of xp and xn with
+       1.2 pF per side, 32/0.5 um loads), which keeps the input-pair tail path below unity,
+       and the fast path was removed. Three causes of a large-signal relaxation after a vcm
+       dip were removed as well (see the failure notes).
+     - pm_cmfb rows and the gain margin printed at every -180 degree crossing (stability
+       bench); cm_step_error and cm_step_ripple (common-mode step bench); startup rows at
+       slow_cold_lowrc.
+   * - F2
+     - The first stage's output common mode followed vdd - Vsg of its loads, so the NMOS gate
+       node's controlled sink carried 8.8 uA at slow_cold_lowrc and 46.7 uA at fast_cold of
+       its 0 to 50 uA range.
+     - high
+     - A first-stage common-mode amplifier moves the loads' resistive mean so that xp and xn
+       sit at the mean of vrefn and vrefp. Both controlled sources then carry 25 uA plus
+       (vrefp - vrefn)/(2 x 14 kOhm), 19 to 35 uA over the corners.
+     - Scratch operating points at every corner and at ff, 85 C, 1.08 V; the gate-loop
+       source currents printed by the mismatch bench. The mismatch bench was not rerun on
+       the new first stage.
+   * - F3
+     - At ff, 85 C, 1.08 V the output-node sources keep 6 mV of room at the two-tone peaks
+       and the feedforward pair is near triode at the 0.4 V trough; IM3 is -52.8 dBc there.
+     - medium-high
+     - Not fixed. The row runs into the gate-level state check at that crossing (gn 10.7 mV
+       above vrefn), so IM3 there was not measured on the new first stage.
+     - im3_fast_hot_low (pending).
+   * - F8
+     - Longer and wider input devices cannot give the 40 kOhm of first-stage output
+       resistance that 42 dB at 5 MHz needs.
+     - high
+     - NMOS cascodes on the input pair. Their gate comes from a chain that ends on the pair's
+       own tail, so the pair keeps about 0.15 V of Vds at every corner and input common mode.
+       The first stage's common mode stays at the mean of vrefn and vrefp (F2), not at the
+       0.75 V the review proposed, because the shifter legs would otherwise carry an extra
+       7 uA each and push the NMOS controlled sink to 42 uA at fast_cold. The cascodes still
+       keep 0.13 V or more of Vds at every corner and at ff, 85 C, 1.08 V.
+     - gain_a1 and gain_a2 (gain bench): 42.5 dB at tt, 38.7 dB at slow_hot, 43.8 dB at
+       slow_cold.
+   * - F9
+     - A drain-coupled reference pair on vrefn and vrefp reads the higher of the two, which
+       would put the NMOS controlled sink at 55 to 59 uA at ff, 85 C, 1.32 V.
+     - high
+     - The reference is a linear mean (2 x 200 kOhm rppd from vrefn to vrefp). The amplifier
+       also reads xp and xn through a resistive and capacitive mean, because a drain-coupled
+       pair on them let the 1 MHz beat of the two tones reach the load gates (IM3 at slow_hot
+       -50.8 dBc, against -57.2 dBc with the linear mean, scratch two-tone runs).
+     - Scratch operating points at every corner; im3 row.
+   * - F13
+     - The feedforward pair's room at the 0.4 V output trough cannot be won by sizing.
+     - medium-high
+     - AC-coupled feedforward gates (2.4 pF and 200 kOhm, gates at one Vgs plus 0.2 V) were
+       built and run but not kept. They cost 3.4 degrees of pm_a2 at fast_cold (38.8 against
+       42.2 degrees, scratch loop gains with the 120/1 um input pair), and their IM3 benefit
+       could not be measured because of the state check in F3. The feedforward gates are
+       ports of ota_core, so the coupling can be added in ota without touching the layout.
+     - pm_a2 (stability bench); im3_fast_hot_low (pending).
+   * - F16
+     - The first-stage common-mode loop shares xp and xn with both gate loops and needs its
+       own stability and start-up coverage.
+     - low
+     - The stability bench breaks the amplifier's output (loop stage1_cm) and prints its
+       margin. The loop crosses at 1.6 to 2.5 MHz with 97 to 103 degrees, not ten times above
+       the gate loops, because the fast common-mode hold is the loads' resistive mean with
+       its capacitors, which is not a loop. The amplifier only trims the DC level, and is kept
+       weak so that it cannot rail the loads in a large step.
+     - stability bench (stage1_cm figures, printed, no row); startup rows at
+       slow_cold_lowrc.

@@ -88,6 +88,69 @@ The input-referred noise at slow_hot was 101 uV against 60 uV (noise bench, comm
 A breakdown of the output noise (scratch .noise run, slow_hot) put A1's shifter current
 sources first, then A1's input pair and loads, then the biquad's resistors.
 
+Conditionally stable output CMFB
+--------------------------------
+
+The output common-mode loop of the first cut crossed \|T\| = 1 three times at slow_cold_lowrc,
+with \|T\| of +16 dB at -180 degrees near 34 MHz (stability bench, commit cdebbc5), and the
+common-mode step bench showed a sustained 6.2 MHz rail-to-rail limit cycle there (964 mV peak
+to peak). The 1 pF capacitors from each output to the source gates held \|T\| near 1 from a
+few MHz to tens of MHz. They were needed only because the first stage let the input-pair tail
+path through: the input common mode moves the tail current, the first-stage outputs follow,
+and the class-AB pair turns that into a large output common mode.
+
+With the first stage holding its own common mode (below), the fast path was removed. The
+CMFB now crosses once near 4 to 5 MHz with 62 to 81 degrees and a gain margin of 19 dB or
+more (stability bench, slow_cold_lowrc and fast_cold, commit b666b97).
+
+Common-mode oscillation near 50 MHz
+-----------------------------------
+
+A first-stage common-mode amplifier on the load gates with 0.3 to 0.6 pF from each output to
+those gates, and loads of 64/1 um, oscillated from its operating point at about 50 MHz,
+growing about five times a cycle (scratch transient of the biquad, slow_cold_lowrc, code 8).
+The loads' common-mode hold ran out near 50 MHz, where the tail path still had a loop gain of
+about one. Loads of 32/0.5 um and 1.2 pF per side raise the hold's transconductance about
+2.4 times, and a 20 mV dip of vcm then decays within 1 us at slow_cold_lowrc and fast_cold
+(scratch transients).
+
+The stability bench breaks the first-stage loop at the amplifier's output, not at the load
+gates. A break at the load gates also cuts the hold capacitors, and the circuit left behind
+then has the tail path as an unstable loop of its own, so that margin says nothing (it read
+-25 degrees on a circuit whose transient was stable).
+
+Common-mode relaxation after a step of vcm
+------------------------------------------
+
+With the circuit above stable in small signal, the 200 mV dip of vcm still started a 5 MHz
+rail-to-rail relaxation at tt and slow_cold_lowrc that outlived the dip (common-mode step
+bench, 1.02 V and 0.97 V peak to peak). Three causes were found in scratch transients:
+
+- The cascode gate was taken from a follower of vcm, so the dip pinched the cascodes and the
+  first-stage outputs rose. The cascode bias chain now ends on the pair's own tail.
+- The 12 uA common-mode amplifier slewed the load gates at about 4 V/us, so for about 100 ns
+  of each swing the loads could not follow the pair's current. The load gates now sit on a
+  resistive mean of xp and xn (2 x 400 kOhm), and the amplifier (2 uA) moves that mean by
+  0.4 V at most.
+- With the 40/0.5 um input pair the tail kept 13 mV above Vdsat at slow_cold_lowrc, and a
+  65 mV fall of the input common mode starved it. An 80/1 um pair lifts the tail node from
+  0.132 V to 0.168 V there.
+
+With all three the step settles at tt, fast_cold and slow_cold_lowrc (cm_step_error 1.6 to
+2.2 mV, cm_step_ripple below 1 uV, common-mode step bench, commit b666b97). After the return
+of vcm the outputs still swing to the rails for about 2 us at slow_cold_lowrc before they
+settle. The 120/1 um pair settles too, but costs 7 degrees of pm_a2 at fast_cold against the
+80/1 um pair (scratch loop gains, code 14: 42.2 against 48.8 degrees).
+
+First-stage output resistance
+-----------------------------
+
+The first cut's first stage had 7 to 10 kOhm of output resistance, set by the input pair's
+ro, and 32 to 37 dB of gain at 5 MHz. Longer and wider input devices alone cannot give the
+40 kOhm that 42 dB needs. NMOS cascodes (32/0.3 um) now sit on the input pair, with a gate
+bias that holds the pair at 0.15 V of Vds above its own tail node at every corner. The
+gain at 5 MHz at tt went from 36.7 to 43.4 dB (gain bench, tt).
+
 Open attempts
 -------------
 
@@ -112,11 +175,29 @@ Noise (60 uV at slow_hot):
    phase margins of 52/50 degrees at fast_cold. It has not been run at the other corners,
    through start-up or through mismatch, so it is not in the cells yet.
 
+3. Cascoded first stage with 80/1 um input devices and 32/0.5 um loads (commit b666b97):
+   75.4 uV at slow_hot (noise bench). A scratch .noise run with per-device summaries
+   (slow_hot, code 3) puts A1's loads first, at about 40 % of the output noise power and
+   most of it flicker, then A1's input pair at about 17 %. The shifter sources fell below
+   20 % together, because the cascodes raise the first-stage output resistance that their
+   noise current sees. The loads are short for the common-mode hold near 50 MHz (see
+   above), so a lower noise needs a load with little gm at low frequency and full gm near
+   50 MHz, such as a degenerated load with a bypassed source resistor. That was not tried.
+
 IM3 (-60 dBc, every corner):
 
 1. Gate loops slowed (see above): tt from -58.3 to -62.7 dBc. The full run on commit 665d69e
    gives -62.6 (tt), -58.4 (slow_hot), -61.6 (slow_cold), -61.0 (fast_cold) and -59.9 dBc
    (slow_cold_lowrc). slow_hot has the lowest op-amp gain at 5 MHz (34.5 dB).
+2. Cascoded first stage (commit b666b97): -50.8 dBc at slow_hot (im3 bench) against -58.4
+   before, although the gain at 5 MHz rose to 38.7 dB there. A scratch two-tone run with
+   probes showed the 1 MHz beat on the first stage's common mode at 1.66 mV, against
+   0.024 mV in the first cut. The common-mode amplifier's drain-coupled pair on xp and xn
+   rectified their 26 to 36 mV of tone swing. With the amplifier reading a resistive and
+   capacitive mean instead, the beat fell to 0.009 mV and IM3 to -57.2 dBc at slow_hot
+   (scratch two-tone run, commit ce240dc). The remaining product comes with a larger output
+   common mode at 6 to 8 MHz (0.5 to 1.0 mV against 0.2 to 0.4 mV), since the CMFB lost its
+   fast path.
 
 Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
 
@@ -129,15 +210,22 @@ Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
 3. The same amplifier at 1 uA: slow_cold and slow_hot met, slow_cold_lowrc at 550 mV with the
    100 ns ramp and a 'timestep too small' stop with the 10 us ramp (scratch start-up runs).
    Reverted to 2 uA.
+4. Cascoded first stage holding its own common mode, CMFB without its fast path (commit
+   b666b97): startup_cm 2.19 mV, startup_gate 3.32 mV and startup_differential below 1 uV
+   at slow_cold_lowrc with both ramps (start-up bench). The other corners were not rerun.
 
 The output common-mode loop broken at the CMFB source gates (stability bench,
-slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes 180 degrees near 34 MHz
-with |T| about 16 dB. The printed pm_cmfb margin takes the first crossing, so it does not
-describe that loop, and the loop with the CMFB broken may have right-half-plane poles. We take
-this as the likely cause of the relaxation above. A Nyquist count or a closed-loop
-common-mode step was not run.
+slow_cold_lowrc) crossed \|T\| = 1 three times, and its phase passed 180 degrees near 34 MHz
+with \|T\| about 16 dB. The relaxation was the aliased 6.2 MHz limit cycle of that loop, and
+attempt 4 removes it (see the notes on the CMFB above).
 
 Phase margin of A2 at fast_cold (45 degrees):
 
 1. No change tried yet. The full run on commit 665d69e gives 43.0 degrees; the code sweep
    (sweeps note) shows the margin falling with the code at fast_cold.
+2. The first stage's common-mode hold capacitors (1.2 pF from each of xp and xn to the load
+   gates) load xp and xn differentially as well, which pulls the main path down and the
+   feedforward zero with it. With the 80/1 um input pair, pm_a2 is 48.8 degrees at
+   fast_cold (stability bench, commit b666b97). The margin falls with the input pair's size
+   (scratch loop gains at fast_cold, code 14): 57.2 degrees at 40/0.5 um, 48.8 at 80/1 um,
+   44.2 at 120/0.5 um and 42.2 at 120/1 um.

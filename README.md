@@ -115,9 +115,17 @@ Cell `kokab`:
 | trim3 .. trim0 | in | static trim code, 0 or vdd, shared by all four banks |
 
 Cell `ota` (both op-amps): vdd, vss, inp, inn, outp, outn, vcm, ibias, as in the table
-above. Cell `ota_core` gained the ports vcm and vtail against the plan: the start-up pair
-beside the input pair is gated by vcm, and both tails take their gate from a reference that
-follows the input common mode (see `doc/failures.rst`).
+above. Cell `ota_core` holds only the signal path's transistors, so it has more ports than
+the plan gave it:
+
+| port | description |
+|---|---|
+| ffp, ffn | feedforward gates, tied to inp and inn in `ota` |
+| vcm | gate of the start-up pair beside the input pair |
+| vtail | gate of both tails, from a reference that follows the input common mode |
+| vload | gates of the first-stage loads, on the resistive mean of xp and xn (`ota_input_hold`) |
+| vcasc | gates of the input-pair cascodes (`ota_input_cm`) |
+| tail | the input pair's tail node, where the cascode bias chain ends |
 
 ## Documents
 
