@@ -77,6 +77,21 @@ def deck(run, name, sources, control):
     return run.deck(f"kokab {name}", body, control)
 
 
+def two_tone(run, name, mid, amplitudes):
+    (a_low, a_high), (f_low, f_high) = amplitudes, TONES
+    sources = (f"vxp sxp sxp4 dc {mid:.6f} sin({mid:.6f} {a_low / 2:.6g} {f_low:g})\n"
+               f"vxp4 sxp4 0 dc 0 sin(0 {a_high / 2:.6g} {f_high:g})\n"
+               f"vxn sxn sxn4 dc {mid:.6f} sin({mid:.6f} {-a_low / 2:.6g} {f_low:g})\n"
+               f"vxn4 sxn4 0 dc 0 sin(0 {-a_high / 2:.6g} {f_high:g})\n")
+    stop = SETTLE + RECORD
+    control = (f"save v(outp) v(outn)\ntran 0.5n {stop:g} 0 0.5n\n"
+               f"let out = v(outp) - v(outn)\nwrdata {name}.txt out\n")
+    ngspice.run(deck(run, name, sources, control), run.folder, name, outputs=[f"{name}.txt"])
+    time, traces = ngspice.read_wrdata(run.folder / f"{name}.txt", ["out"])
+    t, v = im3.resample(time, traces["out"], SETTLE, stop, SAMPLES)
+    return im3.two_tone(t, v, *TONES)
+
+
 def measure(run):
     # Gate levels, for the first stage's common mode
     control = ("op\nlet mid = (v(xdut.vrefn) + v(xdut.vrefp))/2\necho \"mid = $&mid\"\n")
@@ -92,26 +107,19 @@ def measure(run):
     freq, data = ngspice.read_wrdata(run.folder / "gain.txt", ["h"])
     amplitudes = [LEVEL_VPPD / 2 / abs(bench.at_focus(freq, data["h"], f)) for f in TONES]
 
-    # Two tones at x
-    (a_low, a_high), (f_low, f_high) = amplitudes, TONES
-    sources = (f"vxp sxp sxp4 dc {mid:.6f} sin({mid:.6f} {a_low / 2:.6g} {f_low:g})\n"
-               f"vxp4 sxp4 0 dc 0 sin(0 {a_high / 2:.6g} {f_high:g})\n"
-               f"vxn sxn sxn4 dc {mid:.6f} sin({mid:.6f} {-a_low / 2:.6g} {f_low:g})\n"
-               f"vxn4 sxn4 0 dc 0 sin(0 {-a_high / 2:.6g} {f_high:g})\n")
-    stop = SETTLE + RECORD
-    control = (f"save v(outp) v(outn)\ntran 0.5n {stop:g} 0 0.5n\n"
-               "let out = v(outp) - v(outn)\nwrdata tones.txt out\n")
-    ngspice.run(deck(run, "tones", sources, control), run.folder, "tones", outputs=["tones.txt"])
-    time, traces = ngspice.read_wrdata(run.folder / "tones.txt", ["out"])
-    t, v = im3.resample(time, traces["out"], SETTLE, stop, SAMPLES)
-    result = im3.two_tone(t, v, *TONES)
+    # Two tones at x, then again with the drive scaled by the levels the first run gave
+    for attempt in ("tones", "tones_corrected"):
+        result = two_tone(run, attempt, mid, amplitudes)
+        levels = (result["tone1_vpp"], result["tone2_vpp"])
+        amplitudes = [a * LEVEL_VPPD / level for a, level in zip(amplitudes, levels)]
+    a_low, a_high = (a * level / LEVEL_VPPD for a, level in zip(amplitudes, levels))
     return {
         "im3_dbc": result["im3_dbc"],
         "tone_min_vppd": min(result["tone1_vpp"], result["tone2_vpp"]),
         "tone_max_vppd": max(result["tone1_vpp"], result["tone2_vpp"]),
         "x_mid_v": mid,
-        "drive_low_mvppd": 1000 * a_low,
-        "drive_high_mvppd": 1000 * a_high,
+        "drive_low_mvppd": 2000 * a_low,
+        "drive_high_mvppd": 2000 * a_high,
     }
 
 

@@ -12,6 +12,8 @@ SWEEP = "ac dec 50 1k 1g"
 # instances keep the new net (net_instance, or net_first_second for a group), the rest of
 # the cell keeps the old one, and both become ports of the copy.
 CMFB_SPLITS = [(("xm6p", "xm6n"), "vcmfb")]
+# The first-stage loop is cut at its amplifier's output. The loads' resistive mean and its
+# capacitors stay closed, since cutting them leaves the input-pair tail path unstable alone.
 OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp"), ("xinputcm", "vload")]
 KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
 AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}

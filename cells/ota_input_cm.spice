@@ -17,9 +17,12 @@ xc3 xn xmean cap_cmim w=8u l=8u
 
 * AMPLIFIER
 * Its output current moves the loads' resistive mean by at most about 0.4 V, so in a large
-* common-mode step the loads stay diodes and the amplifier cannot rail them.
-xm1a sense xmean common vss sg13_lv_nmos w=8u l=2u ng=2
-xm1b sense xmean common vss sg13_lv_nmos w=8u l=2u ng=2
+* common-mode step the loads stay diodes and the amplifier cannot rail them. The sensing side
+* has three fingers against two, which sets xp and xn 10 to 17 mV below the reference. That
+* takes about 1 uA off the NMOS controlled sinks, whose error amplifier runs short of output
+* range at the hot corners.
+xm1a sense xmean common vss sg13_lv_nmos w=12u l=2u ng=3
+xm1b sense xmean common vss sg13_lv_nmos w=12u l=2u ng=3
 xm2a vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
 xm2b vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
 xm3 sense sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1

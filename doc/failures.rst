@@ -62,6 +62,15 @@ and 8.3 mV (fast_cold) of gate-level error against the start-up row's 10 mV (scr
 operating points). A weaker controlled sink (2/4 um) lifts vctln near the mirror's diode
 voltage, and the largest error over the four corners run is now 7.0 mV (slow_hot).
 
+With the first stage's common mode at the mean of vrefn and vrefp, each controlled sink
+carries 19 to 35 uA instead of 9 to 47 uA, and at the hot corners vctln rises to 0.83 to
+0.93 V of a 1.08 V supply. The error grows to 10.3 mV at slow_hot and 10.7 to 10.8 mV at
+ff, 85 C, 1.08 V with xp and xn exactly at the mean (scratch operating points). The first
+stage's amplifier leaves them 12 to 26 mV below the mean at those corners, which brings
+slow_hot back to 9.5 mV, but ff, 85 C, 1.08 V still fails the benches' state check, so
+im3_fast_hot_low was not measured. The error amplifier's output range is the remaining
+fix.
+
 Operating point at slow_cold_lowrc
 ----------------------------------
 
@@ -197,7 +206,11 @@ IM3 (-60 dBc, every corner):
    capacitive mean instead, the beat fell to 0.009 mV and IM3 to -57.2 dBc at slow_hot
    (scratch two-tone run, commit ce240dc). The remaining product comes with a larger output
    common mode at 6 to 8 MHz (0.5 to 1.0 mV against 0.2 to 0.4 mV), since the CMFB lost its
-   fast path.
+   fast path, and with the gate levels' 1 MHz ripple of the first cut (0.41 mV on gn,
+   0.18 mV on gp). The full set of corners (im3 bench, commit ce240dc): -65.5 dBc at tt,
+   -57.2 dBc at slow_hot.
+3. Output-node sources four times wider (240/0.5 um), for room at the tone peaks: -57.4 dBc
+   at slow_hot (scratch two-tone run). Not kept, since it moves the figure by 0.2 dB.
 
 Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
 
