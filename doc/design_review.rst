@@ -131,8 +131,10 @@ test or run exists yet, the table says so, and the item is on the pending list.
        its 0 to 50 uA range.
      - high
      - A first-stage common-mode amplifier moves the loads' resistive mean so that xp and xn
-       sit at the mean of vrefn and vrefp. Both controlled sources then carry 25 uA plus
-       (vrefp - vrefn)/(2 x 14 kOhm), 19 to 35 uA over the corners.
+       sit at the mean of vrefn and vrefp, less 5 to 40 mV (the amplifier's finite gain and a
+       deliberate offset for the NMOS gate loop's range). Both controlled sources then carry
+       about 25 uA plus (vrefp - vrefn)/(2 x 14 kOhm), 19 to 35 uA over the corners, and the
+       NMOS ones 1 to 3 uA less.
      - Scratch operating points at every corner and at ff, 85 C, 1.08 V; the gate-loop
        source currents printed by the mismatch bench. The mismatch bench was not rerun on
        the new first stage.
@@ -140,8 +142,9 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - At ff, 85 C, 1.08 V the output-node sources keep 6 mV of room at the two-tone peaks
        and the feedforward pair is near triode at the 0.4 V trough; IM3 is -52.8 dBc there.
      - medium-high
-     - Not fixed. The row runs into the gate-level state check at that crossing (gn 10.7 mV
-       above vrefn), so IM3 there was not measured on the new first stage.
+     - Not fixed. With the cascoded first stage the figure is -44.9 dBc, since the first
+       stage has only 0.25 V from its tail to its outputs there. Widening the output-node
+       sources or restoring the CMFB fast path did not move it (failure notes).
      - im3_fast_hot_low (pending).
    * - F8
      - Longer and wider input devices cannot give the 40 kOhm of first-stage output
@@ -169,8 +172,8 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - medium-high
      - AC-coupled feedforward gates (2.4 pF and 200 kOhm, gates at one Vgs plus 0.2 V) were
        built and run but not kept. They cost 3.4 degrees of pm_a2 at fast_cold (38.8 against
-       42.2 degrees, scratch loop gains with the 120/1 um input pair), and their IM3 benefit
-       could not be measured because of the state check in F3. The feedforward gates are
+       42.2 degrees, scratch loop gains with the 120/1 um input pair), and at ff, 85 C,
+       1.08 V the first stage, not the feedforward pair, now sets IM3 (F3). The feedforward gates are
        ports of ota_core, so the coupling can be added in ota without touching the layout.
      - pm_a2 (stability bench); im3_fast_hot_low (pending).
    * - F16

@@ -66,10 +66,13 @@ With the first stage's common mode at the mean of vrefn and vrefp, each controll
 carries 19 to 35 uA instead of 9 to 47 uA, and at the hot corners vctln rises to 0.83 to
 0.93 V of a 1.08 V supply. The error grows to 10.3 mV at slow_hot and 10.7 to 10.8 mV at
 ff, 85 C, 1.08 V with xp and xn exactly at the mean (scratch operating points). The first
-stage's amplifier leaves them 12 to 26 mV below the mean at those corners, which brings
-slow_hot back to 9.5 mV, but ff, 85 C, 1.08 V still fails the benches' state check, so
-im3_fast_hot_low was not measured. The error amplifier's output range is the remaining
-fix.
+stage's amplifier left them 12 to 26 mV below the mean at those corners, which brought
+slow_hot back to 9.5 mV, but ff, 85 C, 1.08 V still failed the benches' state check
+(startup_gate_fast_hot_low 10.8 mV, start-up bench, commit ce240dc). The amplifier's
+sensing side now has three fingers against two, which lowers xp and xn by another 10 to
+17 mV. The errors are then 9.5 mV at ff, 85 C, 1.08 V and 9.1 mV at slow_hot (scratch
+operating points), within the row but with little margin. A wider output range of the
+NMOS error amplifier is the proper fix.
 
 Operating point at slow_cold_lowrc
 ----------------------------------
@@ -211,6 +214,23 @@ IM3 (-60 dBc, every corner):
    -57.2 dBc at slow_hot.
 3. Output-node sources four times wider (240/0.5 um), for room at the tone peaks: -57.4 dBc
    at slow_hot (scratch two-tone run). Not kept, since it moves the figure by 0.2 dB.
+4. The CMFB's 0.3 pF fast path put back: -57.2 dBc at slow_hot (scratch two-tone run), no
+   change. Not kept.
+5. First-stage common mode 10 to 17 mV lower for the NMOS gate loop (commit fa4bafc):
+   -55.9 dBc at slow_hot (im3 bench), 1.3 dB worse, kept because it holds
+   startup_gate_fast_hot_low at 9.5 mV. The other corners on commit ce240dc: -65.5 (tt),
+   -66.0 (slow_cold), -66.4 (fast_cold) and -63.7 dBc (slow_cold_lowrc), all met.
+
+IM3 at ff, 85 C, 1.08 V (im3_fast_hot_low, -60 dBc):
+
+1. Cascoded first stage: -44.9 dBc (im3 bench, commit fa4bafc) and -46.4 dBc without the
+   offset of attempt 5 above (scratch two-tone run), against -53.2 dBc for the first cut on
+   the same deck. There the first stage has only 0.25 V from its tail (0.285 V) to its
+   outputs (0.53 V) for the input pair and the cascodes. Moving 20 mV from the input pair
+   to the cascodes (9 kOhm to 6 kOhm in the bias chain) gave -45.1 dBc, and the first
+   cut's CMFB with its fast path gave -44.8 dBc (scratch two-tone runs), so neither device
+   alone limits it. A higher first-stage common mode there needs the NMOS error amplifier's
+   wider output range first.
 
 Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
 
