@@ -266,3 +266,12 @@ Gate-level error budget
    deviation over 100 samples is 18.0 % (iq_spread, slow_cold). The replicas are 1.0 um2
    (NMOS) and 1.6 um2 (PMOS), not the 15 um2 of the budget, which is why the 10 % stretch
    row is missed.
+
+First stage
+   The built first stage differs from the device table above. The input pair is 80/1 um at
+   150 uA per device, with NMOS cascodes of 32/0.3 um and PMOS loads of 32/0.5 um, because
+   the tail needs room at slow_cold and the loads a strong common-mode hold (see the failure
+   notes). The cascode bias keeps the pair at about 0.15 V of Vds over its tail node, which
+   sits at 0.17 V (slow_cold) to 0.29 V (ff, 85 C, 1.08 V). The gain at 5 MHz is 38.7 dB
+   at slow_hot, 42.5 dB at tt, 42.9 to 43.8 dB at the cold slow corners and 45.7 dB at
+   fast_cold (gain bench, commit ce240dc).
