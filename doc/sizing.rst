@@ -274,4 +274,4 @@ First stage
    notes). The cascode bias keeps the pair at about 0.15 V of Vds over its tail node, which
    sits at 0.17 V (slow_cold) to 0.29 V (ff, 85 C, 1.08 V). The gain at 5 MHz is 38.7 dB
    at slow_hot, 42.5 dB at tt, 42.9 to 43.8 dB at the cold slow corners and 45.7 dB at
-   fast_cold (gain bench, commit ce240dc).
+   fast_cold (gain bench, commits b666b97 and ce240dc).
