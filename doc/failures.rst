@@ -188,7 +188,7 @@ Noise (60 uV at slow_hot):
    through start-up or through mismatch, so it is not in the cells yet.
 
 3. Cascoded first stage with 80/1 um input devices and 32/0.5 um loads (commit b666b97):
-   75.4 uV at slow_hot (noise bench). A scratch .noise run with per-device summaries
+   75.4 uV at slow_hot (noise bench), 75.7 uV on commit fa4bafc. A scratch .noise run with per-device summaries
    (slow_hot, code 3) puts A1's loads first, at about 40 % of the output noise power and
    most of it flicker, then A1's input pair at about 17 %. The shifter sources fell below
    20 % together, because the cascodes raise the first-stage output resistance that their
