@@ -181,7 +181,7 @@ test or run exists yet, the table says so, and the item is on the pending list.
        own stability and start-up coverage.
      - low
      - The stability bench breaks the amplifier's output (loop stage1_cm) and prints its
-       margin. The loop crosses at 1.6 to 2.5 MHz with 97 to 103 degrees, not ten times above
+       margin. The loop crosses at 1.0 to 2.1 MHz with 83 to 94 degrees, not ten times above
        the gate loops, because the fast common-mode hold is the loads' resistive mean with
        its capacitors, which is not a loop. The amplifier only trims the DC level, and is kept
        weak so that it cannot rail the loads in a large step.

@@ -112,8 +112,8 @@ path through: the input common mode moves the tail current, the first-stage outp
 and the class-AB pair turns that into a large output common mode.
 
 With the first stage holding its own common mode (below), the fast path was removed. The
-CMFB now crosses once near 4 to 5 MHz with 62 to 81 degrees and a gain margin of 19 dB or
-more (stability bench, slow_cold_lowrc and fast_cold, commit b666b97).
+CMFB now crosses once at 3.6 to 4.8 MHz with 65 to 83 degrees and a gain margin of 23 dB or
+more at all five corners (stability bench, commits ce240dc and fa4bafc).
 
 Common-mode oscillation near 50 MHz
 -----------------------------------
