@@ -12,7 +12,7 @@ SWEEP = "ac dec 50 1k 1g"
 # instances keep the new net (net_instance, or net_first_second for a group), the rest of
 # the cell keeps the old one, and both become ports of the copy.
 CMFB_SPLITS = [(("xm6p", "xm6n"), "vcmfb")]
-OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp")]
+OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp"), ("xrefn", "vrefn"), ("xrefp", "vrefp")]
 KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
 AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}
 
@@ -137,6 +137,8 @@ def loops():
         found[f"errp_alone_{amplifier}"] = {gatep: 1}
         found[f"err_inphase_{amplifier}"] = {gaten: 1, gatep: 1}
         found[f"err_antiphase_{amplifier}"] = {gaten: 1, gatep: -1}
+        found[f"refn_{amplifier}"] = {f"{amplifier}_vrefn": 1}
+        found[f"refp_{amplifier}"] = {f"{amplifier}_vrefp": 1}
     return found
 
 
@@ -167,7 +169,12 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
     # are built afterwards by superposition rather than run one by one.
     columns = [label for site in probe_sites for label in (f"v_{site}", f"i_{site}")]
     vectors = " ".join(f"v({x}) i(vprobe_{site})" for site, (x, _) in probe_sites.items())
-    control, outputs, previous = ["op", bench.state_lines().rstrip()], [], None
+    # A split net leaves the cell as a port, so the state reads it by its name at the top
+    state = bench.state_lines()
+    for instance, _, _ in AMPLIFIERS.values():
+        for _, net in OTA_SPLITS:
+            state = state.replace(f"v(xdut.{instance}.{net})", f"v({instance}_{net})")
+    control, outputs, previous = ["op", state.rstrip()], [], None
     for site in probe_sites:
         for kind in ("v", "i"):
             source = f"{kind}probe_{site}"

@@ -1,4 +1,4 @@
-.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp vdd vss
+.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp rdn rdp vdd vss
 * NMOS REFERENCE
 xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=4     ; reference diode of the NMOS mirrors, 2.5 uA/um
 
@@ -16,11 +16,12 @@ xm5b vtail inn tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 xm5c vtail vcm tref vss sg13_lv_nmos w=0.5u l=0.5u ng=1  ; one tenth of the reference at balance
 xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at the tail's drain voltage
 
-* OUTPUT NMOS REPLICA
-xm7 vrefn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16     ; 80 uA, Iq/3
-xm8 vrefn vrefn vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; output fingers, as large as power allows for matching
-
-* OUTPUT PMOS REPLICA
-xm9 vrefp ibias vss vss sg13_lv_nmos w=24u l=1u ng=12    ; 60 uA, Iq/4
-xm10 vrefp vrefp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; output fingers
+* OUTPUT REPLICAS
+* Each replica's gate is set by ota_refamp so that its drain sits at vcm, where the output
+* devices' drains sit. A diode-connected replica would sit at its own Vgs and miss the output
+* current by up to 25 % across the corners.
+xm7 rdn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16       ; 80 uA, Iq/3
+xm8 rdn vrefn vss vss sg13_lv_nmos w=8u l=0.13u ng=4     ; output fingers, as large as power allows for matching
+xm9 rdp ibias vss vss sg13_lv_nmos w=24u l=1u ng=12     ; 60 uA, Iq/4
+xm10 rdp vrefp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4   ; output fingers
 .ends ota_bias

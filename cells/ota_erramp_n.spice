@@ -1,19 +1,24 @@
-.subckt ota_erramp_n gnp gnn vrefn vctln vbn vdd vss
+.subckt ota_erramp_n gnp gnn vrefn vctln vdd vss
 * AVERAGING PAIR AND REFERENCE
-xm1a avg gnp tail vss sg13_lv_nmos w=8u l=4u ng=1     ; 32 um2 each for gate-level error
-xm1b avg gnn tail vss sg13_lv_nmos w=8u l=4u ng=1
-xm2 vctln vrefn tail vss sg13_lv_nmos w=8u l=4u ng=1  ; as the pair, so the two sides match at balance
-xm2b vctln vrefn tail vss sg13_lv_nmos w=8u l=4u ng=1
+* Each device has its own source resistor to vss, so the averaging side reads the true mean of
+* gnp and gnn at full swing. A common source would read it high by about v^2/(2 n Vt), several
+* mV, and move the gate levels at the beat of two close tones.
+xm1a avg gnp s1a vss sg13_lv_nmos w=8u l=4u ng=1      ; 32 um2 each for gate-level error
+xm1b avg gnn s1b vss sg13_lv_nmos w=8u l=4u ng=1
+xm2a vctln vrefn s2a vss sg13_lv_nmos w=8u l=4u ng=1
+xm2b vctln vrefn s2b vss sg13_lv_nmos w=8u l=4u ng=1
+
+* DEGENERATION
+xr1a s1a vss vss rppd w=0.5u l=240u                     ; 125 kOhm, about 2 uA with gm R near 5
+xr1b s1b vss vss rppd w=0.5u l=240u
+xr2a s2a vss vss rppd w=0.5u l=240u
+xr2b s2b vss vss rppd w=0.5u l=240u
 
 * MIRROR LOAD
-xm3 avg avg vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-xm4 vctln avg vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-
-* TAIL
-xm5 tail vbn vss vss sg13_lv_nmos w=1u l=1u ng=1       ; 2.5 uA, low gm for a slow loop
+* The diode has the W/L and length of the controlled sources that vctln drives.
+xm3 avg avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xm4 vctln avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * COMPENSATION
-xcc vctln vss cap_cmim w=89u l=89u                      ; 12 pF, crossover near 0.7 MHz
-* The loop must stay well below the 1 MHz beat of the two-tone test, because a gate level that
-* follows the envelope moves the output current and adds IM3 at f0.
+xcc vctln vdd cap_cmim w=26u l=26u                      ; 1 pF beside the controlled sources' gates
 .ends ota_erramp_n

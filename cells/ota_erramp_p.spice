@@ -1,17 +1,23 @@
-.subckt ota_erramp_p gpp gpn vrefp vctlp vbp vdd vss
+.subckt ota_erramp_p gpp gpn vrefp vctlp vdd vss
 * AVERAGING PAIR AND REFERENCE
-xm1a avg gpp tail vdd sg13_lv_pmos w=8u l=4u ng=1     ; 32 um2 each for gate-level error
-xm1b avg gpn tail vdd sg13_lv_pmos w=8u l=4u ng=1
-xm2 vctlp vrefp tail vdd sg13_lv_pmos w=8u l=4u ng=1
-xm2b vctlp vrefp tail vdd sg13_lv_pmos w=8u l=4u ng=1
+* NMOS input, because gpp and gpn sit 0.46 V or more above vss at every corner while a PMOS
+* pair's tail would be left in triode. Source resistors as in ota_erramp_n.
+xm1a avg gpp s1a vss sg13_lv_nmos w=4u l=4u ng=1      ; 16 um2 each; the density lifts Vgs for headroom at ff, 85 C
+xm1b avg gpn s1b vss sg13_lv_nmos w=4u l=4u ng=1
+xm2a vctlp vrefp s2a vss sg13_lv_nmos w=4u l=4u ng=1
+xm2b vctlp vrefp s2b vss sg13_lv_nmos w=4u l=4u ng=1
+
+* DEGENERATION
+xr1a s1a vss vss rppd w=0.5u l=240u                     ; 125 kOhm, 1 to 6 uA as gp moves with the corner
+xr1b s1b vss vss rppd w=0.5u l=240u
+xr2a s2a vss vss rppd w=0.5u l=240u
+xr2b s2b vss vss rppd w=0.5u l=240u
 
 * MIRROR LOAD
-xm3 avg avg vss vss sg13_lv_nmos w=2u l=4u ng=1
-xm4 vctlp avg vss vss sg13_lv_nmos w=2u l=4u ng=1
-
-* TAIL
-xm5 tail vbp vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1     ; 2 uA, low gm for a slow loop, enough slew to start
+* The diode has the W/L and length of the controlled sources that vctlp drives.
+xm3 avg avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xm4 vctlp avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * COMPENSATION
-xcc vctlp vdd cap_cmim w=115u l=115u                    ; 20 pF, crossover about ten times below the NMOS loop
+xcc vctlp vdd cap_cmim w=26u l=26u                      ; 1 pF beside the controlled sources' gates
 .ends ota_erramp_p

@@ -1,0 +1,168 @@
+"""Vds - Vdsat of every MOS device of one op-amp (A1) at its operating point and at the two-tone
+peak and trough of the IM3 run, written to doc/headroom.rst.
+
+    PYTHONPATH=. python3 doc/headroom.py [--op] [CORNER ...]
+
+The default corners are slow_hot and ff, 85 C, 1.08 V with bcs passives.
+"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kokab import bench, ngspice
+from sweeps.environment import prepare
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "doc" / "headroom.rst"
+AMPLIFIER = "xa1"
+OUTPUTS = ("bpp", "bpn")
+TONES = (3e6, 4e6)         # the im3 bench's tones and level
+LEVEL_VPPD = 0.4
+CODE = 8
+SETTLE = 6e-6
+RECORD = 1e-6              # one period of the 1 MHz common frequency
+STEP = 0.5e-9
+MARGIN = 0.05              # devices below this are listed
+
+# fast_cold moved to 85 C and 1.08 V, as the rows of our own at that crossing
+EXTRA = {"fast_hot_low_bcs": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"}}
+DEFAULT = ("slow_hot", "fast_hot_low_bcs")
+DEVICE = re.compile(r"^(x\S+)\s.*\s(sg13_lv_[np]mos)\b", re.IGNORECASE)
+INSTANCE = re.compile(r"^(x\S+)\s(?:.*\s)?(\w+)\s*$")
+
+
+# DEVICE LIST
+def definitions():
+    """Text of every subcircuit in cells/, by name."""
+    found = {}
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        for block in re.findall(r"^\.subckt (\S+) .*?^\.ends\b", path.read_text(), re.M | re.S | re.I):
+            found[block.lower()] = None
+        for match in re.finditer(r"^\.subckt (\S+) (.*?)^\.ends\b", path.read_text(), re.M | re.S | re.I):
+            found[match.group(1).lower()] = match.group(2)
+    return found
+
+
+def devices(cell, prefix, cells):
+    """(path, kind) of every MOS device below cell, the path as ngspice names the instance."""
+    found = []
+    for line in cells[cell].splitlines():
+        code = re.split(r"\s[;$]", line.strip(), maxsplit=1)[0]
+        mos = DEVICE.match(code)
+        if mos:
+            found.append((f"{prefix}.{mos.group(1).lower()}", mos.group(2).lower()))
+            continue
+        child = INSTANCE.match(code)
+        if child and child.group(2).lower() in cells:
+            found += devices(child.group(2).lower(), f"{prefix}.{child.group(1).lower()}", cells)
+    return found
+
+
+def vector(path, kind, quantity):
+    return f"@n.{path}.n{kind}[{quantity}]"
+
+
+# RUNS
+def op_figures(run, mos):
+    quantities = [vector(path, kind, name) for path, kind in mos for name in ("vds", "vdss", "ids")]
+    lets = "".join(f"let q{index} = {expression}\necho \"q{index} = $&q{index}\"\n"
+                   for index, expression in enumerate(quantities))
+    control = "op\n" + bench.state_lines() + lets
+    body = bench.SURROUNDINGS + bench.ac_source() + bench.trim_sources(CODE) + bench.DUT
+    log = ngspice.run(run.deck("kokab headroom op", body, control), run.folder, "headroom_op",
+                      transient_op=True)
+    values = ngspice.values(log)
+    state = {name: values[name] for name in bench.STATE}
+    table = np.array([values[f"q{index}"] for index in range(len(quantities))]).reshape(-1, 3)
+    return table, state
+
+
+def tone_figures(run, mos):
+    """Vds, Vdsat and Id of every device at the peak and the trough of v(bpp) - v(bpn)."""
+    freq, data = bench.biquad_ac(run, CODE, [("hs", "v(lpp) - v(lpn)")], name="headroom_levels")
+    amplitudes = [LEVEL_VPPD / 2 / abs(bench.at_focus(freq, data["hs"], f)) for f in TONES]
+    stop = SETTLE + RECORD
+    quantities = [vector(path, kind, name) for path, kind in mos for name in ("vds", "vdss", "ids")]
+    lets = "".join(f"let q{index} = {expression}\n" for index, expression in enumerate(quantities))
+    names = " ".join(f"q{index}" for index in range(len(quantities)))
+    control = (f"save v({OUTPUTS[0]}) v({OUTPUTS[1]}) {' '.join(quantities)}\n"
+               f"tran {STEP:g} {stop:g} {SETTLE:g} {STEP:g}\n"
+               f"let out = v({OUTPUTS[0]}) - v({OUTPUTS[1]})\n{lets}wrdata headroom_tran.txt out {names}\n")
+    body = bench.SURROUNDINGS + bench.tone_sources(amplitudes, TONES) + bench.trim_sources(CODE) + bench.DUT
+    ngspice.run(run.deck("kokab headroom tones", body, control), run.folder, "headroom_tran",
+                outputs=["headroom_tran.txt"])
+    columns = ["out"] + [f"q{index}" for index in range(len(quantities))]
+    time, traces = ngspice.read_wrdata(run.folder / "headroom_tran.txt", columns)
+    out = traces["out"]
+    found = {}
+    for label, index in (("peak", int(np.argmax(out))), ("trough", int(np.argmin(out)))):
+        row = np.array([traces[f"q{k}"][index] for k in range(len(quantities))]).reshape(-1, 3)
+        found[label] = (row, float(out[index]))
+    return found
+
+
+# TABLE
+def margins(table):
+    vds, vdsat, ids = np.abs(table[:, 0]), np.abs(table[:, 1]), np.abs(table[:, 2])
+    return vds - vdsat, vds, ids
+
+
+def write(results, op_only):
+    lines = ["Device headroom", "===============", "",
+             f"This file is generated by ``doc/headroom.py`` from ngspice runs of the schematic. It gives",
+             f"\\|Vds\\| - \\|Vdsat\\| (the model's vdss) in mV for every MOS device of A1 at its operating",
+             "point" + ("." if op_only else f" and at the peak and trough of its differential output in the"),
+             *([] if op_only else ["two-tone run of the im3 bench (3 and 4 MHz, 0.4 Vppd each at LP, code 8)."]),
+             f"Devices below {1000 * MARGIN:.0f} mV at any column are listed after the table.", ""]
+    for corner, (mos, op, tones, state) in results.items():
+        lines += [corner, "-" * len(corner), ""]
+        worst = max(abs(value) for value in state.values())
+        lines += [f"Largest state error at the operating point: {1000 * worst:.1f} mV.", ""]
+        header = ["device", "Id (uA)", "op"] + ([] if op_only else ["peak", "trough"])
+        rows = []
+        columns = [margins(op)] + ([] if op_only else [margins(tones["peak"][0]), margins(tones["trough"][0])])
+        low = []
+        for index, (path, _) in enumerate(mos):
+            name = path.split(".", 2)[-1]
+            values = [column[0][index] for column in columns]
+            rows.append([name, f"{1e6 * columns[0][2][index]:.1f}"] + [f"{1000 * value:+.0f}" for value in values])
+            if min(values) < MARGIN:
+                low.append(f"``{name}`` ({', '.join(f'{1000 * value:+.0f}' for value in values)} mV)")
+        widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+        rule = "  ".join("=" * width for width in widths)
+        lines += [rule, "  ".join(item.ljust(width) for item, width in zip(header, widths)), rule]
+        lines += ["  ".join(item.ljust(width) for item, width in zip(row, widths)) for row in rows]
+        lines += [rule, ""]
+        if not op_only:
+            lines += [f"Differential output at the peak and trough: {tones['peak'][1]:+.3f} V and "
+                      f"{tones['trough'][1]:+.3f} V.", ""]
+        lines += ([f"Below {1000 * MARGIN:.0f} mV: " + ", ".join(low) + "."] if low
+                  else [f"No device is below {1000 * MARGIN:.0f} mV."]) + [""]
+    OUTPUT.write_text("\n".join(lines))
+    print(f"wrote {OUTPUT}")
+
+
+def main(arguments):
+    op_only = "--op" in arguments
+    corners = [argument for argument in arguments if not argument.startswith("--")] or list(DEFAULT)
+    ngspice.CROSSINGS.update(EXTRA)
+    cells = definitions()
+    mos = devices("ota", f"xdut.{AMPLIFIER}", cells)
+    results = {}
+    for corner in corners:
+        run = prepare("headroom", corner)
+        op, state = op_figures(run, mos)
+        tones = None if op_only else tone_figures(run, mos)
+        results[corner] = (mos, op, tones, state)
+        for index, (path, _) in enumerate(mos):
+            margin, vds, ids = (column[index] for column in margins(op))
+            print(f"{corner} {path.split('.', 2)[-1]:28s} id {1e6 * ids:8.2f} uA  vds {vds:.3f}  "
+                  f"margin {1000 * margin:+5.0f} mV")
+        print(corner, " ".join(f"{name} {1000 * value:+.1f}" for name, value in state.items()))
+    write(results, op_only)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
