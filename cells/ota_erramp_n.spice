@@ -20,5 +20,5 @@ xm3 avg avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xm4 vctln avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * COMPENSATION
-xcc vctln vdd cap_cmim w=26u l=26u                      ; 1 pF beside the controlled sources' gates
+xcc vctln vdd cap_cmim w=45u l=45u                      ; 3 pF beside the controlled sources' gates
 .ends ota_erramp_n

@@ -2,10 +2,10 @@
 * AVERAGING PAIR AND REFERENCE
 * NMOS input, because gpp and gpn sit 0.46 V or more above vss at every corner while a PMOS
 * pair's tail would be left in triode. Source resistors as in ota_erramp_n.
-xm1a avg gpp s1a vss sg13_lv_nmos w=4u l=4u ng=1      ; 16 um2 each; the density lifts Vgs for headroom at ff, 85 C
-xm1b avg gpn s1b vss sg13_lv_nmos w=4u l=4u ng=1
-xm2a vctlp vrefp s2a vss sg13_lv_nmos w=4u l=4u ng=1
-xm2b vctlp vrefp s2b vss sg13_lv_nmos w=4u l=4u ng=1
+xm1a avg gpp s1a vss sg13_lv_nmos w=8u l=4u ng=1      ; 32 um2 each for gate-level error
+xm1b avg gpn s1b vss sg13_lv_nmos w=8u l=4u ng=1
+xm2a vctlp vrefp s2a vss sg13_lv_nmos w=8u l=4u ng=1
+xm2b vctlp vrefp s2b vss sg13_lv_nmos w=8u l=4u ng=1
 
 * DEGENERATION
 xr1a s1a vss vss rppd w=0.5u l=240u                     ; 125 kOhm, 1 to 6 uA as gp moves with the corner
@@ -19,5 +19,5 @@ xm3 avg avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xm4 vctlp avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
 * COMPENSATION
-xcc vctlp vdd cap_cmim w=26u l=26u                      ; 1 pF beside the controlled sources' gates
+xcc vctlp vdd cap_cmim w=58u l=58u                      ; 5 pF beside the controlled sources' gates
 .ends ota_erramp_p
