@@ -12,7 +12,8 @@ SWEEP = "ac dec 50 1k 1g"
 # instances keep the new net (net_instance, or net_first_second for a group), the rest of
 # the cell keeps the old one, and both become ports of the copy.
 CMFB_SPLITS = [(("xm6p", "xm6n"), "vcmfb")]
-OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp"), ("xrefn", "vrefn"), ("xrefp", "vrefp")]
+OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp"), ("xrefn", "vrefn"), ("xrefp", "vrefp"),
+              ("xrefb", "vbp")]
 KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
 AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}
 
@@ -139,6 +140,7 @@ def loops():
         found[f"err_antiphase_{amplifier}"] = {gaten: 1, gatep: -1}
         found[f"refn_{amplifier}"] = {f"{amplifier}_vrefn": 1}
         found[f"refp_{amplifier}"] = {f"{amplifier}_vrefp": 1}
+        found[f"refb_{amplifier}"] = {f"{amplifier}_vbp": 1}
     return found
 
 

@@ -47,7 +47,7 @@ set num_threads=1
 save v(tramp) v(vcm) v(lpp) v(lpn) v(bpp) v(bpn)
 + v(xdut.xa1.gnp) v(xdut.xa1.gnn) v(xdut.xa1.gpp) v(xdut.xa1.gpn) v(xdut.xa1.vrefn) v(xdut.xa1.vrefp)
 + v(xdut.xa2.gnp) v(xdut.xa2.gnn) v(xdut.xa2.gpp) v(xdut.xa2.gpn) v(xdut.xa2.vrefn) v(xdut.xa2.vrefp)
-+ v(xdut.xa1.rdn) v(xdut.xa1.rdp) v(xdut.xa2.rdn) v(xdut.xa2.rdp)
++ v(xdut.xa1.rdn) v(xdut.xa1.rdp) v(xdut.xa1.rdb) v(xdut.xa2.rdn) v(xdut.xa2.rdp) v(xdut.xa2.rdb)
 tran 20n 50u 0 100n
 let tend = 50u
 let twin = 49u
@@ -79,15 +79,19 @@ meas tran gp1_peak max gb from=$&tsettle to=$&tend
 meas tran gn2_peak max gc from=$&tsettle to=$&tend
 meas tran gp2_peak max gd from=$&tsettle to=$&tend
 
-* REPLICA DRAINS AGAINST VCM, LAST 1 US
+* REPLICA AND PMOS REFERENCE DRAINS AGAINST VCM, LAST 1 US
 let rn1 = abs(v(xdut.xa1.rdn) - v(vcm))
 let rp1 = abs(v(xdut.xa1.rdp) - v(vcm))
 let rn2 = abs(v(xdut.xa2.rdn) - v(vcm))
 let rp2 = abs(v(xdut.xa2.rdp) - v(vcm))
+let rb1 = abs(v(xdut.xa1.rdb) - v(vcm))
+let rb2 = abs(v(xdut.xa2.rdb) - v(vcm))
 meas tran rn1_max max rn1 from=$&twin to=$&tend
 meas tran rp1_max max rp1 from=$&twin to=$&tend
 meas tran rn2_max max rn2 from=$&twin to=$&tend
 meas tran rp2_max max rp2 from=$&twin to=$&tend
+meas tran rb1_max max rb1 from=$&twin to=$&tend
+meas tran rb2_max max rb2 from=$&twin to=$&tend
 
 * DIFFERENTIAL OUTPUT, LAST 1 US
 * A latch with the outputs railed in antiphase keeps the common mode right.
@@ -100,7 +104,7 @@ let cm_error_mv = 1000*max(cm1_max, cm2_max)
 let diff_error_mv = 1000*max(d1_max, d2_max)
 let gate_error_mv = 1000*max(max(gn1_max, gp1_max), max(gn2_max, gp2_max))
 let gate_overshoot_mv = 1000*max(max(gn1_peak, gp1_peak), max(gn2_peak, gp2_peak))
-let replica_error_mv = 1000*max(max(rn1_max, rp1_max), max(rn2_max, rp2_max))
+let replica_error_mv = 1000*max(max(max(rn1_max, rp1_max), max(rn2_max, rp2_max)), max(rb1_max, rb2_max))
 echo "cm_error_mv = $&cm_error_mv"
 echo "gate_error_mv = $&gate_error_mv"
 echo "gate_overshoot_mv = $&gate_overshoot_mv"

@@ -1,10 +1,14 @@
-.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp rdn rdp vdd vss
+.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp rdn rdp rdb vdd vss
 * NMOS REFERENCE
 xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=4     ; reference diode of the NMOS mirrors, 2.5 uA/um
 
 * PMOS REFERENCE
-xm2 vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; 20 uA
-xm3 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4         ; reference diode of every PMOS mirror
+* The reference's drain is held at vcm by ota_refamp, as the replicas' are, so xm2 and every
+* replica feed work at the same drain level. A diode here would put xm2 at vdd - Vsg, and the
+* L = 1 um NMOS would move the PMOS reference by 10 % from 1.08 V to 1.32 V.
+xm2 rdb ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; 20 uA
+xm3 rdb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4         ; reference of every PMOS mirror
+xcb vbp vdd cap_cmim w=52u l=52u                         ; 4 pF, the drain node is the loop's second pole near 25 MHz
 
 * TAIL REFERENCE
 * The replica pair sits on the op-amp's own inputs, so the tail diode's drain follows the input
