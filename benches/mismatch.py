@@ -15,8 +15,9 @@ DRIFT_LIMIT_PCT = 0.1
 AMPLIFIERS = {"a1": ("vg1p", "vg1n", "bpp", "bpn"), "a2": ("vg2p", "vg2n", "lpp", "lpn")}
 OUTPUT_DEVICES = {"mnp": "nmos", "mnn": "nmos", "mpp": "pmos", "mpn": "pmos"}
 CMFB_SOURCES = {"m6p": "pmos", "m6n": "pmos"}  # output-node sources, they carry the difference
-GATE_SOURCES = {"m6p": "pmos", "m6n": "pmos", "m7p": "nmos", "m7n": "nmos",
-                "m8p": "nmos", "m8n": "nmos", "m9p": "pmos", "m9n": "pmos"}
+GATE_SOURCES = {"m6p": "nmos", "m6n": "nmos", "m7p": "nmos", "m7n": "nmos",
+                "m8p": "pmos", "m8n": "pmos", "m9p": "pmos", "m9n": "pmos"}
+CONTROLLED = ("m8p", "m8n", "m9p", "m9n")  # their Vds - Vdsat is printed too
 
 # A 10 mV step on one input for 100 ns disturbs every loop early in the transient, because a
 # transient started exactly on an unstable point stays there and would pass for settled.
@@ -46,6 +47,9 @@ def probes():
             found.append((f"{amp}_cmfb_{device}", "ua", f"@n.xdut.x{amp}.xcmfb.x{device}.nsg13_lv_{kind}[ids]"))
         for device, kind in GATE_SOURCES.items():
             found.append((f"{amp}_{device}", "ua", f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{kind}[ids]"))
+        for device in CONTROLLED:
+            element = f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{GATE_SOURCES[device]}"
+            found.append((f"{amp}_{device}_margin", "mv", f"abs({element}[vds]) - abs({element}[vdss])"))
     return found
 
 
@@ -109,10 +113,11 @@ def simulate(run, name, point):
     quantities = probes()
     labels = " ".join(label for label, _, _ in quantities)
     lets = "".join(f"let {label} = {expression}\n" for label, _, expression in quantities)
-    currents = " ".join(expression for _, unit, expression in quantities if unit == "ua")
+    devices = " ".join(sorted({vector for _, _, expression in quantities
+                               for vector in re.findall(r"@[^\s\]]+\]", expression)}))
     gain_lets = "".join(f"let {label} = {expression}\n" for label, expression in gain_probes())
     gain_labels = " ".join(label for label, _ in gain_probes())
-    control = (f"save all {currents}\n"
+    control = (f"save all {devices}\n"
                "\n* OPERATING POINT\n"
                f"op\n{lets}wrdata {name}_op.txt {labels}\n"
                "\n* SETTLING FROM THE OPERATING POINT\n"
@@ -206,6 +211,8 @@ def measure(run):
     for amp in AMPLIFIERS:
         for device in GATE_SOURCES:
             figures[f"{amp}_{device}_ua"] = sample["value"][f"{amp}_{device}"]
+        for device in CONTROLLED:
+            figures[f"{amp}_{device}_margin_mv"] = sample["value"][f"{amp}_{device}_margin"]
         for side in ("n", "p"):
             label = f"{amp}_gate_{side}_error"
             figures[f"{label}_mv"] = sample["value"][label]

@@ -6,8 +6,8 @@ xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=4     ; reference diode of the
 * The reference's drain is held at vcm by ota_refamp, as the replicas' are, so xm2 and every
 * replica feed work at the same drain level. A diode here would put xm2 at vdd - Vsg, and the
 * L = 1 um NMOS would move the PMOS reference by 10 % from 1.08 V to 1.32 V.
-xm2 rdb ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; 20 uA
-xm3 rdb vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4         ; reference of every PMOS mirror
+xm2 rdb ibias vss vss sg13_lv_nmos w=32u l=1u ng=16     ; 80 uA, large because its mismatch moves every PMOS mirror
+xm3 rdb vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16       ; reference of every PMOS mirror, 2.5 uA/um
 xcb vbp vdd cap_cmim w=52u l=52u                         ; 4 pF, the drain node is the loop's second pole near 25 MHz
 
 * TAIL REFERENCE
@@ -24,8 +24,8 @@ xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at th
 * Each replica's gate is set by ota_refamp so that its drain sits at vcm, where the output
 * devices' drains sit. A diode-connected replica would sit at its own Vgs and miss the output
 * current by up to 25 % across the corners.
-xm7 rdn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16       ; 80 uA, Iq/3
-xm8 rdn vrefn vss vss sg13_lv_nmos w=8u l=0.13u ng=4     ; output fingers, as large as power allows for matching
-xm9 rdp ibias vss vss sg13_lv_nmos w=24u l=1u ng=12     ; 60 uA, Iq/4
-xm10 rdp vrefp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4   ; output fingers
+xm7 rdn vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24       ; 120 uA, Iq/2
+xm8 rdn vrefn vss vss sg13_lv_nmos w=12u l=0.13u ng=6    ; output fingers, as large as power allows for matching
+xm9 rdp ibias vss vss sg13_lv_nmos w=48u l=1u ng=24     ; 120 uA, Iq/2
+xm10 rdp vrefp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8   ; output fingers
 .ends ota_bias

@@ -15,8 +15,8 @@ xr2b s2b vss vss rppd w=0.5u l=240u
 
 * MIRROR LOAD
 * The diode has the W/L and length of the controlled sources that vctlp drives.
-xm3 avg avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xm4 vctlp avg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+xm3 avg avg vdd vdd sg13_lv_pmos w=32u l=8u ng=8
+xm4 vctlp avg vdd vdd sg13_lv_pmos w=32u l=8u ng=8
 
 * COMPENSATION
 xcc vctlp vdd cap_cmim w=58u l=58u                      ; 5 pF beside the controlled sources' gates
