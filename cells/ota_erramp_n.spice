@@ -20,5 +20,5 @@ xm3 avg avg vdd vdd sg13_lv_pmos w=32u l=8u ng=8
 xm4 vctln avg vdd vdd sg13_lv_pmos w=32u l=8u ng=8
 
 * COMPENSATION
-xcc vctln vdd cap_cmim w=45u l=45u                      ; 3 pF beside the controlled sources' gates
+xcc vctln vdd cap_cmim w=63u l=63u                      ; 6 pF, the mirror pole near 3 MHz is inside the loop
 .ends ota_erramp_n

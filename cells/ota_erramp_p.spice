@@ -19,5 +19,5 @@ xm3 avg avg vdd vdd sg13_lv_pmos w=32u l=8u ng=8
 xm4 vctlp avg vdd vdd sg13_lv_pmos w=32u l=8u ng=8
 
 * COMPENSATION
-xcc vctlp vdd cap_cmim w=58u l=58u                      ; 5 pF beside the controlled sources' gates
+xcc vctlp vdd cap_cmim w=82u l=82u                      ; 10 pF, the mirror pole near 3 MHz is inside the loop
 .ends ota_erramp_p
