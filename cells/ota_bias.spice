@@ -24,8 +24,8 @@ xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at th
 * Each replica's gate is set by ota_refamp so that its drain sits at vcm, where the output
 * devices' drains sit. A diode-connected replica would sit at its own Vgs and miss the output
 * current by up to 25 % across the corners.
-xm7 rdn vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=24       ; 120 uA, Iq/2
-xm8 rdn vrefn vss vss sg13_lv_nmos w=12u l=0.13u ng=6    ; output fingers, as large as power allows for matching
+xm7 rdn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=48       ; 240 uA, Iq
+xm8 rdn vrefn vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; a copy of the output device, for matching
 xm9 rdp ibias vss vss sg13_lv_nmos w=48u l=1u ng=24     ; 120 uA, Iq/2
 xm10 rdp vrefp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8   ; output fingers
 .ends ota_bias

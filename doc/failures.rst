@@ -88,6 +88,94 @@ The input-referred noise at slow_hot was 101 uV against 60 uV (noise bench, comm
 A breakdown of the output noise (scratch .noise run, slow_hot) put A1's shifter current
 sources first, then A1's input pair and loads, then the biquad's resistors.
 
+Error amplifiers read the gate mean high
+----------------------------------------
+
+Two tones 100 kHz apart near f0 (im3_close bench, 4.8 and 4.9 MHz, 0.4 Vppd each at LP) gave
+-52.2 dBc at tt on commit cdebbc5, with 5.8 mV (N) and 2.3 mV (P) of ripple on the error
+amplifiers' outputs. Each gate swings about 25 mV per tone (scratch AC run, tt), and the
+drain-coupled averaging pairs ran in weak inversion, where a common source reads the mean of
+its gates high by about v^2/(2 n Vt). The error therefore moved at the beat, inside the gate
+loops' bandwidth. Holding both amplifier outputs with 10 nF in a scratch copy gave -65.3 dBc.
+
+Each averaging and reference device now has its own 125 kOhm rppd from its source to vss,
+with gm R of 4 to 10, so the averaging side reads the true mean. The devices keep their
+drains coupled. The review's other route, an RC low-pass ahead of the pair, would sit inside
+gate loops that cross near 1 MHz (F12). The figure is -66.7 dBc at tt with 0.03 mV of
+ripple, and -56.0 dBc at slow_hot with 0.04 to 0.08 mV (im3_close bench, commit b1cc05b).
+slow_hot is still missed and is listed below.
+
+PMOS error amplifier tail in triode
+-----------------------------------
+
+The PMOS-input error amplifier's tail had 0.107 to 0.128 V of Vsd against 0.19 to 0.23 V of
+Vdsat at every corner (mismatch bench and scratch operating points). Its Vsd is the replica's
+Vsg less the pair's, whatever the tail's bias. ota_erramp_p is now NMOS-input, like
+ota_erramp_n, and neither amplifier has a tail: the source resistors set the current. gp sits
+at 0.46 V or more at every corner.
+
+Error amplifier pairs in triode at ff, 85 C, 1.08 V
+---------------------------------------------------
+
+With NMOS inputs the reference devices' drain is the amplifier output, which sits at vdd less
+the Vsg of the PMOS that it drives. The first version drove the PMOS controlled sources
+(50/4 um at 0.5 uA/um) directly and left the P amplifier's reference devices 56 mV below
+Vdsat at ff, 85 C, 1.08 V with bcs passives, with 8.6 mV of gate-level error (scratch
+operating point with ``doc/headroom.py --op``). The controlled sources now run at about
+1 uA per square (50/2 um), which lifts vctlp by about 70 mV, and the pairs keep 85 mV or more
+there and at slow_hot.
+
+Gate-level error of the NMOS controlled sink
+--------------------------------------------
+
+An NMOS-input amplifier with a PMOS mirror puts its output at the mirror diode's level, vdd
+less a PMOS Vsg, while the NMOS controlled sink on gn needed its own Vgs. The two sides of
+the amplifier sat 0.16 V apart at tt and the gate-level error was 6.3 mV (scratch operating
+point). Both gate nodes now take a PMOS controlled source from vdd and an NMOS fixed sink, and
+each amplifier's mirror diode has the W/L and current density of the sources it drives. The
+error is within 2.8 mV at the five locked corners and ff, 85 C, 1.08 V (scratch operating
+points).
+
+A2 margin at tt
+---------------
+
+The degenerated pairs load the gate nodes less than the old common-source pairs, because
+their sources follow the gates. The shifter transfer at 5 MHz rose from 0.84 to 0.90 on gp
+(gain bench, tt), the main path gained 0.5 dB near crossover and pm_a2 fell from 46.5 to 44.0
+and 44.4 degrees at tt (stability bench, two versions of the gate-loop compensation). The
+shifter capacitors were lowered to 0.83 pF (gn) and 1.13 pF (gp), which gives 45.0 degrees.
+The margin is thin, and the feedforward zero is the real cause (see pm_a2 below).
+
+Gate-level offset of the degenerated amplifiers
+-----------------------------------------------
+
+iq_spread rose to 28.4 % at tt (mismatch bench, commit b1cc05b), with a gate-level error sigma
+of 3 to 4 mV against 0.5 to 2 mV before. Degeneration refers the mirror's current mismatch to
+the input at I/Gm, about IR + n Vt or 0.33 V, instead of about 2 n Vt. The steps were:
+
+- mirror 8/2 um to 16/4 um: 23.7 %, gate-level sigma 1.6 to 2.3 mV;
+- mirror 32/8 um: 21.4 %, sigma 1.1 to 1.5 mV;
+- replicas at Iq/2 (NMOS 12/0.13 um, PMOS 24/0.13 um): 21.1 % and 20.5 %;
+- PMOS reference branch (xm2, xm3) at 80 uA in 32/1 um: 19.5 %.
+
+Sample 17 at tt is a 3-sigma draw of the NMOS replica of A2 (vrefn 9.6 mV low, scratch
+operating point of that sample), which no amplifier change removes. The 32/8 mirror put its
+pole near 3 MHz, inside the gate loops (margin 48 degrees at tt), so the compensation
+capacitors grew to 6 pF (N) and 10 pF (P), which gives 61 and 63 degrees. A 24/6 mirror with
+the smaller capacitors gave 20.0 %, and 16/4 gave 21.1 %, both at tt.
+
+Quiescent current follows the corner
+------------------------------------
+
+The mismatch-free output currents on commit cdebbc5 ran from 236 to 305 uA (NMOS) and 220 to
+324 uA (PMOS) over the corners, against 240 uA designed. The diode-connected replicas sat at
+their own Vgs while the outputs sit at vcm. Each replica's gate is now set by an NMOS-input
+amplifier (ota_refamp, 1 uA, 2 pF on its output) that holds the replica's drain at vcm. That
+alone left the NMOS side at 231 to 304 uA (scratch operating points), because the PMOS
+reference diode put xm2, an L = 1 um NMOS, at vdd - Vsg, 10 % of current apart from 1.08 V
+to 1.32 V. The PMOS reference's drain is now held at vcm by a third ota_refamp, so xm2 and
+both replica feeds work at 0.6 V.
+
 Open attempts
 -------------
 
@@ -111,6 +199,24 @@ Noise (60 uV at slow_hot):
    52.2 uV at slow_hot, 35.6 dB of gain at slow_hot, -64.0 dBc IM3 at tt, 5.34 mW at tt, and
    phase margins of 52/50 degrees at fast_cold. It has not been run at the other corners,
    through start-up or through mismatch, so it is not in the cells yet.
+
+3. Fixed sources at the gate nodes turned into NMOS sinks degenerated by 0.15 V (6 kOhm) with a
+   reference of the same density and degeneration. They drop out of the breakdown, but the
+   PMOS controlled sources that the new error amplifiers need (50/2 um at 0.5 uA/um, gm/ID
+   near 9, for headroom) now give 27.8 and 26.5 uV each at the output (scratch .noise run,
+   slow_hot), and the figure is NOISE_FIGURE (noise bench, slow_hot, commit COMMIT).
+
+4. Scratch copy, not kept: the error amplifiers drove an NMOS converter into a PMOS diode that
+   the controlled sources mirror at 2.5 uA/um, so the sources could run at gm/ID near 5.5. At
+   1.08 V the converter was left in triode under the diode's 0.75 V of Vsg (slow_hot and
+   ff, 85 C), and the gn level was 26.6 mV off at slow_hot (scratch operating points).
+
+Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
+
+1. Degenerated averaging pairs (above): -52.2 to -66.7 dBc at tt, and -56.0 dBc at slow_hot
+   against -48.9 dBc on the first cut (im3_close bench, commit b1cc05b). The error amplifiers'
+   ripple at the beat is 0.04 to 0.08 mV at slow_hot, so the gate loops no longer set the
+   figure there. slow_hot has the lowest op-amp gain at 5 MHz.
 
 IM3 (-60 dBc, every corner):
 
