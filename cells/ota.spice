@@ -3,8 +3,8 @@ xcore inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vdd vss ota_core
 xshift xp xn gnp gnn gpp gpn vctln vctlp vbp vdd vss ota_shift
 xerrn gnp gnn vrefn vctln vdd vss ota_erramp_n
 xerrp gpp gpn vrefp vctlp vdd vss ota_erramp_p
-xcmfb outp outn vcm ibias vdd vss ota_cmfb
-xbias ibias inp inn vcm vtail vbp vrefn vrefp rdn rdp rdb vdd vss ota_bias
+xcmfb outp outn vcm vbn vdd vss ota_cmfb
+xbias ibias inp inn vcm vtail vbp vbn vrefn vrefp rdn rdp rdb vdd vss ota_bias
 xrefn rdn vcm vrefn ibias vdd vss ota_refamp
 xrefp rdp vcm vrefp ibias vdd vss ota_refamp
 xrefb rdb vcm vbp ibias vdd vss ota_refamp

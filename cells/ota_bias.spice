@@ -1,12 +1,18 @@
-.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp rdn rdp rdb vdd vss
+.subckt ota_bias ibias inp inn vcm vtail vbp vbn vrefn vrefp rdn rdp rdb vdd vss
 * NMOS REFERENCE
-xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=4     ; reference diode of the NMOS mirrors, 2.5 uA/um
+* Every current of the op-amp is mirrored from this diode, so its mismatch moves every output
+* branch. L = 4 um gives it four times the area of an L = 1 um diode at the same current.
+xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=4     ; reference diode of the replica feeds, 10 uA per square
+
+* NMOS BIAS AT L = 1 UM
+xm11 vbn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1        ; 5 uA
+xm12 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1        ; 2.5 uA/um, for mirrors at L = 1 um
 
 * PMOS REFERENCE
 * The reference's drain is held at vcm by ota_refamp, as the replicas' are, so xm2 and every
 * replica feed work at the same drain level. A diode here would put xm2 at vdd - Vsg, and the
 * L = 1 um NMOS would move the PMOS reference by 10 % from 1.08 V to 1.32 V.
-xm2 rdb ibias vss vss sg13_lv_nmos w=32u l=1u ng=16     ; 80 uA, large because its mismatch moves every PMOS mirror
+xm2 rdb ibias vss vss sg13_lv_nmos w=32u l=4u ng=16     ; 80 uA, large because its mismatch moves every PMOS mirror
 xm3 rdb vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16       ; reference of every PMOS mirror, 2.5 uA/um
 xcb vbp vdd cap_cmim w=52u l=52u                         ; 4 pF, the drain node is the loop's second pole near 25 MHz
 
@@ -26,6 +32,6 @@ xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at th
 * current by up to 25 % across the corners.
 xm7 rdn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=48       ; 240 uA, Iq
 xm8 rdn vrefn vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; a copy of the output device, for matching
-xm9 rdp ibias vss vss sg13_lv_nmos w=48u l=1u ng=24     ; 120 uA, Iq/2
+xm9 rdp ibias vss vss sg13_lv_nmos w=48u l=4u ng=24     ; 120 uA, Iq/2
 xm10 rdp vrefp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8   ; output fingers
 .ends ota_bias

@@ -10,7 +10,7 @@ xm3 d1 d1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 xm4 vref d1 vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 
 * TAIL
-xm5 tail vbn vss vss sg13_lv_nmos w=0.4u l=1u ng=1     ; 1 uA
+xm5 tail vbn vss vss sg13_lv_nmos w=0.4u l=4u ng=1     ; 1 uA from the L = 4 um reference diode
 
 * COMPENSATION
 * The replica's drain is the second pole, near 60 MHz.
