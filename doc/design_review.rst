@@ -109,3 +109,55 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - crossings sweep (recorded in the sweeps note). It found IM3 of -53.2 dBc at ff, 85 C,
        1.08 V and -54.0 dBc with wcs passives, and 6.07 mW at ff, 85 C, 1.32 V with bcs
        passives. Both are on the pending list.
+   * - F4
+     - Diode-connected replicas sit at their own Vgs while the output devices sit at vcm, so
+       the mismatch-free output currents ran from 236 to 305 uA (NMOS) and 220 to 324 uA
+       (PMOS) over the corners against 240 uA.
+     - high
+     - Each replica's drain is held at vcm by an NMOS-input amplifier (ota_refamp, 2 pF on its
+       output) that sets the replica's gate. The PMOS reference's drain is held at vcm the
+       same way, and the replica feeds and that reference mirror an L = 4 um diode. The NMOS
+       replica is a copy of the output device, the PMOS replica half of it.
+     - Mismatch bench at the five corners: 239 to 259 uA (NMOS) and 243 to 249 uA (PMOS)
+       mismatch-free. Stability bench (pm_refn, pm_refp and pm_refb, printed), start-up bench
+       (replica_error_mv, printed).
+   * - F5, F15
+     - The PMOS error amplifier's tail Vsd is the replica's Vsg less the pair's, 0.11 to
+       0.13 V against 0.19 to 0.23 V of Vdsat at every corner, whatever its bias.
+     - high
+     - ota_erramp_p is NMOS-input, like ota_erramp_n, and neither has a tail. The source
+       resistors set the current.
+     - ``doc/headroom.py`` (every device of A1 at slow_hot and ff, 85 C, 1.08 V, including the
+       two-tone peak and trough), the mismatch bench's controlled-source currents and
+       Vds - Vdsat (printed) at the five corners.
+   * - F7
+     - Weak-inversion averaging pairs read the gate mean high by v^2/(2 n Vt), which moves the
+       gate levels at the beat of two close tones: -52.2 dBc at tt with 5.8 mV of ripple.
+     - high
+     - Every averaging and reference device has its own 125 kOhm source resistor to vss
+       (gm R of 4 to 10). The pairs keep their drains coupled.
+     - im3_close_tones at tt and slow_hot with the ripple printed.
+   * - F12
+     - An RC low-pass ahead of the averaging gates would add 42 to 48 degrees of lag inside
+       gate loops that cross near 1 MHz. The two gate loops are not ten times apart.
+     - high
+     - No filter: degenerated pairs instead (F7). The loops cross at 0.74 to 0.88 MHz at tt.
+       The ten-times spacing is not kept, and both loops are broken together in phase and in
+       antiphase instead.
+     - pm_errn and pm_errp at every corner (the lowest of each loop alone and both together).
+   * - F14
+     - A cascode at the replica drain does not fit under vrefn, and an amplifier that sets the
+       replica gate has a second pole at the replica drain.
+     - medium
+     - NMOS-input amplifiers with 2 pF on vrefn and vrefp (4 pF more on vbp, whose drain node
+       is slower).
+     - Stability bench: 75 to 81 degrees at 4 to 11 MHz at tt (printed as pm_refn, pm_refp and
+       pm_refb, no row).
+   * - F16
+     - New loops need stability and start-up coverage.
+     - low
+     - The three reference loops of each op-amp are break points of the stability bench, and
+       their drains are checked against vcm over the last 1 us of the start-up run. The
+       first-stage common-mode loop belongs to the signal-path change and is not covered here.
+     - Stability bench at the five corners, start-up bench at the five corners (both printed,
+       no rows).

@@ -101,9 +101,10 @@ loops' bandwidth. Holding both amplifier outputs with 10 nF in a scratch copy ga
 Each averaging and reference device now has its own 125 kOhm rppd from its source to vss,
 with gm R of 4 to 10, so the averaging side reads the true mean. The devices keep their
 drains coupled. The review's other route, an RC low-pass ahead of the pair, would sit inside
-gate loops that cross near 1 MHz (F12). The figure is -66.7 dBc at tt with 0.03 mV of
-ripple, and -56.0 dBc at slow_hot with 0.04 to 0.08 mV (im3_close bench, commit b1cc05b).
-slow_hot is still missed and is listed below.
+gate loops that cross near 1 MHz (F12). The figure at slow_hot is -55.6 dBc with 0.03 to
+0.04 mV of ripple (im3_close bench, commit 14f4103), against -48.9 dBc before. At tt the first
+version of the change gave -66.7 dBc with 0.03 mV. slow_hot is still missed and is listed
+below.
 
 PMOS error amplifier tail in triode
 -----------------------------------
@@ -158,11 +159,22 @@ the input at I/Gm, about IR + n Vt or 0.33 V, instead of about 2 n Vt. The steps
 - replicas at Iq/2 (NMOS 12/0.13 um, PMOS 24/0.13 um): 21.1 % and 20.5 %;
 - PMOS reference branch (xm2, xm3) at 80 uA in 32/1 um: 19.5 %.
 
-Sample 17 at tt is a 3-sigma draw of the NMOS replica of A2 (vrefn 9.6 mV low, scratch
-operating point of that sample), which no amplifier change removes. The 32/8 mirror put its
-pole near 3 MHz, inside the gate loops (margin 48 degrees at tt), so the compensation
-capacitors grew to 6 pF (N) and 10 pF (P), which gives 61 and 63 degrees. A 24/6 mirror with
-the smaller capacitors gave 20.0 %, and 16/4 gave 21.1 %, both at tt.
+- NMOS replica at Iq (a copy of the output device): 17.2 % at tt, but 21.3 % at slow_cold
+  and 21.0 % at slow_cold_lowrc;
+- replica feeds and the PMOS reference mirrored from an L = 4 um reference diode instead of
+  the L = 1 um one: 10.7 % (slow_hot) to 15.0 % (fast_cold) at the five corners.
+
+The worst sample at slow_cold was a draw of the reference diode against xm2, 7 % in the PMOS
+reference (scratch operating point of that sample). That error reaches the NMOS replica's
+feed and, through vbp and the tail reference, the feedforward tail, and both add in the CMFB
+output-node sources. An L = 4 um diode has four times the area at the same current and a
+lower gm/ID. The CMFB amplifier's tail keeps an L = 1 um mirror, so it now takes a small
+diode of its own (vbn).
+
+The 32/8 mirror put its pole near 3 MHz, inside the gate loops (margin 48 degrees at tt), so
+the compensation capacitors grew to 6 pF (N) and 10 pF (P), which gives 61 and 63 degrees.
+A 24/6 mirror with the smaller capacitors gave 20.0 % at tt, and 16/4 gave 21.1 %, both
+before the last two steps.
 
 Quiescent current follows the corner
 ------------------------------------
@@ -174,7 +186,23 @@ amplifier (ota_refamp, 1 uA, 2 pF on its output) that holds the replica's drain 
 alone left the NMOS side at 231 to 304 uA (scratch operating points), because the PMOS
 reference diode put xm2, an L = 1 um NMOS, at vdd - Vsg, 10 % of current apart from 1.08 V
 to 1.32 V. The PMOS reference's drain is now held at vcm by a third ota_refamp, so xm2 and
-both replica feeds work at 0.6 V.
+both replica feeds work at 0.6 V, and the feeds mirror an L = 4 um diode (above).
+
+The mismatch-free output currents are now as below (mismatch bench, commit 14f4103).
+
+===============  ============  ============  =============
+corner           NMOS (uA)     PMOS (uA)     CMFB source
+                                             (uA)
+===============  ============  ============  =============
+tt               248.8         244.7         315.2
+slow_hot         239.6         247.0         299.9
+slow_cold        239.4         249.1         299.7
+fast_cold        258.9         242.6         332.0
+slow_cold_lowrc  240.3         248.1         301.4
+===============  ============  ============  =============
+
+Both op-amps agree within 0.5 uA. The NMOS figure at fast_cold is 8 % high, about half of it
+the gate-level error of 2.3 mV there and half the feed, 4 % high.
 
 Open attempts
 -------------
@@ -204,7 +232,7 @@ Noise (60 uV at slow_hot):
    reference of the same density and degeneration. They drop out of the breakdown, but the
    PMOS controlled sources that the new error amplifiers need (50/2 um at 0.5 uA/um, gm/ID
    near 9, for headroom) now give 27.8 and 26.5 uV each at the output (scratch .noise run,
-   slow_hot), and the figure is NOISE_FIGURE (noise bench, slow_hot, commit COMMIT).
+   slow_hot), and the figure is 72.8 uV (noise bench, slow_hot, commit 14f4103).
 
 4. Scratch copy, not kept: the error amplifiers drove an NMOS converter into a PMOS diode that
    the controlled sources mirror at 2.5 uA/um, so the sources could run at gm/ID near 5.5. At
@@ -213,10 +241,10 @@ Noise (60 uV at slow_hot):
 
 Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
 
-1. Degenerated averaging pairs (above): -52.2 to -66.7 dBc at tt, and -56.0 dBc at slow_hot
-   against -48.9 dBc on the first cut (im3_close bench, commit b1cc05b). The error amplifiers'
-   ripple at the beat is 0.04 to 0.08 mV at slow_hot, so the gate loops no longer set the
-   figure there. slow_hot has the lowest op-amp gain at 5 MHz.
+1. Degenerated averaging pairs (above): tt from -52.2 to -66.7 dBc (im3_close bench, before
+   commit b1cc05b), slow_hot from -48.9 to -56.0 dBc (commit b1cc05b) and -55.6 dBc (commit
+   14f4103). The error amplifiers' ripple at the beat is 0.03 to 0.04 mV at slow_hot, so the
+   gate loops no longer set the figure there. slow_hot has the lowest op-amp gain at 5 MHz.
 
 IM3 (-60 dBc, every corner):
 

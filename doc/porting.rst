@@ -14,15 +14,18 @@ References
 ----------
 
 - The published design made each reference by passing the wanted quiescent current through a
-  diode-connected copy of the output device. We keep the idea, but each replica is built from
-  the output device's own fingers (2 um NMOS, 3 um PMOS, L = 0.13 um) and carries a quarter to
-  a third of the output current. At L = 0.13 um the threshold depends on finger width, so a
-  narrow replica reads 30 to 50 mV off, and a small replica cannot meet the quiescent spread.
-- The gate loops are slow on purpose, with crossovers from 0.26 to 0.91 MHz (stability bench,
-  commit 0727df4). The published loops only had to be slow enough to stay out of the signal
-  path. Here a loop that follows the 1 MHz beat of the two-tone test adds IM3 at f0, where
-  the resonator enhances it. The plan's ten-times spacing of the two loops is not reached,
-  and the margin with both loops broken together is 84 to 90 degrees.
+  diode-connected copy of the output device. We keep the copy, built from the output device's
+  own fingers (2 um NMOS, 3 um PMOS, L = 0.13 um), at the full output current (NMOS) and half
+  of it (PMOS). At L = 0.13 um the threshold depends on finger width, so a narrow replica
+  reads 30 to 50 mV off, and a small replica cannot meet the quiescent spread.
+- The replicas are not diodes. At L = 0.13 um the current depends strongly on Vds, so each
+  replica's drain is held at vcm, where the output drains sit, by a small amplifier that sets
+  the replica's gate.
+- The gate loops cross over below 1 MHz (stability bench). The published loops only had to be
+  slow enough to stay out of the signal path. Here an error that moves with the 1 MHz beat of
+  the two-tone test adds IM3 at f0, where the resonator enhances it, which is why the
+  averaging pairs are degenerated. The plan's ten-times spacing of the two loops is not
+  reached, and both loops are broken together in the stability bench.
 
 Output overdrive
 ----------------
@@ -45,8 +48,11 @@ Stacking
 - The first-stage loads take their gates from the resistive mean of the two first-stage
   outputs, so the first stage holds its own common mode near vdd/2. The published design set
   that level only through the resistive averaging of the gate levels.
-- The error amplifier on the PMOS gates has its tail within 0.1 V of vdd at tt, so its input
-  pair runs in weak inversion with long channels.
+- Both error amplifiers are NMOS-input, because a PMOS pair on gp leaves its tail in triode
+  at every corner. Neither has a tail: each device of the drain-coupled pairs has its own
+  source resistor, so the averaging side reads the true mean of the two gates at full swing.
+- Both gate nodes take a PMOS controlled source from vdd and an NMOS fixed sink, so each
+  error amplifier's mirror diode can share the density of the sources it drives.
 
 Swing
 -----

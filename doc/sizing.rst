@@ -185,6 +185,37 @@ runs from -0.167 V at fast_cold to +0.326 V at slow_cold, so gn sits above gp at
 corners. gn stays high enough for an NMOS input and gp low enough for a PMOS input at
 every locked corner. The crossing at ff, 85 C and 1.32 V is not in the tables.
 
+Error amplifiers and references of the second cut
+-------------------------------------------------
+
+The error-amplifier rows of the device table above are the first cut. Both amplifiers are now
+NMOS-input and have no tail, and the references are held at the output's drain level. The
+sizes below are those of the cells.
+
+==================  ====  ==========  =========================================================
+device              type  W/L (um)    note
+==================  ====  ==========  =========================================================
+averaging pairs     N     8/4         each with 125 kOhm of rppd from source to vss, 1 to 6 uA
+mirror loads        P     32/8        W/L and density of the controlled sources
+controlled sources  P     50/2        one per gate node, 0 to 50 uA, about 1 uA per square
+fixed sinks         N     10/1        25 uA, 6 kOhm of source degeneration
+replica N           N     24/0.13     a copy of the output NMOS, drain at vcm
+replica P           P     24/0.13     half the output PMOS, drain at vcm
+reference diode     N     8/4         ibias, mirrored by the replica feeds and xm2 at L = 4 um
+ota_refamp pair     N     2/2         1 uA, 2 pF on the output
+==================  ====  ==========  =========================================================
+
+A degenerated pair reads the mean of its gates high by v^2/(2 n Vt (1 + gm R)^2), so gm R of 4
+to 10 lowers the weak-inversion error by 25 to 120 times. Its drawback is offset. The mirror's
+current mismatch is referred to the input at I/Gm, about IR + n Vt or 0.33 V, which is why the
+mirror is 32/8 um. The amplifier's output sits at the mirror diode's level, vdd less a PMOS
+Vsg, and the reference devices' Vds is that level less vref + Vgs. At ff, 85 C, 1.08 V this
+leaves 50 mV for the P amplifier, so the controlled sources cannot run at a lower gm/ID.
+
+The headroom of every device of A1 at slow_hot and at ff, 85 C, 1.08 V with bcs passives, at
+the operating point and at the two-tone peak and trough, is in ``doc/headroom.rst``, written
+by ``doc/headroom.py``.
+
 Trim switches
 -------------
 

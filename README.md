@@ -24,10 +24,11 @@ model of the op-amp is not built yet; both stand in `signoff/pending`.
   op-amp (ota):
   inp/inn -> input pair (ota_input) -> xp/xn -> level shifters (ota_shift) -> gn, gp -> class-AB pair -> outp/outn
           -> feedforward pair (ota_ff) -----------------------------------------------------------> outp/outn
-  gn common mode -> error amplifier N (ota_erramp_n) -> controlled sinks on gn      (against vrefn)
+  gn common mode -> error amplifier N (ota_erramp_n) -> controlled sources on gn    (against vrefn)
   gp common mode -> error amplifier P (ota_erramp_p) -> controlled sources on gp    (against vrefp)
   outp/outn common mode -> CMFB (ota_cmfb) -> output-node sources                   (against vcm)
   ibias -> bias tree and replicas (ota_bias) -> vrefn, vrefp, mirror references
+  replica and reference drains -> ota_refamp (three) -> vrefn, vrefp, vbp           (against vcm)
 ```
 
 ## Results
