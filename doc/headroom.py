@@ -116,8 +116,12 @@ def write(results, op_only):
              "point" + ("." if op_only else f" and at the peak and trough of its differential output in the"),
              *([] if op_only else ["two-tone run of the im3 bench (3 and 4 MHz, 0.4 Vppd each at LP, code 8)."]),
              f"Devices below {1000 * MARGIN:.0f} mV at any column are listed after the table.", ""]
+    table = ngspice.corners()
     for corner, (mos, op, tones, state) in results.items():
-        lines += [corner, "-" * len(corner), ""]
+        setting = table[corner]
+        title = (f"{corner} ({setting['process']}, {setting['temp']} C, {setting['vdd']} V, "
+                 f"{setting.get('res', 'typ')} passives)")
+        lines += [title, "-" * len(title), ""]
         worst = max(abs(value) for value in state.values())
         lines += [f"Largest state error at the operating point: {1000 * worst:.1f} mV.", ""]
         header = ["device", "Id (uA)", "op"] + ([] if op_only else ["peak", "trough"])
