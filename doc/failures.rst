@@ -137,15 +137,18 @@ each amplifier's mirror diode has the W/L and current density of the sources it 
 error is within 2.8 mV at the five locked corners and ff, 85 C, 1.08 V (scratch operating
 points).
 
-A2 margin at tt
----------------
+Main-loop margin with the lighter gate nodes
+--------------------------------------------
 
 The degenerated pairs load the gate nodes less than the old common-source pairs, because
 their sources follow the gates. The shifter transfer at 5 MHz rose from 0.84 to 0.90 on gp
-(gain bench, tt), the main path gained 0.5 dB near crossover and pm_a2 fell from 46.5 to 44.0
-and 44.4 degrees at tt (stability bench, two versions of the gate-loop compensation). The
-shifter capacitors were lowered to 0.83 pF (gn) and 1.13 pF (gp), which gives 45.0 degrees.
-The margin is thin, and the feedforward zero is the real cause (see pm_a2 below).
+(gain bench, tt), and pm_a2 at tt fell from 46.5 to 44.0 and 44.4 degrees (stability bench,
+two versions of the gate-loop compensation). Lowering the shifter capacitors to 0.83 pF (gn)
+and 1.13 pF (gp) gave 45.0 to 45.5 degrees at tt, but at fast_cold pm_a1 was 44.1 and pm_a2
+41.9 degrees against 45.2 and 43.0 on commit cdebbc5 (stability bench, commit 14f4103). The
+shifter capacitors are back at 1 and 2 pF, and each PMOS gate node has 0.15 pF of cmim to vdd
+in place of the old pair's gate: 46.2 and 43.8 degrees at fast_cold (stability bench, scratch
+copy of commit 14f4103 with that change, the same cells as commit b87fe2b).
 
 Gate-level offset of the degenerated amplifiers
 -----------------------------------------------
@@ -252,7 +255,13 @@ IM3 (-60 dBc, every corner):
    gives -62.6 (tt), -58.4 (slow_hot), -61.6 (slow_cold), -61.0 (fast_cold) and -59.9 dBc
    (slow_cold_lowrc). slow_hot has the lowest op-amp gain at 5 MHz (34.5 dB).
 
-Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
+2. Degenerated error amplifiers and references held at vcm (commit b87fe2b): -70.7 (tt),
+   -60.3 (slow_hot), -67.8 (slow_cold), -75.2 (fast_cold) and -67.6 dBc (slow_cold_lowrc),
+   im3 bench, single corners. The row is met at every locked corner. At ff, 85 C, 1.08 V with
+   bcs passives (im3_fast_hot_low) the figure is -55.9 dBc against -53.2 on the crossings
+   run, still missed.
+
+Start-up at slow_cold_lowrc and slow_cold (startup_cm and startup_gate, 10 mV):
 
 1. PMOS error amplifier at 0.5 uA with 20 pF: slow_cold and slow_hot stuck for 20 us with
    the outputs high, then oscillating (full run, commit 552ab67); slow_cold_lowrc met.
@@ -263,6 +272,20 @@ Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
 3. The same amplifier at 1 uA: slow_cold and slow_hot met, slow_cold_lowrc at 550 mV with the
    100 ns ramp and a 'timestep too small' stop with the 10 us ramp (scratch start-up runs).
    Reverted to 2 uA.
+
+4. The second cut's gate loops and references (commit b1cc05b onwards) put slow_cold into the
+   same relaxation: 580 mV (startup_cm) and 393 mV (startup_gate) at slow_cold with both ramps
+   (start-up bench, commit 14f4103), where commit cdebbc5 gives 2.1 and 2.0 mV on the same
+   bench. slow_cold_lowrc gives 581 and 381 mV, slow_hot, tt and fast_cold are met. Scratch
+   start-up runs at slow_cold with the 100 ns ramp put A1's output common mode between 0.02
+   and 1.0 V over the last 10 us on commits b1cc05b, 84aad46 and b87fe2b alike. Over one
+   cycle (about 15 us) the error amplifiers' outputs move by less than 25 mV while the
+   first-stage outputs, the gates and vtail swing by 0.3 to 0.5 V, so the gate loops follow
+   rather than drive it.
+5. N amplifier's compensation capacitor to vss, so that the NMOS gates start high as on the
+   first cut: 0.02 to 1.01 V (scratch start-up run, slow_cold).
+6. Both gate loops three times slower (18 and 30 pF): 0.02 to 1.01 V (scratch start-up run,
+   slow_cold). Not kept.
 
 The output common-mode loop broken at the CMFB source gates (stability bench,
 slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes 180 degrees near 34 MHz
