@@ -214,7 +214,19 @@ leaves 50 mV for the P amplifier, so the controlled sources cannot run at a lowe
 
 The headroom of every device of A1 at slow_hot and at ff, 85 C, 1.08 V with bcs passives, at
 the operating point and at the two-tone peak and trough, is in ``doc/headroom.rst``, written
-by ``doc/headroom.py``.
+by ``doc/headroom.py``. On commit b87fe2b the devices below 50 mV are:
+
+- at slow_hot, the reference amplifiers' tails (41 to 45 mV) and the PMOS reference
+  amplifier's output-side input device (xrefb.xm2, 3 mV);
+- at ff, 85 C, 1.08 V, the P error amplifier's pairs (12 to 52 mV at the two-tone peak and
+  trough), xrefb.xm2 (36 mV) and xrefn.xm2, 69 mV into triode because vrefn is only 0.41 V
+  there and the amplifier's tail sits near 0.38 V;
+- at both, the input and feedforward tails, the CMFB tail, the output-node sources at the swing
+  peak and the tail reference (xbias.xm5a to xm6), as on the first cut.
+
+xrefn.xm2 in triode lowers that loop's gain at ff, 85 C, 1.08 V. The gate-level error there
+stays within 1.2 mV (state check of the same run), but the loop is not shown to hold the
+replica's drain at vcm within its 5 to 7 mV of the locked corners.
 
 Trim switches
 -------------
