@@ -119,7 +119,7 @@ test or run exists yet, the table says so, and the item is on the pending list.
        same way, and the replica feeds and that reference mirror an L = 4 um diode. The NMOS
        replica is a copy of the output device, the PMOS replica half of it.
      - Mismatch bench at the five corners: 239 to 259 uA (NMOS) and 243 to 249 uA (PMOS)
-       mismatch-free. Stability bench (pm_refn, pm_refp and pm_refb, printed), start-up bench
+       mismatch-free, iq_spread 11.8 to 18.6 %. Stability bench (pm_refn, pm_refp and pm_refb, printed), start-up bench
        (replica_error_mv, printed).
    * - F5, F15
      - The PMOS error amplifier's tail Vsd is the replica's Vsg less the pair's, 0.11 to
@@ -141,9 +141,9 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - An RC low-pass ahead of the averaging gates would add 42 to 48 degrees of lag inside
        gate loops that cross near 1 MHz. The two gate loops are not ten times apart.
      - high
-     - No filter: degenerated pairs instead (F7). The loops cross at 0.74 to 0.88 MHz at tt.
-       The ten-times spacing is not kept, and both loops are broken together in phase and in
-       antiphase instead.
+     - No filter: degenerated pairs instead (F7). The loops cross at 0.51 to 1.17 MHz at tt,
+       slow_hot and slow_cold. The ten-times spacing is not kept, and both loops are broken
+       together in phase and in antiphase instead.
      - pm_errn and pm_errp at every corner (the lowest of each loop alone and both together).
    * - F14
      - A cascode at the replica drain does not fit under vrefn, and an amplifier that sets the

@@ -165,7 +165,9 @@ the input at I/Gm, about IR + n Vt or 0.33 V, instead of about 2 n Vt. The steps
 - NMOS replica at Iq (a copy of the output device): 17.2 % at tt, but 21.3 % at slow_cold
   and 21.0 % at slow_cold_lowrc;
 - replica feeds and the PMOS reference mirrored from an L = 4 um reference diode instead of
-  the L = 1 um one: 10.7 % (slow_hot) to 15.0 % (fast_cold) at the five corners.
+  the L = 1 um one: 10.7 % (slow_hot) to 15.0 % (fast_cold) at the five corners;
+- on commit b87fe2b, whose two added capacitors reorder the mismatch draws: 13.4 % (tt),
+  11.8 % (slow_hot), 14.4 % (slow_cold), 18.6 % (fast_cold) and 14.3 % (slow_cold_lowrc).
 
 The worst sample at slow_cold was a draw of the reference diode against xm2, 7 % in the PMOS
 reference (scratch operating point of that sample). That error reaches the NMOS replica's
