@@ -237,7 +237,8 @@ Noise (60 uV at slow_hot):
    reference of the same density and degeneration. They drop out of the breakdown, but the
    PMOS controlled sources that the new error amplifiers need (50/2 um at 0.5 uA/um, gm/ID
    near 9, for headroom) now give 27.8 and 26.5 uV each at the output (scratch .noise run,
-   slow_hot), and the figure is 72.8 uV (noise bench, slow_hot, commit 14f4103).
+   slow_hot), and the figure is 72.8 uV (noise bench, slow_hot, commit 14f4103) and 72.2 uV
+   on commit b87fe2b.
 
 4. Scratch copy, not kept: the error amplifiers drove an NMOS converter into a PMOS diode that
    the controlled sources mirror at 2.5 uA/um, so the sources could run at gm/ID near 5.5. At
