@@ -249,8 +249,10 @@ Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
 
 1. Degenerated averaging pairs (above): tt from -52.2 to -66.7 dBc (im3_close bench, before
    commit b1cc05b), slow_hot from -48.9 to -56.0 dBc (commit b1cc05b) and -55.6 dBc (commit
-   14f4103). The error amplifiers' ripple at the beat is 0.03 to 0.04 mV at slow_hot, so the
-   gate loops no longer set the figure there. slow_hot has the lowest op-amp gain at 5 MHz.
+   14f4103). The error amplifiers' ripple at the beat is 0.03 to 0.04 mV at slow_hot, and
+   with both amplifier outputs held by 10 nF in a scratch copy the figure is -55.6 dBc too,
+   so the gate loops no longer set it there. slow_hot has the lowest op-amp gain at 5 MHz.
+   Commit b87fe2b gives -66.8 dBc (tt) and -55.5 dBc (slow_hot).
 
 IM3 (-60 dBc, every corner):
 
