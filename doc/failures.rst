@@ -291,6 +291,9 @@ Start-up at slow_cold_lowrc and slow_cold (startup_cm and startup_gate, 10 mV):
    first cut: 0.02 to 1.01 V (scratch start-up run, slow_cold).
 6. Both gate loops three times slower (18 and 30 pF): 0.02 to 1.01 V (scratch start-up run,
    slow_cold). Not kept.
+7. vcm rising with the supply instead of 1 us after it, to take the reference amplifiers'
+   start from vcm = 0 out of the sequence: 0.02 to 1.01 V (scratch start-up run, slow_cold).
+   The cycle does not depend on the start-up order, and the cause is still open.
 
 The output common-mode loop broken at the CMFB source gates (stability bench,
 slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes 180 degrees near 34 MHz
