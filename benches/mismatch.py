@@ -16,8 +16,9 @@ AMPLIFIERS = {"a1": ("vg1p", "vg1n", "bpp", "bpn"), "a2": ("vg2p", "vg2n", "lpp"
 OUTPUT_DEVICES = {"mnp": ("nmos", "outp", "gnp", "vss"), "mnn": ("nmos", "outn", "gnn", "vss"),
                   "mpp": ("pmos", "outp", "gpp", "vdd"), "mpn": ("pmos", "outn", "gpn", "vdd")}  # kind, drain, gate, source
 CMFB_SOURCES = {"m6p": "pmos", "m6n": "pmos"}  # output-node sources, they carry the difference
-GATE_SOURCES = {"m6p": "pmos", "m6n": "pmos", "m7p": "nmos", "m7n": "nmos",
-                "m8p": "nmos", "m8n": "nmos", "m9p": "pmos", "m9n": "pmos"}
+GATE_SOURCES = {"m6p": "nmos", "m6n": "nmos", "m7p": "nmos", "m7n": "nmos",
+                "m8p": "pmos", "m8n": "pmos", "m9p": "pmos", "m9n": "pmos"}
+CONTROLLED = ("m8p", "m8n", "m9p", "m9n")  # their Vds - Vdsat is printed too
 
 # A 10 mV step on one input for 100 ns disturbs every loop early in the transient, because a
 # transient started exactly on an unstable point stays there and would pass for settled.
@@ -72,6 +73,10 @@ def probes(fingers):
         for device, kind in GATE_SOURCES.items():
             vector = f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{kind}[ids]"
             found.append((f"{amp}_{device}", "ua", vector, [vector]))
+        for device in CONTROLLED:
+            element = f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{GATE_SOURCES[device]}"
+            vectors = [f"{element}[vds]", f"{element}[vdss]"]
+            found.append((f"{amp}_{device}_margin", "mv", f"abs({vectors[0]}) - abs({vectors[1]})", vectors))
     return found
 
 
@@ -135,10 +140,10 @@ def simulate(run, name, point):
     quantities = probes(output_fingers(run.netlist.read_text()))
     labels = " ".join(label for label, _, _, _ in quantities)
     lets = "".join(f"let {label} = {expression}\n" for label, _, expression, _ in quantities)
-    currents = " ".join(vector for _, _, _, vectors in quantities for vector in vectors)
+    devices = " ".join(sorted({vector for _, _, _, vectors in quantities for vector in vectors}))
     gain_lets = "".join(f"let {label} = {expression}\n" for label, expression in gain_probes())
     gain_labels = " ".join(label for label, _ in gain_probes())
-    control = (f"save all {currents}\n"
+    control = (f"save all {devices}\n"
                "\n* OPERATING POINT\n"
                f"op\n{lets}wrdata {name}_op.txt {labels}\n"
                "\n* SETTLING FROM THE OPERATING POINT\n"
@@ -232,6 +237,8 @@ def measure(run):
     for amp in AMPLIFIERS:
         for device in GATE_SOURCES:
             figures[f"{amp}_{device}_ua"] = sample["value"][f"{amp}_{device}"]
+        for device in CONTROLLED:
+            figures[f"{amp}_{device}_margin_mv"] = sample["value"][f"{amp}_{device}_margin"]
         for side in ("n", "p"):
             label = f"{amp}_gate_{side}_error"
             figures[f"{label}_mv"] = sample["value"][label]

@@ -1,10 +1,20 @@
-.subckt ota_bias ibias inp inn vcm vtail vbp vrefn vrefp vdd vss
+.subckt ota_bias ibias inp inn vcm vtail vbp vbn vrefn vrefp rdn rdp rdb vdd vss
 * NMOS REFERENCE
-xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=1u ng=4     ; reference diode of the NMOS mirrors, 2.5 uA/um
+* Every current of the op-amp is mirrored from this diode, so its mismatch moves every output
+* branch. L = 4 um gives it four times the area of an L = 1 um diode at the same current.
+xm1 ibias ibias vss vss sg13_lv_nmos w=8u l=4u ng=4     ; reference diode of the replica feeds, 10 uA per square
+
+* NMOS BIAS AT L = 1 UM
+xm11 vbn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1        ; 5 uA
+xm12 vbn vbn vss vss sg13_lv_nmos w=2u l=1u ng=1        ; 2.5 uA/um, for mirrors at L = 1 um
 
 * PMOS REFERENCE
-xm2 vbp ibias vss vss sg13_lv_nmos w=8u l=1u ng=4       ; 20 uA
-xm3 vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4         ; reference diode of every PMOS mirror
+* The reference's drain is held at vcm by ota_refamp, as the replicas' are, so xm2 and every
+* replica feed work at the same drain level. A diode here would put xm2 at vdd - Vsg, and the
+* L = 1 um NMOS would move the PMOS reference by 10 % from 1.08 V to 1.32 V.
+xm2 rdb ibias vss vss sg13_lv_nmos w=32u l=4u ng=16     ; 80 uA, large because its mismatch moves every PMOS mirror
+xm3 rdb vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16       ; reference of every PMOS mirror, 2.5 uA/um
+xcb vbp vdd cap_cmim w=52u l=52u                         ; 4 pF, the drain node is the loop's second pole near 25 MHz
 
 * TAIL REFERENCE
 * The replica pair sits on the op-amp's own inputs, so the tail diode's drain follows the input
@@ -16,11 +26,12 @@ xm5b vtail inn tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 xm5c vtail vcm tref vss sg13_lv_nmos w=0.5u l=0.5u ng=1  ; one tenth of the reference at balance
 xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at the tail's drain voltage
 
-* OUTPUT NMOS REPLICA
-xm7 vrefn vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=16     ; 80 uA, Iq/3
-xm8 vrefn vrefn vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; output fingers, as large as power allows for matching
-
-* OUTPUT PMOS REPLICA
-xm9 vrefp ibias vss vss sg13_lv_nmos w=24u l=1u ng=12    ; 60 uA, Iq/4
-xm10 vrefp vrefp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  ; output fingers
+* OUTPUT REPLICAS
+* Each replica's gate is set by ota_refamp so that its drain sits at vcm, where the output
+* devices' drains sit. A diode-connected replica would sit at its own Vgs and miss the output
+* current by up to 25 % across the corners.
+xm7 rdn vbp vdd vdd sg13_lv_pmos w=96u l=1u ng=48       ; 240 uA, Iq
+xm8 rdn vrefn vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; a copy of the output device, for matching
+xm9 rdp ibias vss vss sg13_lv_nmos w=48u l=4u ng=24     ; 120 uA, Iq/2
+xm10 rdp vrefp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8   ; output fingers
 .ends ota_bias

@@ -146,6 +146,34 @@ test or run exists yet, the table says so, and the item is on the pending list.
        stage has only 0.25 V from its tail to its outputs there. Widening the output-node
        sources or restoring the CMFB fast path did not move it (failure notes).
      - im3_fast_hot_low (pending).
+   * - F4
+     - Diode-connected replicas sit at their own Vgs while the output devices sit at vcm, so
+       the mismatch-free output currents ran from 236 to 305 uA (NMOS) and 220 to 324 uA
+       (PMOS) over the corners against 240 uA.
+     - high
+     - Each replica's drain is held at vcm by an NMOS-input amplifier (ota_refamp, 2 pF on its
+       output) that sets the replica's gate. The PMOS reference's drain is held at vcm the
+       same way, and the replica feeds and that reference mirror an L = 4 um diode. The NMOS
+       replica is a copy of the output device, the PMOS replica half of it.
+     - Mismatch bench at the five corners: 239 to 259 uA (NMOS) and 243 to 249 uA (PMOS)
+       mismatch-free, iq_spread 11.8 to 18.6 %. Stability bench (pm_refn, pm_refp and pm_refb, printed), start-up bench
+       (replica_error_mv, printed).
+   * - F5, F15
+     - The PMOS error amplifier's tail Vsd is the replica's Vsg less the pair's, 0.11 to
+       0.13 V against 0.19 to 0.23 V of Vdsat at every corner, whatever its bias.
+     - high
+     - ota_erramp_p is NMOS-input, like ota_erramp_n, and neither has a tail. The source
+       resistors set the current.
+     - ``doc/headroom.py`` (every device of A1 at slow_hot and ff, 85 C, 1.08 V, including the
+       two-tone peak and trough), the mismatch bench's controlled-source currents and
+       Vds - Vdsat (printed) at the five corners.
+   * - F7
+     - Weak-inversion averaging pairs read the gate mean high by v^2/(2 n Vt), which moves the
+       gate levels at the beat of two close tones: -52.2 dBc at tt with 5.8 mV of ripple.
+     - high
+     - Every averaging and reference device has its own 125 kOhm source resistor to vss
+       (gm R of 4 to 10). The pairs keep their drains coupled.
+     - im3_close_tones at tt and slow_hot with the ripple printed.
    * - F8
      - Longer and wider input devices cannot give the 40 kOhm of first-stage output
        resistance that 42 dB at 5 MHz needs.
@@ -167,6 +195,14 @@ test or run exists yet, the table says so, and the item is on the pending list.
        pair on them let the 1 MHz beat of the two tones reach the load gates (IM3 at slow_hot
        -50.8 dBc, against -57.2 dBc with the linear mean, scratch two-tone runs).
      - Scratch operating points at every corner; im3 row.
+   * - F12
+     - An RC low-pass ahead of the averaging gates would add 42 to 48 degrees of lag inside
+       gate loops that cross near 1 MHz. The two gate loops are not ten times apart.
+     - high
+     - No filter: degenerated pairs instead (F7). The loops cross at 0.51 to 1.17 MHz at tt,
+       slow_hot and slow_cold. The ten-times spacing is not kept, and both loops are broken
+       together in phase and in antiphase instead.
+     - pm_errn and pm_errp at every corner (the lowest of each loop alone and both together).
    * - F13
      - The feedforward pair's room at the 0.4 V output trough cannot be won by sizing.
      - medium-high
@@ -176,6 +212,14 @@ test or run exists yet, the table says so, and the item is on the pending list.
        1.08 V the first stage, not the feedforward pair, now sets IM3 (F3). The feedforward gates are
        ports of ota_core, so the coupling can be added in ota without touching the layout.
      - pm_a2 (stability bench); im3_fast_hot_low (pending).
+   * - F14
+     - A cascode at the replica drain does not fit under vrefn, and an amplifier that sets the
+       replica gate has a second pole at the replica drain.
+     - medium
+     - NMOS-input amplifiers with 2 pF on vrefn and vrefp (4 pF more on vbp, whose drain node
+       is slower).
+     - Stability bench: 75 to 81 degrees at 4 to 11 MHz at tt (printed as pm_refn, pm_refp and
+       pm_refb, no row).
    * - F16
      - The first-stage common-mode loop shares xp and xn with both gate loops and needs its
        own stability and start-up coverage.
@@ -185,5 +229,8 @@ test or run exists yet, the table says so, and the item is on the pending list.
        the gate loops, because the fast common-mode hold is the loads' resistive mean with
        its capacitors, which is not a loop. The amplifier only trims the DC level, and is kept
        weak so that it cannot rail the loads in a large step.
-     - stability bench (stage1_cm figures, printed, no row); startup rows at
-       slow_cold_lowrc.
+       The three reference loops of each op-amp (ota_refamp) are break points of the
+       stability bench as well, and their drains are checked against vcm over the last 1 us
+       of the start-up run.
+     - stability bench (stage1_cm, refn, refp and refb figures, printed, no row); startup
+       rows at every corner, and the start-up bench's replica_error_mv (printed).

@@ -163,6 +163,127 @@ ro, and 32 to 37 dB of gain at 5 MHz. Longer and wider input devices alone canno
 bias that holds the pair at 0.15 V of Vds above its own tail node at every corner. The
 gain at 5 MHz at tt went from 36.7 to 43.4 dB (gain bench, tt).
 
+Error amplifiers read the gate mean high
+----------------------------------------
+
+Two tones 100 kHz apart near f0 (im3_close bench, 4.8 and 4.9 MHz, 0.4 Vppd each at LP) gave
+-52.2 dBc at tt on commit cdebbc5, with 5.8 mV (N) and 2.3 mV (P) of ripple on the error
+amplifiers' outputs. Each gate swings about 25 mV per tone (scratch AC run, tt), and the
+drain-coupled averaging pairs ran in weak inversion, where a common source reads the mean of
+its gates high by about v^2/(2 n Vt). The error therefore moved at the beat, inside the gate
+loops' bandwidth. Holding both amplifier outputs with 10 nF in a scratch copy gave -65.3 dBc.
+
+Each averaging and reference device now has its own 125 kOhm rppd from its source to vss,
+with gm R of 4 to 10, so the averaging side reads the true mean. The devices keep their
+drains coupled. The review's other route, an RC low-pass ahead of the pair, would sit inside
+gate loops that cross near 1 MHz (F12). The figure at slow_hot is -55.6 dBc with 0.03 to
+0.04 mV of ripple (im3_close bench, commit 14f4103), against -48.9 dBc before. At tt the first
+version of the change gave -66.7 dBc with 0.03 mV. slow_hot is still missed and is listed
+below.
+
+PMOS error amplifier tail in triode
+-----------------------------------
+
+The PMOS-input error amplifier's tail had 0.107 to 0.128 V of Vsd against 0.19 to 0.23 V of
+Vdsat at every corner (mismatch bench and scratch operating points). Its Vsd is the replica's
+Vsg less the pair's, whatever the tail's bias. ota_erramp_p is now NMOS-input, like
+ota_erramp_n, and neither amplifier has a tail: the source resistors set the current. gp sits
+at 0.46 V or more at every corner.
+
+Error amplifier pairs in triode at ff, 85 C, 1.08 V
+---------------------------------------------------
+
+With NMOS inputs the reference devices' drain is the amplifier output, which sits at vdd less
+the Vsg of the PMOS that it drives. The first version drove the PMOS controlled sources
+(50/4 um at 0.5 uA/um) directly and left the P amplifier's reference devices 56 mV below
+Vdsat at ff, 85 C, 1.08 V with bcs passives, with 8.6 mV of gate-level error (scratch
+operating point with ``doc/headroom.py --op``). The controlled sources now run at about
+1 uA per square (50/2 um), which lifts vctlp by about 70 mV, and the pairs keep 85 mV or more
+there and at slow_hot.
+
+Gate-level error of the NMOS controlled sink
+--------------------------------------------
+
+An NMOS-input amplifier with a PMOS mirror puts its output at the mirror diode's level, vdd
+less a PMOS Vsg, while the NMOS controlled sink on gn needed its own Vgs. The two sides of
+the amplifier sat 0.16 V apart at tt and the gate-level error was 6.3 mV (scratch operating
+point). Both gate nodes now take a PMOS controlled source from vdd and an NMOS fixed sink, and
+each amplifier's mirror diode has the W/L and current density of the sources it drives. The
+error is within 2.8 mV at the five locked corners and ff, 85 C, 1.08 V (scratch operating
+points).
+
+Main-loop margin with the lighter gate nodes
+--------------------------------------------
+
+The degenerated pairs load the gate nodes less than the old common-source pairs, because
+their sources follow the gates. The shifter transfer at 5 MHz rose from 0.84 to 0.90 on gp
+(gain bench, tt), and pm_a2 at tt fell from 46.5 to 44.0 and 44.4 degrees (stability bench,
+two versions of the gate-loop compensation). Lowering the shifter capacitors to 0.83 pF (gn)
+and 1.13 pF (gp) gave 45.0 to 45.5 degrees at tt, but at fast_cold pm_a1 was 44.1 and pm_a2
+41.9 degrees against 45.2 and 43.0 on commit cdebbc5 (stability bench, commit 14f4103). The
+shifter capacitors are back at 1 and 2 pF, and each PMOS gate node has 0.15 pF of cmim to vdd
+in place of the old pair's gate: 46.2 and 43.8 degrees at fast_cold (stability bench, scratch
+copy of commit 14f4103 with that change, the same cells as commit b87fe2b).
+
+Gate-level offset of the degenerated amplifiers
+-----------------------------------------------
+
+iq_spread rose to 28.4 % at tt (mismatch bench, commit b1cc05b), with a gate-level error sigma
+of 3 to 4 mV against 0.5 to 2 mV before. Degeneration refers the mirror's current mismatch to
+the input at I/Gm, about IR + n Vt or 0.33 V, instead of about 2 n Vt. The steps were:
+
+- mirror 8/2 um to 16/4 um: 23.7 %, gate-level sigma 1.6 to 2.3 mV;
+- mirror 32/8 um: 21.4 %, sigma 1.1 to 1.5 mV;
+- replicas at Iq/2 (NMOS 12/0.13 um, PMOS 24/0.13 um): 21.1 % and 20.5 %;
+- PMOS reference branch (xm2, xm3) at 80 uA in 32/1 um: 19.5 %.
+
+- NMOS replica at Iq (a copy of the output device): 17.2 % at tt, but 21.3 % at slow_cold
+  and 21.0 % at slow_cold_lowrc;
+- replica feeds and the PMOS reference mirrored from an L = 4 um reference diode instead of
+  the L = 1 um one: 10.7 % (slow_hot) to 15.0 % (fast_cold) at the five corners;
+- on commit b87fe2b, whose two added capacitors reorder the mismatch draws: 13.4 % (tt),
+  11.8 % (slow_hot), 14.4 % (slow_cold), 18.6 % (fast_cold) and 14.3 % (slow_cold_lowrc).
+
+The worst sample at slow_cold was a draw of the reference diode against xm2, 7 % in the PMOS
+reference (scratch operating point of that sample). That error reaches the NMOS replica's
+feed and, through vbp and the tail reference, the feedforward tail, and both add in the CMFB
+output-node sources. An L = 4 um diode has four times the area at the same current and a
+lower gm/ID. The CMFB amplifier's tail keeps an L = 1 um mirror, so it now takes a small
+diode of its own (vbn).
+
+The 32/8 mirror put its pole near 3 MHz, inside the gate loops (margin 48 degrees at tt), so
+the compensation capacitors grew to 6 pF (N) and 10 pF (P), which gives 61 and 63 degrees.
+A 24/6 mirror with the smaller capacitors gave 20.0 % at tt, and 16/4 gave 21.1 %, both
+before the last two steps.
+
+Quiescent current follows the corner
+------------------------------------
+
+The mismatch-free output currents on commit cdebbc5 ran from 236 to 305 uA (NMOS) and 220 to
+324 uA (PMOS) over the corners, against 240 uA designed. The diode-connected replicas sat at
+their own Vgs while the outputs sit at vcm. Each replica's gate is now set by an NMOS-input
+amplifier (ota_refamp, 1 uA, 2 pF on its output) that holds the replica's drain at vcm. That
+alone left the NMOS side at 231 to 304 uA (scratch operating points), because the PMOS
+reference diode put xm2, an L = 1 um NMOS, at vdd - Vsg, 10 % of current apart from 1.08 V
+to 1.32 V. The PMOS reference's drain is now held at vcm by a third ota_refamp, so xm2 and
+both replica feeds work at 0.6 V, and the feeds mirror an L = 4 um diode (above).
+
+The mismatch-free output currents are now as below (mismatch bench, commit 14f4103).
+
+===============  ============  ============  =============
+corner           NMOS (uA)     PMOS (uA)     CMFB source
+                                             (uA)
+===============  ============  ============  =============
+tt               248.8         244.7         315.2
+slow_hot         239.6         247.0         299.9
+slow_cold        239.4         249.1         299.7
+fast_cold        258.9         242.6         332.0
+slow_cold_lowrc  240.3         248.1         301.4
+===============  ============  ============  =============
+
+Both op-amps agree within 0.5 uA. The NMOS figure at fast_cold is 8 % high, about half of it
+the gate-level error of 2.3 mV there and half the feed, 4 % high.
+
 Open attempts
 -------------
 
@@ -195,6 +316,27 @@ Noise (60 uV at slow_hot):
    noise current sees. The loads are short for the common-mode hold near 50 MHz (see
    above), so a lower noise needs a load with little gm at low frequency and full gm near
    50 MHz, such as a degenerated load with a bypassed source resistor. That was not tried.
+
+4. Fixed sources at the gate nodes turned into NMOS sinks degenerated by 0.15 V (6 kOhm) with a
+   reference of the same density and degeneration. They drop out of the breakdown, but the
+   PMOS controlled sources that the new error amplifiers need (50/2 um at 0.5 uA/um, gm/ID
+   near 9, for headroom) now give 27.8 and 26.5 uV each at the output (scratch .noise run,
+   slow_hot), and the figure is 72.8 uV (noise bench, slow_hot, commit 14f4103) and 72.2 uV
+   on commit b87fe2b.
+
+5. Scratch copy, not kept: the error amplifiers drove an NMOS converter into a PMOS diode that
+   the controlled sources mirror at 2.5 uA/um, so the sources could run at gm/ID near 5.5. At
+   1.08 V the converter was left in triode under the diode's 0.75 V of Vsg (slow_hot and
+   ff, 85 C), and the gn level was 26.6 mV off at slow_hot (scratch operating points).
+
+Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
+
+1. Degenerated averaging pairs (above): tt from -52.2 to -66.7 dBc (im3_close bench, before
+   commit b1cc05b), slow_hot from -48.9 to -56.0 dBc (commit b1cc05b) and -55.6 dBc (commit
+   14f4103). The error amplifiers' ripple at the beat is 0.03 to 0.04 mV at slow_hot, and
+   with both amplifier outputs held by 10 nF in a scratch copy the figure is -55.6 dBc too,
+   so the gate loops no longer set it there. slow_hot has the lowest op-amp gain at 5 MHz.
+   Commit b87fe2b gives -66.8 dBc (tt) and -55.5 dBc (slow_hot).
 
 IM3 (-60 dBc, every corner):
 
@@ -232,7 +374,13 @@ IM3 at ff, 85 C, 1.08 V (im3_fast_hot_low, -60 dBc):
    alone limits it. A higher first-stage common mode there needs the NMOS error amplifier's
    wider output range first.
 
-Start-up at slow_cold_lowrc (startup_cm and startup_gate, 10 mV):
+2. Degenerated error amplifiers and references held at vcm (commit b87fe2b): -70.7 (tt),
+   -60.3 (slow_hot), -67.8 (slow_cold), -75.2 (fast_cold) and -67.6 dBc (slow_cold_lowrc),
+   im3 bench, single corners. The row is met at every locked corner. At ff, 85 C, 1.08 V with
+   bcs passives (im3_fast_hot_low) the figure is -55.9 dBc against -53.2 on the crossings
+   run, still missed.
+
+Start-up at slow_cold_lowrc and slow_cold (startup_cm and startup_gate, 10 mV):
 
 1. PMOS error amplifier at 0.5 uA with 20 pF: slow_cold and slow_hot stuck for 20 us with
    the outputs high, then oscillating (full run, commit 552ab67); slow_cold_lowrc met.
@@ -252,6 +400,23 @@ That was aliasing: the start-up deck let the step grow to 100 ns, and a scratch 
 common mode that starts at 12.5 us and never decays. The input-pair tail collapses to 3 mV
 for 60 ns of each cycle, both pairs are off, and the error amplifiers' outputs move by 10 mV
 or less. The start-up deck now forces steps of 2 ns or less over its final window.
+
+4. The second cut's gate loops and references (commit b1cc05b onwards) put slow_cold into the
+   same relaxation: 580 mV (startup_cm) and 393 mV (startup_gate) at slow_cold with both ramps
+   (start-up bench, commit 14f4103), where commit cdebbc5 gives 2.1 and 2.0 mV on the same
+   bench. slow_cold_lowrc gives 581 and 381 mV, slow_hot, tt and fast_cold are met. Scratch
+   start-up runs at slow_cold with the 100 ns ramp put A1's output common mode between 0.02
+   and 1.0 V over the last 10 us on commits b1cc05b, 84aad46 and b87fe2b alike. Over one
+   cycle (about 15 us) the error amplifiers' outputs move by less than 25 mV while the
+   first-stage outputs, the gates and vtail swing by 0.3 to 0.5 V, so the gate loops follow
+   rather than drive it.
+5. N amplifier's compensation capacitor to vss, so that the NMOS gates start high as on the
+   first cut: 0.02 to 1.01 V (scratch start-up run, slow_cold).
+6. Both gate loops three times slower (18 and 30 pF): 0.02 to 1.01 V (scratch start-up run,
+   slow_cold). Not kept.
+7. vcm rising with the supply instead of 1 us after it, to take the reference amplifiers'
+   start from vcm = 0 out of the sequence: 0.02 to 1.01 V (scratch start-up run, slow_cold).
+   The cycle does not depend on the start-up order, and the cause is still open.
 
 The output common-mode loop broken at the CMFB source gates (stability bench,
 slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes -180 degrees near 34 MHz
