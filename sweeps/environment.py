@@ -16,8 +16,15 @@ DESIGN = ("cells", "benches", "kokab", "signoff")
 
 # SIGNOFF ENVIRONMENT
 def leaf_cells():
-    library = tomllib.loads(CONFIG.read_text())["library"]
-    return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
+    """Schematic files of every listed cell. Sweeps simulate the drawn core as its schematic."""
+    config = tomllib.loads(CONFIG.read_text())
+    library = config["library"]
+    own = {entry["name"]: entry.get("schematic") for entry in config.get("cell", [])}
+    paths = []
+    for cell in library["cells"]:
+        files = own.get(cell) or library["schematic"].format(cell=cell)
+        paths += [ROOT / path for path in ([files] if isinstance(files, str) else files)]
+    return paths
 
 
 def prepare(sweep, corner):
