@@ -3,11 +3,17 @@ Design review findings
 
 The plan was reviewed before design by reviewers who had only the requirements and the plan,
 and a second reading of the plan added three cases (D1 to D3). The first transistor cut
-showed further cases (F1 to F3), and the changes proposed after it were reviewed in the same
-way (F8 onwards). The rows below with an F are the ones that concern the signal path and its
-common-mode loops. The table keeps each finding
-with its failing case, its severity, what we did and the test or run that covers it. Where no
-test or run exists yet, the table says so, and the item is on the pending list.
+showed further cases (F1 to F7). The changes proposed after it, a cascoded first stage that
+holds its own common mode, linear averaging in the error amplifiers, replicas held at vcm and
+an NMOS-input PMOS-gate amplifier, were reviewed before they were built by a reviewer who had
+only the requirements and the changed plan (F8 to F16). The table keeps each finding with its
+failing case, its severity, what we did and the test or run that covers it. Where no test or
+run exists yet, the table says so, and the item is on the pending list.
+
+The signal-path changes and the gate-loop changes were designed side by side and combined
+afterwards. Figures in the table come from the runs named in the failure notes, on the
+commits named there, so some were taken before the two were combined. The README's results
+table gives the combined design.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +30,9 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - high
      - Gain target of 45 dB at 5 MHz, output overdrive kept near 130 mV, gate loops kept
        well below the tone spacing (see D2).
-     - im3 row at every corner. The model rows and the output stage's open-loop IM3 block
-       run at slow_cold do not exist yet (pending).
+     - im3 row at every corner; the output_im3 bench (output stage open loop, with its gate
+       loops and CMFB closed, -42.3 dBc at slow_cold on the signal-path branch). The model
+       rows do not exist yet (pending).
    * - R2
      - One-way gate-node sources cannot carry the first stage's imbalance, so a gate loop
        rails at slow_cold.
@@ -102,7 +109,8 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - high
      - Both loops slowed (crossovers of 0.26 to 0.91 MHz, stability bench); IM3 at tt went from -58.3 to
        -62.7 dBc (im3 bench).
-     - im3 row. The IM3 run with 100 kHz tone spacing near f0 does not exist yet (pending).
+     - im3 row, and im3_close_tones (tones at 4.8 and 4.9 MHz, a row of our own at tt and
+       slow_hot) with the error amplifiers' ripple at the beat printed.
    * - D3
      - No planned run covers fast and hot at low supply, nor fast transistors with wcs
        passives.
@@ -167,6 +175,24 @@ test or run exists yet, the table says so, and the item is on the pending list.
      - ``doc/headroom.py`` (every device of A1 at slow_hot and ff, 85 C, 1.08 V, including the
        two-tone peak and trough), the mismatch bench's controlled-source currents and
        Vds - Vdsat (printed) at the five corners.
+   * - F6
+     - Bench gaps: the start-up bench read only common modes and stepped up to 100 ns, which
+       aliased a 6.2 MHz oscillation; the function bench started from the operating point;
+       the noise bench had no state check; the crossings sweep allowed 30 mV of state error;
+       the mismatch bench did not read the CMFB output-node sources and stopped ngspice
+       after 60 s; the planted Rf fault's comment still said crossed.
+     - medium
+     - The start-up bench reads the differential output too (row startup_differential of our
+       own) and forces steps of 2 ns or less over its final window. A common-mode step
+       bench (cmstep) disturbs every loop. The noise bench checks the regulated state. Every
+       state check takes its limits from the start-up rows (10 mV). The mismatch bench reads
+       the CMFB sources into iq_spread, no project code counts seconds, and the fault's
+       comment is corrected. A 100-sample mismatch run at tt and slow_cold is the make target
+       mismatch-100, outside CI.
+     - startup_differential, cm_step_error and cm_step_ripple (rows of our own), the noise
+       and mismatch benches, the planted fault rf_uncrossed; the README names the benches
+       that show each corner free of oscillation. The 100-sample run has not been run on
+       the final cells.
    * - F7
      - Weak-inversion averaging pairs read the gate mean high by v^2/(2 n Vt), which moves the
        gate levels at the beat of two close tones: -52.2 dBc at tt with 5.8 mV of ripple.
@@ -195,6 +221,19 @@ test or run exists yet, the table says so, and the item is on the pending list.
        pair on them let the 1 MHz beat of the two tones reach the load gates (IM3 at slow_hot
        -50.8 dBc, against -57.2 dBc with the linear mean, scratch two-tone runs).
      - Scratch operating points at every corner; im3 row.
+   * - F10
+     - Doubling the first-stage current at L = 1 um raises gm1 by only 18 %, so noise falls
+       from 72.5 to about 64.6 uV at best.
+     - medium
+     - The first stage keeps 2 x 150 uA with an 80/1 um pair. The fixed gate-node sources are
+       degenerated sinks, which drop out of the noise breakdown, but the first stage's loads
+       and the PMOS controlled sources now lead it.
+     - noise row at slow_hot (pending).
+   * - F11
+     - A doubled first stage and a feedforward tail scaled with it would take about 6.2 mW.
+     - medium
+     - Neither was doubled; the first stage and the feedforward tail keep their currents.
+     - power row at tt.
    * - F12
      - An RC low-pass ahead of the averaging gates would add 42 to 48 degrees of lag inside
        gate loops that cross near 1 MHz. The two gate loops are not ten times apart.
