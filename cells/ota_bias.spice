@@ -24,7 +24,7 @@ xm4 vtail vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4       ; 20 uA
 xm5a vtail inp tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1  ; input-pair density
 xm5b vtail inn tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 xm5c vtail vcm tref vss sg13_lv_nmos w=0.5u l=0.5u ng=1  ; one tenth of the reference at balance
-xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=4      ; tail diode, held at the tail's drain voltage
+xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=2      ; tail diode, held at the tail's drain voltage
 
 * OUTPUT REPLICAS
 * Each replica's gate is set by ota_refamp so that its drain sits at vcm, where the output

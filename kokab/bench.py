@@ -10,8 +10,8 @@ from kokab import biquad, im3, ngspice, trim
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ("ota_core", "ota", "kokab")
 # A configuration about one block lists that block alone, and the others stay schematic.
-LEAVES = ("ota_input", "ota_ff", "ota_output", "ota_shift", "ota_erramp_n", "ota_erramp_p",
-          "ota_cmfb", "ota_bias", "trim_bank")
+LEAVES = ("ota_input", "ota_ff", "ota_output", "ota_input_cm", "ota_input_hold", "ota_shift",
+          "ota_erramp_n", "ota_erramp_p", "ota_cmfb", "ota_bias", "ota_refamp", "trim_bank")
 FOCUS = 5e6
 
 SURROUNDINGS = """

@@ -18,12 +18,12 @@ KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 # Per device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
 DEVICES = {
     "m1": ("nmos", 80, 1, 8),      # input pair xm1a, xm1b
-    "m4": ("nmos", 2, 0.13, 1),     # start-up pair xm4a, xm4b
+    "m4": ("nmos", 16, 0.13, 8),     # start-up pair xm4a, xm4b
     "m5": ("nmos", 32, 0.3, 4),     # cascodes xm5a, xm5b
-    "m2": ("nmos", 120, 1, 12),     # input tail
+    "m2": ("nmos", 120, 1, 30),     # input tail, fingers as wide as its diode's
     "m3": ("pmos", 32, 0.5, 4),     # loads xm3a, xm3b
     "mf": ("nmos", 64, 0.5, 8),    # feedforward pair xff.xm4a, xff.xm4b
-    "mt": ("nmos", 240, 1, 24),    # feedforward tail
+    "mt": ("nmos", 240, 1, 60),    # feedforward tail, fingers as wide as its diode's
     "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
     "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
 }
