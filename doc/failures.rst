@@ -284,6 +284,23 @@ slow_cold_lowrc  240.3         248.1         301.4
 Both op-amps agree within 0.5 uA. The NMOS figure at fast_cold is 8 % high, about half of it
 the gate-level error of 2.3 mV there and half the feed, 4 % high.
 
+Tail fingers wider than their diode's
+-------------------------------------
+
+The drawn core widened the tails' fingers to 10 um to keep its extraction small, while their
+reference diode in the bias tree kept 2 um fingers. At the same gate voltage the wide fingers
+carry more per micrometre, so on the merged cells the input tail ran at 463 uA (tt) and 523 uA
+(slow_cold) instead of 300 uA, and the feedforward tail at 900 and 977 uA instead of 600 uA.
+The output-node sources carried the difference, 452 to 484 uA instead of 300 uA (scratch
+operating points, cells of commit f86656a). The gain bench of ``signoff/ota_core.toml`` had
+also stopped, because its list of leaves missed the three cells that the merge added.
+
+The tails now have 4 um fingers (30 and 60 of them) and the diode two 4 um fingers, which
+gives 323 and 629 uA at tt and 327 and 630 uA at slow_cold, with 308 to 327 uA in the
+output-node sources at the four corners run (scratch operating points, commit ebcb2ce). The
+other mirrors (output replicas, fixed sinks, PMOS references) have their references' finger
+width.
+
 Open attempts
 -------------
 
@@ -401,7 +418,7 @@ common mode that starts at 12.5 us and never decays. The input-pair tail collaps
 for 60 ns of each cycle, both pairs are off, and the error amplifiers' outputs move by 10 mV
 or less. The start-up deck now forces steps of 2 ns or less over its final window.
 
-4. The second cut's gate loops and references (commit b1cc05b onwards) put slow_cold into the
+5. The second cut's gate loops and references (commit b1cc05b onwards) put slow_cold into the
    same relaxation: 580 mV (startup_cm) and 393 mV (startup_gate) at slow_cold with both ramps
    (start-up bench, commit 14f4103), where commit cdebbc5 gives 2.1 and 2.0 mV on the same
    bench. slow_cold_lowrc gives 581 and 381 mV, slow_hot, tt and fast_cold are met. Scratch
@@ -410,13 +427,27 @@ or less. The start-up deck now forces steps of 2 ns or less over its final windo
    cycle (about 15 us) the error amplifiers' outputs move by less than 25 mV while the
    first-stage outputs, the gates and vtail swing by 0.3 to 0.5 V, so the gate loops follow
    rather than drive it.
-5. N amplifier's compensation capacitor to vss, so that the NMOS gates start high as on the
+6. N amplifier's compensation capacitor to vss, so that the NMOS gates start high as on the
    first cut: 0.02 to 1.01 V (scratch start-up run, slow_cold).
-6. Both gate loops three times slower (18 and 30 pF): 0.02 to 1.01 V (scratch start-up run,
+7. Both gate loops three times slower (18 and 30 pF): 0.02 to 1.01 V (scratch start-up run,
    slow_cold). Not kept.
-7. vcm rising with the supply instead of 1 us after it, to take the reference amplifiers'
+8. vcm rising with the supply instead of 1 us after it, to take the reference amplifiers'
    start from vcm = 0 out of the sequence: 0.02 to 1.01 V (scratch start-up run, slow_cold).
-   The cycle does not depend on the start-up order, and the cause is still open.
+   The cycle does not depend on the start-up order.
+9. Tails in fingers as wide as their diode's (above) alone: the output common mode still
+   swings from 0.01 to 0.98 V at 2.9 MHz to the end of a 60 us run at a 10 ns step (scratch
+   start-up run, slow_cold, 10 us ramp, commit ebcb2ce's cells with the old start-up pair).
+   In each cycle the CMFB output slews through its range while the input common mode falls
+   below the point where the input pair's tail leaves saturation; the pair turns off, the
+   first stage's outputs rise, the output NMOS pulls harder, and the positive loop through
+   the tail throws the outputs to the other rail. The start-up pair (2/0.13 um) that should
+   carry the tail current then carried 0.05 uA at balance at slow_cold, 0.02 % of the tail,
+   and too little with the inputs low. At 4, 8 and 16 um (same runs) the common mode settles
+   after two or three cycles, by 17 us. 16/0.13 um in eight fingers is kept: at balance each
+   device carries 0.08 % of the tail at slow_cold and 1.8 % at ff, 85 C (scratch operating
+   points). On the extracted core, startup_cm is 1.88 mV and startup_gate 0.86 mV at
+   slow_cold, 1.92 and 0.55 mV at slow_cold_lowrc, with both ramps (start-up bench, commit
+   ebcb2ce), and cm_step_error is 1.88 mV at slow_cold (common-mode step bench).
 
 The output common-mode loop broken at the CMFB source gates (stability bench,
 slow_cold_lowrc) crosses |T| = 1 three times, and its phase passes -180 degrees near 34 MHz
