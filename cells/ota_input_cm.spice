@@ -3,8 +3,11 @@
 * The first stage's common mode sits at the linear mean of the two gate levels, so each shifter
 * leg carries half their difference and the controlled sources stay mid-range. A drain-coupled
 * pair on vrefn and vrefp would read the higher of the two.
-xr1 vrefn vmid vss rppd w=0.5u l=380u                ; 200 kOhm each, below 1 uA from the replicas
-xr2 vmid vrefp vss rppd w=0.5u l=380u
+* The divider's current leaves through the reference amplifiers' outputs, which have 1 uA
+* tails. At 200 kOhm it took nearly all of it at ff, 85 C, 1.32 V, and the NMOS replica fell
+* into triode with the output devices at 2.3 times their current.
+xr1 vrefn vmid vss rhigh w=0.5u l=600u               ; about 1.9 MOhm each, 0.1 uA or less
+xr2 vmid vrefp vss rhigh w=0.5u l=600u
 xc1 vmid vss cap_cmim w=10u l=10u
 
 * SENSE
