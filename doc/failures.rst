@@ -301,6 +301,24 @@ output-node sources at the four corners run (scratch operating points, commit eb
 other mirrors (output replicas, fixed sinks, PMOS references) have their references' finger
 width.
 
+Reference amplifiers loaded by the first stage's divider
+--------------------------------------------------------
+
+The first stage's common-mode reference was a 2 x 200 kOhm rppd divider from vrefn to vrefp.
+Its current leaves through the reference amplifiers' outputs, whose tails carry 1 uA, and an
+amplifier in weak inversion needs about 50 mV of input error per 0.8 uA of output current. The
+replica drains therefore sat 36 to 98 mV off vcm at the locked corners (scratch operating
+points, commit ebcb2ce), and the start-up bench printed 50 mV of replica error at slow_cold.
+At ff, 85 C, 1.32 V with bcs passives the divider took 0.96 uA, the NMOS reference amplifier
+ran out of range, its replica fell into triode (drain at 67 mV), and the output NMOS carried
+590 uA and the output-node sources 631 uA. The biquad drew 7.41 mW there (power bench at that
+point, row power_fast_hot_high of our own).
+
+The divider is now 2 x 1.9 MOhm of rhigh. The output devices carry 240 to 266 uA (NMOS) and
+243 to 247 uA (PMOS) at tt, slow_hot, slow_cold, fast_cold and ff, 85 C at 1.08 and 1.32 V
+(scratch operating points), the replica error in the start-up bench is 6.1 mV at slow_cold,
+and the power at ff, 85 C, 1.32 V is 5.68 mW (power bench, commit 61a51a1).
+
 Open attempts
 -------------
 
@@ -345,6 +363,26 @@ Noise (60 uV at slow_hot):
    the controlled sources mirror at 2.5 uA/um, so the sources could run at gm/ID near 5.5. At
    1.08 V the converter was left in triode under the diode's 0.75 V of Vsg (slow_hot and
    ff, 85 C), and the gn level was 26.6 mV off at slow_hot (scratch operating points).
+
+6. Breakdown on the merged design (scratch .noise run with per-device summaries, slow_hot,
+   code 3, schematic, cells of commit 98a9473, where the noise bench gives 74.1 uV on the
+   extracted core): A1's loads 38.6 % of the input-referred power (73 % of it flicker), the
+   biquad's resistors 27 %, A1's input pair 13 %, A1's PMOS controlled sources 12 % and A2
+   5 %. With no flicker in the loads at all the figure would be near 61 uV. Degenerated
+   loads (64/0.5 um, about 1.2 kOhm of rppd to vdd bypassed by 7.9 pF, with a 1.5 uA sink on
+   vload to keep the common-mode amplifier in range) gave 60.6 uV (noise bench, slow_hot,
+   schematic), but the 200 mV dip of vcm at slow_cold_lowrc then ended in the rail-to-rail
+   relaxation (582 mV of error, common-mode step bench). A 14 pF bypass gave 581 mV and
+   0.54 kOhm on 128/1 um loads 567 mV (scratch runs), so every degeneration tried brought the
+   relaxation back. Not kept.
+7. Loads 64/1 um, the same W/L on four times the area: 65.4 uV (noise bench, slow_hot,
+   schematic), and the common-mode step at slow_cold_lowrc failed with 516 mV. Not kept.
+8. Loads 128/1 um, about 0.1 V less Vsg: 65.6 uV (noise bench, slow_hot, schematic). The
+   common-mode step met its row (1.93 mV), but A1's output common mode swung 0.86 V
+   peak-to-peak from 3 to 4 us before it settled, against 4.5 mV with the 32/0.5 um loads.
+   Not kept, since the row is still missed and the margin against the relaxation shrinks.
+   In attempts 6 to 8 the stability bench at fast_cold met every margin (pm_a2 51.1 to
+   51.7 degrees), and start-up, gain and IM3 were not run.
 
 Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
 
