@@ -162,9 +162,11 @@ table gives the combined design.
      - Each replica's drain is held at vcm by an NMOS-input amplifier (ota_refamp, 2 pF on its
        output) that sets the replica's gate. The PMOS reference's drain is held at vcm the
        same way, and the replica feeds and that reference mirror an L = 4 um diode. The NMOS
-       replica is a copy of the output device, the PMOS replica half of it.
-     - Mismatch bench at the five corners: 239 to 259 uA (NMOS) and 243 to 249 uA (PMOS)
-       mismatch-free, iq_spread 11.8 to 18.6 %. Stability bench (pm_refn, pm_refp and pm_refb, printed), start-up bench
+       replica is a copy of the output device, the PMOS replica half of it. The first
+       stage's reference divider between vrefn and vrefp is 2 x 1.9 MOhm, because at
+       200 kOhm it took the reference amplifiers' whole output current at ff, 85 C, 1.32 V.
+     - Mismatch bench at the five corners (mismatch-free currents in the README), power row
+       power_fast_hot_high of our own at ff, 85 C, 1.32 V. Stability bench (pm_refn, pm_refp and pm_refb, printed), start-up bench
        (replica_error_mv, printed).
    * - F5, F15
      - The PMOS error amplifier's tail Vsd is the replica's Vsg less the pair's, 0.11 to
