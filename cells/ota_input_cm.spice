@@ -18,12 +18,13 @@ xc3 xn xmean cap_cmim w=8u l=8u
 * AMPLIFIER
 * Its output current moves the loads' resistive mean by at most about 0.4 V, so in a large
 * common-mode step the loads stay diodes and the amplifier cannot rail them. The sensing side
-* has three fingers against two, which sets xp and xn 10 to 17 mV below the reference. That
-* takes about 1 uA off the NMOS controlled sinks, whose error amplifier runs short of output
-* range at the hot corners.
-xm1a sense xmean common vss sg13_lv_nmos w=12u l=2u ng=3
-xm1b sense xmean common vss sg13_lv_nmos w=12u l=2u ng=3
-xm2a vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
+* is a quarter as wide as the reference side, which sets xp and xn 10 to 50 mV above the
+* reference instead of up to 40 mV below it, the most at the hot corners. At ss, 85 C, 1.08 V
+* the input pair and its cascodes need about 0.35 V above the tail, and the gate mean left
+* them 0.27 V. The controlled sources give up about 4 uA for it (9 uA left on gn at fast_cold).
+xm1a sense xmean common vss sg13_lv_nmos w=2u l=2u ng=1    ; a quarter of the reference side, for the offset
+xm1b sense xmean common vss sg13_lv_nmos w=2u l=2u ng=1
+xm2a vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2     ; weak inversion, so the offset is about n Vt ln 4
 xm2b vload vmid common vss sg13_lv_nmos w=8u l=2u ng=2
 xm3 sense sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
 xm4 vload sense vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1
