@@ -139,10 +139,11 @@ table gives the combined design.
        its 0 to 50 uA range.
      - high
      - A first-stage common-mode amplifier moves the loads' resistive mean so that xp and xn
-       sit at the mean of vrefn and vrefp, less 5 to 40 mV (the amplifier's finite gain and a
-       deliberate offset for the NMOS gate loop's range). Both controlled sources then carry
-       about 25 uA plus (vrefp - vrefn)/(2 x 14 kOhm), 19 to 35 uA over the corners, and the
-       NMOS ones 1 to 3 uA less.
+       sit near the mean of vrefn and vrefp. A deliberate offset (sensing side a quarter of
+       the reference side) puts them 10 to 50 mV above it, for the input pair's and
+       cascodes' room at the hot, low-supply corners (failure notes, IM3 attempt 7). Both
+       controlled sources then carry about 25 uA plus (vrefp - vrefn)/(2 x 14 kOhm), less
+       up to about 4 uA for the offset, and the gn source keeps 9 uA at fast_cold.
      - Scratch operating points at every corner and at ff, 85 C, 1.08 V; the gate-loop
        source currents printed by the mismatch bench. The mismatch bench was not rerun on
        the new first stage.

@@ -74,6 +74,11 @@ sensing side now has three fingers against two, which lowers xp and xn by anothe
 operating points), within the row but with little margin. A wider output range of the
 NMOS error amplifier is the proper fix.
 
+The degenerated NMOS-input error amplifiers with PMOS controlled sources that followed have
+that range, so the offset was turned round for IM3 (IM3 attempt 7): the first stage now sits
+10 to 50 mV above the mean, and startup_gate_fast_hot_low is 2.23 mV (start-up bench,
+schematic, commit 2eb5d4f).
+
 Operating point at slow_cold_lowrc
 ----------------------------------
 
@@ -417,6 +422,22 @@ IM3 (-60 dBc, every corner):
    -55.9 dBc at slow_hot (im3 bench), 1.3 dB worse, kept because it holds
    startup_gate_fast_hot_low at 9.5 mV. The other corners on commit ce240dc: -65.5 (tt),
    -66.0 (slow_cold), -66.4 (fast_cold) and -63.7 dBc (slow_cold_lowrc), all met.
+6. On the merged design the first stage lacks room at slow_hot: the tail node sits at 0.23 V
+   and xp and xn at 0.50 V, which leaves 0.27 V for the input pair and its cascodes against
+   the 0.35 V that they need. The cascodes were 56 mV short of Vdsat at the operating point
+   and 92 mV at the two-tone peaks (``doc/headroom.py`` in a scratch copy, A2, code 3,
+   cells of commit 98a9473), while the output-node sources and the feedforward pair kept
+   22 mV or more. With the 3:2 offset of attempt 5 removed the figure went from -55.2 to
+   -56.8 dBc (scratch two-tone run, slow_hot, schematic), and an ideal offset that raised the
+   first stage by 20 to 100 mV gave -58.6 to -62.8 dBc. Holding the output, first-stage or
+   gate common modes ideally moved the figure by less than 1 dB, so what remains is
+   differential.
+7. The amplifier's sensing side made a quarter of its reference side (2/2 um against two
+   8/2 um), so that in weak inversion it sets xp and xn 10 to 50 mV above the mean, the
+   most at the hot corners: -62.2 dBc at slow_hot (im3 bench, schematic, commit 2eb5d4f),
+   -73.2 at tt and -79.4 at fast_cold. Start-up at slow_cold, slow_cold_lowrc and fast_cold,
+   stability at fast_cold (pm_a2 50.9 degrees) and gain at slow_hot (39.1 dB) stay met on
+   the schematic. The extracted figures are in the README.
 
 IM3 at ff, 85 C, 1.08 V (im3_fast_hot_low, -60 dBc):
 
