@@ -7,9 +7,10 @@ op-amps use a regulated class-AB output stage, in which two error amplifiers hol
 gate levels at references taken from replicas of the output devices. Every integrating
 capacitor has a 4-bit trim bank set by static pins.
 
-This is a first cut on transistors. The op-amp core `ota_core` is drawn by a gdstk script
-and simulated as extracted from its layout (`doc/layout.rst`); the other blocks are
-schematic. The model of the op-amp is not built yet and stands in `signoff/pending`.
+The op-amp core `ota_core` (the signal path's transistors) is drawn by a gdstk script and
+every biquad bench simulates it as extracted from its layout (`doc/layout.rst`). The other
+blocks are schematic. The op-amp model and the datasheet are not built yet and stand in
+`signoff/pending`, with the rows still missed.
 
 ## Block diagram
 
@@ -23,10 +24,11 @@ schematic. The model of the op-amp is not built yet and stands in `signoff/pendi
              +---------- Rf, crossed from lpn / lpp --------------------------+
 
   op-amp (ota):
-  inp/inn -> input pair (ota_input) -> xp/xn -> level shifters (ota_shift) -> gn, gp -> class-AB pair -> outp/outn
+  inp/inn -> cascoded input pair (ota_input) -> xp/xn -> level shifters (ota_shift) -> gn, gp -> class-AB pair -> outp/outn
           -> feedforward pair (ota_ff) -----------------------------------------------------------> outp/outn
   gn common mode -> error amplifier N (ota_erramp_n) -> controlled sources on gn    (against vrefn)
   gp common mode -> error amplifier P (ota_erramp_p) -> controlled sources on gp    (against vrefp)
+  xp/xn common mode -> amplifier (ota_input_cm) -> load gates, held by ota_input_hold (against the mean of vrefn, vrefp)
   outp/outn common mode -> CMFB (ota_cmfb) -> output-node sources                   (against vcm)
   ibias -> bias tree and replicas (ota_bias) -> vrefn, vrefp, mirror references
   replica and reference drains -> ota_refamp (three) -> vrefn, vrefp, vbp           (against vcm)
