@@ -117,9 +117,11 @@ table gives the combined design.
      - medium
      - Added to the crossings run outside CI: ff, 85 C, 1.08 V with typical and with wcs
        passives, ff, 85 C, 1.32 V with bcs passives, and ff, -40 C, 1.32 V with wcs passives.
-     - crossings sweep (recorded in the sweeps note). It found IM3 of -53.2 dBc at ff, 85 C,
-       1.08 V and -54.0 dBc with wcs passives, and 6.07 mW at ff, 85 C, 1.32 V with bcs
-       passives. Both are on the pending list.
+     - crossings sweep (recorded in the sweeps note). On the first cut it found IM3 of
+       -53.2 dBc at ff, 85 C, 1.08 V and -54.0 dBc with wcs passives, and 6.07 mW at ff,
+       85 C, 1.32 V with bcs passives. On the present cells IM3 there is -53.8 and
+       -54.2 dBc and the power 5.76 mW. Both are rows of our own, im3_fast_hot_low
+       (pending) and power_fast_hot_high.
    * - F1
      - The output CMFB's fast path (1 pF from each output to the source gates) held \|T\| near
        1 from a few MHz to tens of MHz. At slow_cold_lowrc the loop crossed three times, had

@@ -397,6 +397,12 @@ Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
    with both amplifier outputs held by 10 nF in a scratch copy the figure is -55.6 dBc too,
    so the gate loops no longer set it there. slow_hot has the lowest op-amp gain at 5 MHz.
    Commit b87fe2b gives -66.8 dBc (tt) and -55.5 dBc (slow_hot).
+2. Merged design, with the tails at their current: -50.6 dBc at slow_hot (im3_close bench,
+   extracted core, commit 98a9473). The first stage set above the gate mean (IM3 attempt 7)
+   gives -57.4 dBc there, with 0.04 to 0.05 mV of ripple at the beat on the error
+   amplifiers' outputs (im3_close bench, extracted core, commit 4ace6a0). Both products
+   (-58.3 and -57.4 dBc) fall on the resonance, so they see the lowest op-amp gain of the
+   band at the corner with the lowest gain.
 
 IM3 (-60 dBc, every corner):
 
@@ -455,6 +461,14 @@ IM3 at ff, 85 C, 1.08 V (im3_fast_hot_low, -60 dBc):
    im3 bench, single corners. The row is met at every locked corner. At ff, 85 C, 1.08 V with
    bcs passives (im3_fast_hot_low) the figure is -55.9 dBc against -53.2 on the crossings
    run, still missed.
+
+3. Merged design: -45.7 dBc (im3 bench, schematic, commit 98a9473). With the first stage set
+   above the gate mean (IM3 attempt 7) the figure is -53.3 dBc (im3 bench, schematic, commit
+   2eb5d4f) and -52.9 dBc on the extracted core (commit 4ace6a0). The crossings run gives
+   -53.8 and -54.2 dBc with typical and wcs passives (sweeps note). The input-pair tail sits
+   at 0.31 V there, so the first stage is still short of
+   room, and the feedforward pair runs 48 mV into triode at the two-tone peaks (scratch
+   headroom run, A2).
 
 Start-up at slow_cold_lowrc and slow_cold (startup_cm and startup_gate, 10 mV):
 

@@ -10,7 +10,9 @@ the rest, and their results are kept here, failures included.
 * The crossings run (``sweeps/crossings.py``) takes each block's shortest bench to the
   crossings of the specification's ranges that no locked corner covers.
 
-Every figure in this note is from the schematic netlist on commit 552ab67.
+The code sweep's figures are from the schematic netlist on commit 552ab67, the first cut,
+and it has not been run on the present cells. The crossings run is from the schematic netlist
+on commit 10a0291.
 
 Running the sweeps
 ------------------
@@ -33,6 +35,10 @@ make crossings     ``PYTHONPATH=. python3 sweeps/crossings.py``
 Both targets ran with at most two ngspice processes at once, and both exited 0. The working
 tree changed during the code sweep, so the sweep was run again on an export of commit
 552ab67.
+
+``make mismatch-100`` runs the mismatch bench with 100 samples at tt and slow_cold. It has
+not been run on the present cells, so the 20-sample figures of the sign-off run are the only
+mismatch figures for them.
 
 Trim codes
 ----------
@@ -113,35 +119,39 @@ The first three are in the crossings table of ``kokab/ngspice.py``. The fourth i
 ``sweeps/crossings.py`` defines it in its own table.
 
 All figures in the table are from ``sweeps/crossings.py`` at the crossing named in each
-column (schematic, commit 552ab67).
+column (schematic, commit 10a0291). ``make crossings`` ran alone and exited 0.
 
 ==============================  ============  =================  ================  ==================
 figure                          fast_hot_low  fast_hot_high_bcs  fast_hot_low_wcs  fast_cold_high_wcs
 ==============================  ============  =================  ================  ==================
-worst state error, code 8 (mV)  8.4           16.0               8.1               6.5
-best code                       7             12                 2                 3
-f0 (MHz)                        4.934         5.073              5.102             5.058
-Q                               3.395         3.400              3.423             3.764
-A1 gain at 5 MHz (dB)           32.3          32.3               32.8              40.0
-A2 gain at 5 MHz (dB)           32.3          32.3               32.8              40.0
-IM3 (dBc)                       -53.2         -60.2              -54.0             -64.4
-IM3 at 2 MHz (dBc)              -69.8         -77.8              -70.8             -83.1
+worst state error, code 8 (mV)  2.3           7.9                2.2               1.3
+best code                       7             13                 3                 3
+f0 (MHz)                        5.009         5.016              4.930             5.093
+Q                               4.138         4.222              4.156             4.146
+A1 gain at 5 MHz (dB)           38.0          39.8               38.4              45.0
+A2 gain at 5 MHz (dB)           38.0          39.8               38.4              45.0
+IM3 (dBc)                       -53.8         -62.3              -54.2             -79.4
+IM3, lower product (dBc)        -72.8         -84.7              -73.2             -101.3
 tones at LP (Vppd)              0.400         0.400              0.400             0.400
-supply, power deck (mW)         4.41          6.07               4.40              5.61
-LP swing, power deck (Vppd)     0.81          0.61               1.04              1.11
+supply, power deck (mW)         4.60          5.76               4.60              5.63
+LP swing, power deck (Vppd)     0.83          0.61               1.17              1.16
 ==============================  ============  =================  ================  ==================
 
-The state check passed at every crossing (limit 30 mV). The worst error is on the NMOS gate
-level of both op-amps at fast_hot_high_bcs. The worse IM3 product is the one at 5 MHz at
-every crossing.
+The state check passed at every crossing, now against the start-up row's 10 mV. The worst
+error is 7.9 mV at fast_hot_high_bcs. The worse IM3 product is the one at 5 MHz at every
+crossing.
 
 Failures:
 
-* IM3 is -53.2 dBc at fast_hot_low and -54.0 dBc at fast_hot_low_wcs, above the -60 dBc
-  limit. At fast_hot_high_bcs, with the same transistors and temperature at 1.32 V, it is
-  -60.2 dBc, although the gain at 5 MHz is 32.3 dB at both supplies.
-* The supply power at fast_hot_high_bcs is 6.07 mW, above 6 mW. The power row is held at tt
-  only, but the figure is over the same limit.
+* IM3 is -53.8 dBc at fast_hot_low and -54.2 dBc at fast_hot_low_wcs, above the -60 dBc
+  limit. The bcs version of the same crossing is the row im3_fast_hot_low of our own
+  configuration (-52.9 dBc on the extracted core), which is pending with its attempts in the
+  failure notes.
 
-Every other figure is within its row. Q at the three hot crossings is 3.40 to 3.42, close
-to its lower limit of 3.2.
+Every other figure is within its row. The supply power at fast_hot_high_bcs, 6.07 mW on the
+first cut, is 5.76 mW here and is held by the row power_fast_hot_high of our own
+configuration.
+
+On the first cut (commit 552ab67) the same run gave Q of 3.40 to 3.42 at the three hot
+crossings, IM3 of -53.2 and -54.0 dBc at the two low-supply hot crossings and 6.07 mW at
+fast_hot_high_bcs.
