@@ -31,8 +31,9 @@ table gives the combined design.
      - Gain target of 45 dB at 5 MHz, output overdrive kept near 130 mV, gate loops kept
        well below the tone spacing (see D2).
      - im3 row at every corner; the output_im3 bench (output stage open loop, with its gate
-       loops and CMFB closed, -42.3 dBc at slow_cold on the signal-path branch). The model
-       rows do not exist yet (pending).
+       loops and CMFB closed, run with ``signoff sim`` outside CI since no row uses it):
+       -47.6 dBc at slow_cold on commit f1c0df9, core extracted, against -42.3 dBc before
+       the two branches were combined. The model rows do not exist yet (pending).
    * - R2
      - One-way gate-node sources cannot carry the first stage's imbalance, so a gate loop
        rails at slow_cold.

@@ -80,8 +80,8 @@ row of each common-centroid pair, and LVS catches it.
 Figures
 -------
 
-From ``signoff run signoff/ota_core.toml`` on commit 98a9473 (layout and cells as on commit
-ebcb2ce), with the other blocks of the biquad from their schematics:
+From ``signoff run signoff/ota_core.toml`` in the CI run on commit f1c0df9, with the other
+blocks of the biquad from their schematics:
 
 ======================  ===================================================
 figure                  value
@@ -103,11 +103,11 @@ corner's best code, core extracted):
 =================  ==========
 corner             gain (dB)
 =================  ==========
-tt                 42.12
-slow_hot           37.79
-slow_cold          44.12
-fast_cold          45.19
-slow_cold_lowrc    43.87
+tt                 41.96
+slow_hot           39.03
+slow_cold          44.15
+fast_cold          44.79
+slow_cold_lowrc    43.90
 =================  ==========
 
 The biquad's rows with the extracted core are in the README's results table.

@@ -49,38 +49,61 @@ common mode, the gate levels and the differential output over its last 1 us, als
 of 2 ns or less. The stability bench gives the margin of every loop at every crossing of
 |T| = 1 and the gain margin at every -180 degree crossing.
 
+The whole CI run on a clean clone of commit f1c0df9 (`bash .ci/run`, 24 minutes on 8 cores)
+ended `SIGNOFF OPEN` for kokab, with nothing failed but the rows in `signoff/pending`, and
+`SIGNOFF PASS` for ota_core. The drawn core covers 10,725 um2 (`ota_core.area_um2`, from
+signoff's LVS in that run), and its row gain_core, with the core extracted, is 39.0 dB at
+slow_hot and 42.0 to 44.8 dB at the other corners against 30 dB (`doc/layout.rst`).
+
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit 6bec874, with ota_core extracted from its layout and the other blocks from their schematics. A range is the spread over ramps or mismatch samples at that corner.
+Figures from `signoff run signoff/kokab.toml` on commit f1c0df9, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | min -1.0 max 1.5 dB | 0.3281 | - | - | - | - | met on the schematic |
-| function | min -1.0 max 1.5 dB | 0.3281 | 0.5039 | 0.4867 | 0.2056 | 0.2005 | met on the schematic |
-| f0 | min 4.75 max 5.25 MHz | 5.053 | 4.882 | 5.028 | 4.95 | 4.927 | met on the schematic |
-| q | min 3.2 max 4.8  | 3.697 | 3.621 | 3.661 | 3.753 | 3.525 | met on the schematic |
-| gain_a1 | min 30 dB | 36.66 | 34.46 | 37.58 | 38.96 | 36.7 | met on the schematic |
-| gain_a2 | min 30 dB | 36.66 | 34.47 | 37.58 | 38.95 | 36.7 | met on the schematic |
-| pm_a1 | min 45 deg | 50.65 | 53.65 | 53.74 | 46.47 | 52.63 | met on the schematic |
-| pm_a2 | min 45 deg | 47.69 | 50.07 | 50.53 | 44.21 | 49.57 | missed on the schematic, pending |
-| pm_cmfb_a1 | min 45 deg | 86.36 | 175.1 | 73.83 | 84.8 | 163.9 | met on the schematic |
-| pm_cmfb_a2 | min 45 deg | 75.73 | 156.9 | 60.14 | 75.87 | 155 | met on the schematic |
-| pm_errn_a1 | min 45 deg | 87.2 | 89.22 | 87.52 | 84.15 | 88.19 | met on the schematic |
-| pm_errp_a1 | min 45 deg | 87.47 | 88.25 | 86.82 | 86.34 | 87.7 | met on the schematic |
-| pm_errn_a2 | min 45 deg | 87.17 | 89.22 | 87.52 | 84.08 | 88.18 | met on the schematic |
-| pm_errp_a2 | min 45 deg | 87.46 | 88.26 | 86.84 | 86.32 | 87.71 | met on the schematic |
-| startup_cm | max 10 mV | - | - | - | - | - | not measured, pending |
-| startup_gate | max 10 mV | - | - | - | - | - | not measured, pending |
-| im3 | max -60 dBc | -62.56 | -58.3 | -61.54 | -60.91 | -59.85 | missed on the schematic, pending |
-| im3_tone_low | min 0.38 Vppd | 0.3999 | 0.3999 | 0.3999 | 0.3999 | 0.3999 | met on the schematic |
-| im3_tone_high | max 0.42 Vppd | 0.4001 | 0.4001 | 0.4001 | 0.4001 | 0.4001 | met on the schematic |
-| noise | max 60 uV rms | - | 72.54 | - | - | - | missed on the schematic, pending |
-| offset_a1 | max 2 mV | 1.543 | 1.497 | 1.493 | 1.578 | 1.467 | met on the schematic |
-| offset_a2 | max 2 mV | 1.242 | 1.237 | 1.243 | 1.251 | 1.227 | met on the schematic |
-| iq_spread | max 20 % | 5.284 to 20.31 | 4.657 to 19.49 | 6.79 to 24.16 | 6.406 to 21.87 | 6.695 to 23.76 | missed on the schematic, pending |
-| iq_spread_stretch | max 10 % | 5.284 to 20.31 | 4.657 to 19.49 | 6.79 to 24.16 | 6.406 to 21.87 | 6.695 to 23.76 | missed on the schematic (stretch) |
-| power | max 6 mW | 4.662 | - | - | - | - | met on the schematic |
+| function_tt | min -1.0 max 1.5 dB | 0.3463 | - | - | - | - | met on the schematic |
+| function | min -1.0 max 1.5 dB | 0.3463 | 0.5244 | 0.5004 | 0.2206 | 0.2195 | met on the schematic |
+| f0 | min 4.75 max 5.25 MHz | 4.918 | 4.941 | 5.087 | 4.998 | 4.996 | met on the schematic |
+| q | min 3.2 max 4.8  | 4.174 | 4.217 | 4.052 | 4.117 | 3.881 | met on the schematic |
+| gain_a1 | min 30 dB | 41.96 | 39.03 | 44.15 | 44.79 | 43.9 | met on the schematic |
+| gain_a2 | min 30 dB | 41.95 | 39.03 | 44.13 | 44.78 | 43.89 | met on the schematic |
+| pm_a1 | min 45 deg | 61.75 | 69.01 | 65.3 | 54.19 | 59.48 | met on the schematic |
+| pm_a2 | min 45 deg | 57.59 | 63.88 | 60.92 | 50.94 | 55.57 | met on the schematic |
+| pm_cmfb_a1 | min 45 deg | 72.82 | 66.31 | 69.61 | 75.32 | 69.4 | met on the schematic |
+| pm_cmfb_a2 | min 45 deg | 81.02 | 70.28 | 74.41 | 85.8 | 74.43 | met on the schematic |
+| pm_errn_a1 | min 45 deg | 66.71 | 64.38 | 58.13 | 69.78 | 56.88 | met on the schematic |
+| pm_errp_a1 | min 45 deg | 66.93 | 70.78 | 67.92 | 65.12 | 68.3 | met on the schematic |
+| pm_errn_a2 | min 45 deg | 66.7 | 64.46 | 58.18 | 69.79 | 56.86 | met on the schematic |
+| pm_errp_a2 | min 45 deg | 66.93 | 70.77 | 67.95 | 65.1 | 68.34 | met on the schematic |
+| startup_cm | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
+| startup_gate | max 10 mV | 1.197 | 0.1203 to 0.1203 | 0.5294 to 0.5294 | 2.083 | 0.1847 to 0.1847 | met on the schematic |
+| im3 | max -60 dBc | -73.14 | -62.07 | -71.75 | -79.45 | -71.66 | met on the schematic |
+| im3_tone_low | min 0.38 Vppd | 0.3999 | 0.4 | 0.3999 | 0.3998 | 0.3999 | met on the schematic |
+| im3_tone_high | max 0.42 Vppd | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met on the schematic |
+| noise | max 60 uV rms | - | 73.24 | - | - | - | missed on the schematic, pending |
+| offset_a1 | max 2 mV | 0.7357 | 0.8169 | 0.6716 | 0.6848 | 0.6861 | met on the schematic |
+| offset_a2 | max 2 mV | 0.7072 | 0.7227 | 0.6949 | 0.6946 | 0.695 | met on the schematic |
+| iq_spread | max 20 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | met on the schematic |
+| iq_spread_stretch | max 10 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | missed on the schematic (stretch) |
+| power | max 6 mW | 5.026 | - | - | - | - | met on the schematic |
 | model_agreement | max 3 dB | - | - | - | - | - | not measured, pending |
 | model_band_stretch | max -70 dBc | - | - | - | - | - | not measured (stretch) |
+| startup_differential (own) | max 20 mV | 5.542e-08 to 6.544e-08 | 1.121e-07 to 1.168e-07 | 7.095e-08 to 9.922e-08 | 4.957e-08 to 7.658e-08 | 4.537e-08 to 5.642e-08 | met on the schematic |
+| cm_step_error (own) | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
+| cm_step_ripple (own) | max 1 mV | 7.985e-06 | 6.196e-06 | 9.167e-06 | 8.467e-06 | 1.071e-05 | met on the schematic |
+| im3_close_tones (own) | max -60 dBc | -68.8 | -57.44 | - | - | - | missed on the schematic, pending |
+| im3_fast_hot_low (own) | max -60 dBc | - | - | - | -52.89 | - | missed on the schematic, pending |
+| startup_gate_fast_hot_low (own) | max 10 mV | - | - | - | 2.247 | - | met on the schematic |
+| power_fast_hot_high (own) | max 6 mW | - | - | - | 5.757 | - | met on the schematic |
+
+Mismatch-free quiescent currents of both op-amps (mismatch bench, the same run), the spread over the two sides and the two op-amps:
+
+| corner | output NMOS (uA) | output PMOS (uA) | CMFB output-node sources (uA) |
+|---|---|---|---|
+| tt | 251.6 to 251.6 | 243.6 to 243.6 | 321.8 to 322.2 |
+| slow_hot | 243.1 to 243.1 | 243 to 243 | 311.7 to 312.2 |
+| slow_cold | 241.7 | 245.4 to 245.4 | 310.5 to 310.9 |
+| fast_cold | 259.4 to 259.4 | 244.6 to 244.6 | 333.1 to 333.4 |
+| slow_cold_lowrc | 242.5 to 242.5 | 243.6 to 243.6 | 313 to 313.5 |
 <!-- results end -->
 
 ## Set-up
