@@ -36,9 +36,11 @@ Both targets ran with at most two ngspice processes at once, and both exited 0. 
 tree changed during the code sweep, so the sweep was run again on an export of commit
 552ab67.
 
-``make mismatch-100`` runs the mismatch bench with 100 samples at tt and slow_cold. It has
-not been run on the present cells, so the 20-sample figures of the sign-off run are the only
-mismatch figures for them.
+``make mismatch-100`` runs the mismatch bench with 100 samples at tt and slow_cold, with the
+core extracted. At tt (commit 12c392c, the cells of the CI run on f1c0df9) the worst
+output-branch deviation is 15.3 % against 20 % (22 of 100 samples over the 10 % stretch
+bar), and the offset sigmas are 0.84 mV (A1) and 0.82 mV (A2) against 2 mV. The slow_cold
+half did not finish within this session and has no figure.
 
 Trim codes
 ----------
