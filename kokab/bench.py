@@ -8,10 +8,8 @@ import numpy as np
 from kokab import biquad, im3, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ("ota_core", "ota", "kokab")
-# A configuration about one block lists that block alone, and the others stay schematic.
-LEAVES = ("ota_input", "ota_ff", "ota_output", "ota_input_cm", "ota_input_hold", "ota_shift",
-          "ota_erramp_n", "ota_erramp_p", "ota_cmfb", "ota_bias", "ota_refamp", "trim_bank")
+CONFIG = ROOT / "signoff" / "kokab.toml"
+PARENTS = ("ota", "kokab")
 FOCUS = 5e6
 
 SURROUNDINGS = """
@@ -51,6 +49,18 @@ STATE = {
 }
 
 
+def schematic_files():
+    """Schematic files of every cell that kokab.toml lists, the drawn core's leaves included."""
+    config = tomllib.loads(CONFIG.read_text())
+    library = config["library"]
+    own = {entry["name"]: entry.get("schematic") for entry in config.get("cell", [])}
+    paths = []
+    for cell in library["cells"]:
+        files = own.get(cell) or library["schematic"].format(cell=cell)
+        paths += [ROOT / path for path in ([files] if isinstance(files, str) else files)]
+    return paths
+
+
 def state_limits():
     """Volts allowed on each STATE entry, from the limits of its start-up row."""
     if not ngspice.LIMITS.is_file():
@@ -82,10 +92,11 @@ class Run:
                 raise SystemExit(f"{path} is missing")
 
     def includes(self):
+        # A configuration about one block lists that block alone, and the others stay schematic.
         cells = self.netlist.read_text().lower()
+        files = schematic_files() + [ROOT / "cells" / f"{name}.spice" for name in PARENTS]
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in LEAVES + PARENTS
-                  if f".subckt {name} " not in cells]
+        lines += [f".include {path}" for path in files if f".subckt {path.stem} " not in cells]
         return "\n".join(lines) + "\n"
 
     def deck(self, title, body, control, reltol=None):

@@ -9,24 +9,11 @@ from kokab import bench, ngspice
 
 ROOT = bench.ROOT
 BUILD = ROOT / "build" / "sweeps"
-CONFIG = ROOT / "signoff" / "kokab.toml"
 LIMITS = ROOT / "signoff" / "kokab.limits.toml"
 DESIGN = ("cells", "benches", "kokab", "signoff")
 
 
 # SIGNOFF ENVIRONMENT
-def leaf_cells():
-    """Schematic files of every listed cell. Sweeps simulate the drawn core as its schematic."""
-    config = tomllib.loads(CONFIG.read_text())
-    library = config["library"]
-    own = {entry["name"]: entry.get("schematic") for entry in config.get("cell", [])}
-    paths = []
-    for cell in library["cells"]:
-        files = own.get(cell) or library["schematic"].format(cell=cell)
-        paths += [ROOT / path for path in ([files] if isinstance(files, str) else files)]
-    return paths
-
-
 def prepare(sweep, corner):
     """A bench Run at one corner, with the header, netlist and folder that signoff would give it."""
     table = ngspice.corners()
@@ -39,7 +26,7 @@ def prepare(sweep, corner):
     header.write_text(f"* {corner}\n" + ngspice.header(corner))
 
     parts = []
-    for path in leaf_cells():
+    for path in bench.schematic_files():
         if not path.is_file():
             raise ngspice.SimulationError(f"leaf cell {path} is missing")
         parts.append(f"* {path.stem}\n" + path.read_text().rstrip() + "\n")
