@@ -1,7 +1,7 @@
 .subckt ota_input_cm xp xn vrefn vrefp vload vcasc tail vbn vbp vdd vss
 * REFERENCE
-* The first stage's common mode sits at the linear mean of the two gate levels, so each shifter
-* leg carries half their difference and the controlled sources stay mid-range. A drain-coupled
+* The first stage's common mode follows the linear mean of the two gate levels, so each shifter
+* leg carries about half their difference and the controlled sources stay mid-range. A drain-coupled
 * pair on vrefn and vrefp would read the higher of the two.
 * The divider's current leaves through the reference amplifiers' outputs, which have 1 uA
 * tails. At 200 kOhm it took nearly all of it at ff, 85 C, 1.32 V, and the NMOS replica fell
