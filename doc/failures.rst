@@ -403,6 +403,12 @@ Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
    amplifiers' outputs (im3_close bench, extracted core, commit 4ace6a0). Both products
    (-58.3 and -57.4 dBc) fall on the resonance, so they see the lowest op-amp gain of the
    band at the corner with the lowest gain.
+3. A larger offset of the first stage above the gate mean, by a narrower sensing pair in the
+   first stage's common-mode amplifier: -57.6 dBc at slow_hot with the pair at a quarter of
+   the reference side (im3_close bench, schematic, commit 4cab5bb), -58.7 dBc at an eighth
+   (1/2 um) and -58.9 dBc at a sixteenth (1/4 um). The figure saturates 1 to 1.1 dB short of
+   the row, and the gate-level and start-up rows were not rerun with the larger offset, so
+   neither was kept.
 
 IM3 (-60 dBc, every corner):
 
