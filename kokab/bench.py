@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -139,20 +140,61 @@ def ac_source():
             "vsn sn 0 dc 0.6 ac -0.5\n")
 
 
+def trim_steps(code):
+    """Control lines that set the trim pins to a code, from the vector high (the supply)."""
+    levels = trim.code_bits(code)
+    return "".join(f"alter vt{3 - bit} dc = {'high' if level else 0}\n"
+                   for bit, level in enumerate(levels))
+
+
+def code_sections(log):
+    """Parts of a session's log by the code whose marker opens them."""
+    parts = re.split(r"^trim code (\d+)\s*$", log, flags=re.MULTILINE)
+    return {int(code): text for code, text in zip(parts[1::2], parts[2::2])}
+
+
+def biquad_sweep(run, codes, probes=(), session="ac_codes", names=None):
+    """AC responses of the biquad at several codes from one ngspice session.
+
+    Returns a dict of code to (frequency, data) as biquad_ac gives them. Every code has its
+    own operating point and its own state check.
+    """
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError(f"trim codes {codes} are empty or repeated")
+    names = names or {code: f"ac_code{code}" for code in codes}
+    vectors = ["h"] + [label for label, _ in probes]
+    lets = "".join(f"let {label} = {expression}\n" for label, expression in probes)
+
+    # One session for every code
+    # The state is read from the op that ac keeps (keepopinfo) instead of a separate op,
+    # which would solve the same point twice. Every plot is destroyed after its wrdata, so
+    # a failed ac leaves no old vector for the next code to write.
+    control = "let high = @vdd[dc]\n"
+    for code in codes:
+        control += (f"echo \"trim code {code}\"\n{trim_steps(code)}"
+                    "ac dec 100 100k 50meg\n"
+                    f"setplot previous\n{state_lines()}setplot next\n"
+                    "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
+                    f"{lets}wrdata {names[code]}.txt {' '.join(vectors)}\n"
+                    "destroy all\n")
+    body = SURROUNDINGS + ac_source() + trim_sources(codes[0]) + DUT + ".option keepopinfo\n"
+    log = ngspice.run(run.deck(f"kokab {session}", body, control), run.folder, session,
+                      outputs=[f"{names[code]}.txt" for code in codes], transient_op=True)
+
+    # State and response of each code
+    sections = code_sections(log)
+    responses = {}
+    for code in codes:
+        check_state(sections.get(code, ""), names[code])
+        responses[code] = ngspice.read_wrdata(run.folder / f"{names[code]}.txt", vectors)
+    return responses
+
+
 def biquad_ac(run, code, probes=(), name=None):
     """AC response of the biquad at one code: frequency, LP over input, and any probes."""
     name = name or f"ac_code{code}"
-    vectors = ["h"] + [label for label, _ in probes]
-    lets = "".join(f"let {label} = {expression}\n" for label, expression in probes)
-    control = ("op\n" + state_lines() + "ac dec 100 100k 50meg\n"
-               "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
-               f"{lets}wrdata {name}.txt {' '.join(vectors)}\n")
-    body = SURROUNDINGS + ac_source() + trim_sources(code) + DUT
-    log = ngspice.run(run.deck(f"kokab {name}", body, control), run.folder, name,
-                      outputs=[f"{name}.txt"], transient_op=True)
-    check_state(log, name)
-    freq, data = ngspice.read_wrdata(run.folder / f"{name}.txt", vectors)
-    return freq, data
+    return biquad_sweep(run, [code], probes, session=name, names={code: name})[code]
 
 
 def f0_q_at(run, code):
@@ -162,13 +204,10 @@ def f0_q_at(run, code):
 
 def best_code(run):
     """The corner's best trim code by the shared search, with its f0 and Q."""
-    found = {}
-
-    def measure(code):
-        found[code] = f0_q_at(run, code)
-        return found[code][0]
-
-    code, f0, _ = trim.search(measure)
+    codes = range(2**trim.BITS)
+    responses = biquad_sweep(run, codes)
+    found = {code: biquad.f0_q(freq, data["h"]) for code, (freq, data) in responses.items()}
+    code, f0, _ = trim.search(lambda code: found[code][0], codes)
     return code, f0, found[code][1]
 
 

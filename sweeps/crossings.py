@@ -62,7 +62,7 @@ def power(run):
 def remember_search():
     """Keep each corner's trim search, so the gain and IM3 benches reuse the trim bench's.
 
-    Both benches call bench.best_code themselves, which would repeat 16 AC runs each.
+    Both benches call bench.best_code themselves, which would repeat the 16-code AC session.
     """
     search, found = bench.best_code, {}
 
