@@ -1,0 +1,365 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from kokab import model
+from kokab.model import Biquad, Network, OpAmp, Passives, fit_odd
+
+BOLTZMANN = 1.380649e-23
+GRID = np.logspace(3, 9, 601)
+
+# Unequal values, so that a swapped element moves f0 or Q
+PASSIVES = dict(rin=2.2e3, rq=9.1e3, rf=3.0e3, r2=2.7e3, c1=11e-12, c2=14e-12, c_wire=0)
+
+
+def flat(gain, **rest):
+    return OpAmp(GRID, np.full(GRID.size, gain, dtype=complex), **rest)
+
+
+# LINEAR RESPONSE
+
+def test_huge_gain_is_the_ideal_tow_thomas():
+    p = Passives(**PASSIVES)
+    circuit = Biquad(p, flat(1e9), flat(1e9))
+    f0, q = circuit.f0_q()
+    assert f0 == pytest.approx(1 / (2 * np.pi * np.sqrt(p.r2 * p.rf * p.c1 * p.c2)), rel=1e-6)
+    assert q == pytest.approx(p.rq * np.sqrt(p.c1 / (p.r2 * p.rf * p.c2)), rel=1e-6)
+    assert circuit.lp_gain(np.array([1e3]))[0] == pytest.approx(p.rf / p.rin, rel=1e-4)
+
+
+def test_finite_flat_gain_moves_f0_and_q_as_derived():
+    p = Passives(**PASSIVES)
+    a1, a2 = 80.0, 150.0
+    circuit = Biquad(p, flat(a1), flat(a2))
+
+    # 1/H = (Gf + P Q2) / Gin with P = GQ + Gsum/A1 + s C1 (1 + 1/A1), Q2 = 1/A2 + s C2 R2 (1 + 1/A2)
+    g_in, g_q, g_f = 1 / p.rin, 1 / p.rq, 1 / p.rf
+    g_sum = g_in + g_q + g_f
+    constant = g_f + (g_q + g_sum / a1) / a2
+    linear = (g_q + g_sum / a1) * p.c2 * p.r2 * (1 + 1 / a2) + p.c1 * (1 + 1 / a1) / a2
+    square = p.c1 * p.c2 * p.r2 * (1 + 1 / a1) * (1 + 1 / a2)
+
+    f0, q = circuit.f0_q()
+    assert f0 == pytest.approx(np.sqrt(constant / square) / (2 * np.pi), rel=1e-6)
+    assert q == pytest.approx(np.sqrt(constant * square) / linear, rel=1e-6)
+    assert circuit.lp_gain(np.array([1e3]))[0].real == pytest.approx(g_in / constant, rel=1e-5)
+    assert q < 0.9 * p.rq * np.sqrt(p.c1 / (p.r2 * p.rf * p.c2))
+
+
+def nodal_lp(p, a1, a2, freq, sources=(0, 0)):
+    """Both sides of the netlist with each op-amp as outp - outn = A (inp - inn), outp + outn = 0.
+
+    sources adds a term to each op-amp's differential equation. Returns lp and bp.
+    """
+    nodes = ["vg1p", "vg1n", "vg2p", "vg2n", "bpp", "bpn", "lpp", "lpn"]
+    index = {name: position for position, name in enumerate(nodes)}
+    vin = {"inp": 0.5, "inn": -0.5}
+    lp, bp = [], []
+    for f in np.atleast_1d(freq):
+        s = 2j * np.pi * f
+        matrix = np.zeros((8, 8), dtype=complex)
+        rhs = np.zeros(8, dtype=complex)
+
+        def branch(a, b, admittance):
+            for node, other in ((a, b), (b, a)):
+                if node not in index or not node.startswith("vg"):
+                    continue
+                row = index[node]
+                matrix[row, row] -= admittance
+                if other in index:
+                    matrix[row, index[other]] += admittance
+                else:
+                    rhs[row] -= admittance * vin.get(other, 0)
+
+        branch("inp", "vg1n", 1 / p.rin)
+        branch("inn", "vg1p", 1 / p.rin)
+        branch("bpp", "vg1n", 1 / p.rq)
+        branch("bpn", "vg1p", 1 / p.rq)
+        branch("lpn", "vg1n", 1 / p.rf)
+        branch("lpp", "vg1p", 1 / p.rf)
+        branch("vg1n", "bpp", 1 / (p.r_c1 + 1 / (s * p.c1)))
+        branch("vg1p", "bpn", 1 / (p.r_c1 + 1 / (s * p.c1)))
+        branch("bpp", "vg2n", 1 / p.r2)
+        branch("bpn", "vg2p", 1 / p.r2)
+        branch("vg2n", "lpp", 1 / (p.r_c2 + 1 / (s * p.c2)))
+        branch("vg2p", "lpn", 1 / (p.r_c2 + 1 / (s * p.c2)))
+        for node in ("vg1p", "vg1n", "vg2p", "vg2n"):
+            branch(node, "gnd", s * p.c_wire)
+
+        for row, (amp, inp, inn, outp, outn, extra) in zip(
+                (4, 6), ((a1, "vg1p", "vg1n", "bpp", "bpn", sources[0]),
+                         (a2, "vg2p", "vg2n", "lpp", "lpn", sources[1]))):
+            gain = amp.at(f)
+            matrix[row, index[outp]], matrix[row, index[outn]] = 1, -1
+            matrix[row, index[inp]], matrix[row, index[inn]] = -gain, gain
+            rhs[row] = extra
+            matrix[row + 1, index[outp]], matrix[row + 1, index[outn]] = 1, 1
+        v = np.linalg.solve(matrix, rhs)
+        lp.append(v[index["lpp"]] - v[index["lpn"]])
+        bp.append(v[index["bpp"]] - v[index["bpn"]])
+    return np.array(lp), np.array(bp)
+
+
+def test_matches_a_nodal_solve_of_both_sides():
+    p = Passives(**{**PASSIVES, "c_wire": 0.4e-12, "r_c1": 60.0, "r_c2": 90.0})
+    a1 = OpAmp.single_pole(3e3, 80e3)
+    a2 = OpAmp.single_pole(8e3, 40e3)
+    freq = np.array([2e5, 1.3e6, 4.1e6, 5.3e6, 9e6, 3e7])
+    expected, _ = nodal_lp(p, a1, a2, freq)
+    assert np.allclose(Biquad(p, a1, a2).lp_gain(freq), expected, rtol=1e-9, atol=0)
+
+
+def test_gain_outside_its_data_raises():
+    amp = OpAmp(np.logspace(5, 7.7, 50), np.full(50, 100 + 0j))
+    assert amp.at(np.array([1e5, 5e7])) == pytest.approx([100, 100])
+    with pytest.raises(ValueError, match="op-amp gain"):
+        amp.at(9e4)
+    with pytest.raises(ValueError, match="op-amp gain"):
+        Biquad(Passives(), amp, amp).lp_gain(np.array([6e7]))
+
+
+# INTERMODULATION
+
+class Inverting(Network):
+    """vin -> Rin -> e <- Rf <- v, with v + A e = source."""
+
+    amplifiers = None
+    output = 1
+
+    def __init__(self, rin, rf, amp):
+        self.rin, self.rf, self.amp = rin, rf, amp
+        self.amplifiers = [(1, amp)]
+
+    def system(self, f):
+        f = np.atleast_1d(f)
+        matrix = np.zeros((f.size, 2, 2), dtype=complex)
+        drive = np.zeros((f.size, 2), dtype=complex)
+        matrix[:, 0, 0] = -(1 / self.rin + 1 / self.rf)
+        matrix[:, 0, 1] = 1 / self.rf
+        drive[:, 0] = -1 / self.rin
+        matrix[:, 1, 1] = 1
+        matrix[:, 1, 0] = self.amp.at(f)
+        return matrix, drive
+
+
+@pytest.mark.parametrize("f1, f2", [(3e6, 4.5e6), (4.5e6, 3e6)])
+def test_inverting_amplifier_cubic_against_closed_form(f1, f2):
+    rin, rf, k3, level = 1e3, 3e3, 0.2, 0.4
+    amp = OpAmp.single_pole(2e3, 1e6, k3=k3)
+    beta = rin / (rin + rf)
+    peak = level / 2
+
+    # Output product 3/4 k3 a^3 over the loop 1 + A beta at the product's frequency
+    def expected(f):
+        return 20 * np.log10(0.75 * k3 * peak**2 / abs(1 + amp.at(f) * beta))
+
+    found = Inverting(rin, rf, amp).im3(f1, f2, level, order=3)
+    assert found["im3_2f1_f2_dbc"] == pytest.approx(expected(abs(2 * f1 - f2)), abs=1e-6)
+    assert found["im3_2f2_f1_dbc"] == pytest.approx(expected(abs(2 * f2 - f1)), abs=1e-6)
+    assert found["im3_dbc"] == max(found["im3_2f1_f2_dbc"], found["im3_2f2_f1_dbc"])
+    assert abs(found["im3_2f1_f2_dbc"] - found["im3_2f2_f1_dbc"]) > 2
+
+
+def test_fifth_order_against_a_memoryless_solve():
+    # A flat gain makes the amplifier memoryless, so each sample is solved on its own.
+    rin, rf, a0, k3, k5 = 1e3, 1e3, 20.0, 0.3, 0.2
+    amp = flat(a0, k3=k3, k5=k5)
+    beta = rin / (rin + rf)
+    f1, f2, level = 3e6, 4e6, 0.25
+    found = Inverting(rin, rf, amp).im3(f1, f2, level, order=5)
+    third = Inverting(rin, rf, amp).im3(f1, f2, level, order=3)
+
+    gain = a0 * (1 - beta) / (1 + a0 * beta)
+    amplitude = level / 2 / gain
+    t = np.arange(400) / 400e6
+    vin = amplitude * (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t))
+    v = -gain * vin
+    for _ in range(60):
+        residual = v + k3 * v**3 + k5 * v**5 + a0 * (beta * v + (1 - beta) * vin)
+        v -= residual / (1 + 3 * k3 * v**2 + 5 * k5 * v**4 + a0 * beta)
+    spectrum = np.abs(np.fft.rfft(v))
+    tones = min(spectrum[3], spectrum[4])
+    for name, bin_ in (("im3_2f1_f2_dbc", 2), ("im3_2f2_f1_dbc", 5)):
+        exact = 20 * np.log10(spectrum[bin_] / tones)
+        assert found[name] == pytest.approx(exact, abs=0.02)
+        assert abs(third[name] - exact) > 0.2
+
+
+@pytest.mark.parametrize("f1, f2", [(3e6, 4e6), (4e6, 3e6)])
+def test_biquad_im3_against_the_nodal_solve(f1, f2):
+    p = Passives(**{**PASSIVES, "c_wire": 0.2e-12})
+    a1 = OpAmp.single_pole(1e4, 50e3, k3=0.05)
+    a2 = OpAmp.single_pole(2e4, 30e3)
+    level = 0.4
+
+    lp1, bp1 = nodal_lp(p, a1, a2, [f1, f2])
+    scale = level / 2 / np.abs(lp1)
+    tone1, tone2 = bp1 * scale
+
+    # A1's cubic at 2 f1 - f2 and 2 f2 - f1 as one-sided peak phasors. The nodal solve
+    # carries the input as well, so the solve without the source is taken off.
+    expected = {}
+    for name, (big, small), f in (("im3_2f1_f2_dbc", (tone1, tone2), 2 * f1 - f2),
+                                  ("im3_2f2_f1_dbc", (tone2, tone1), 2 * f2 - f1)):
+        source = -0.05 * 0.75 * big**2 * np.conj(small)
+        with_source, _ = nodal_lp(p, a1, a2, [f], sources=(source, 0))
+        without, _ = nodal_lp(p, a1, a2, [f])
+        expected[name] = 20 * np.log10(abs(with_source[0] - without[0]) / (level / 2))
+
+    found = Biquad(p, a1, a2).im3(f1, f2, level, order=3)
+    assert found["im3_2f1_f2_dbc"] == pytest.approx(expected["im3_2f1_f2_dbc"], abs=1e-6)
+    assert found["im3_2f2_f1_dbc"] == pytest.approx(expected["im3_2f2_f1_dbc"], abs=1e-6)
+
+
+def test_im3_band_and_unstable_loop():
+    amp = OpAmp.single_pole(1e4, 50e3, k3=0.05)
+    worst, pairs = Biquad(Passives(), amp, amp).im3_band(0.4)
+    assert (1e6, 2e6) not in [(f1, f2) for f1, f2, _ in pairs]
+    assert pairs[0][:2] == (1.5e6, 2.5e6) and pairs[-1][:2] == (8e6, 9e6)
+    assert worst == max(value for _, _, value in pairs)
+
+    # 5 MHz gain-bandwidth turns the Q-enhancement of the loop into negative damping
+    slow = OpAmp.single_pole(100, 50e3, k3=0.05)
+    with pytest.raises(ValueError, match="not a resonance"):
+        Biquad(Passives(), slow, slow).im3(3e6, 4e6, 0.4)
+
+
+def test_product_on_dc_raises():
+    amp = OpAmp.single_pole(1e4, 50e3, k3=0.05)
+    with pytest.raises(ValueError, match="DC"):
+        Biquad(Passives(), amp, amp).im3(2e6, 4e6, 0.4)
+
+
+# NOISE
+
+def test_noise_of_the_first_integrator_against_closed_forms():
+    p = Passives(**{**PASSIVES, "c_wire": 0.3e-12})
+    density = 5e-9
+    amp = flat(1e9, noise_freq=[1e3, 1e8], noise_density=[density, density])
+    band = (10e3, 5e6)
+    budget = Biquad(p, amp, amp).noise_budget(band, temperature=300.0)
+    kt4 = 4 * BOLTZMANN * 300.0
+    width = band[1] - band[0]
+
+    # Both sides of each resistor; Rin is in series with the input
+    assert budget["rin"] == pytest.approx(np.sqrt(2 * kt4 * p.rin * width), rel=1e-6)
+    assert budget["rf"] == pytest.approx(np.sqrt(2 * kt4 / p.rf * width) * p.rin, rel=1e-6)
+    assert budget["rq"] == pytest.approx(np.sqrt(2 * kt4 / p.rq * width) * p.rin, rel=1e-6)
+    assert budget["r_c1"] == 0
+
+    # An ideal A1 puts its input source across the whole admittance of its summing node
+    freq = np.linspace(*band, 200001)
+    s = 2j * np.pi * freq
+    total = 1 / p.rin + 1 / p.rq + 1 / p.rf + s * (p.c1 + p.c_wire)
+    expected = density * np.sqrt(np.trapezoid(np.abs(total * p.rin) ** 2, freq))
+    assert budget["a1"] == pytest.approx(expected, rel=1e-3)
+    assert budget["total"] == pytest.approx(
+        math.sqrt(sum(value**2 for name, value in budget.items() if name != "total")))
+
+
+def test_noise_needs_every_density():
+    amp = flat(1e4)
+    with pytest.raises(ValueError, match="no noise data"):
+        Biquad(Passives(), amp, amp).noise_budget()
+
+
+# DC TRANSFER FIT
+
+@pytest.mark.parametrize("offset, even", [(0.0, 0.0), (1.7e-3, 4e-4)])
+def test_fit_odd_returns_the_coefficients(offset, even):
+    a0, k3, k5 = 180.0, 0.12, -0.03
+    vout = np.linspace(-0.55, 0.6, 93)
+    vin = (vout + k3 * vout**3 + k5 * vout**5) / a0 + offset + even * vout**2
+    found = fit_odd(vout, vin)
+    assert found["a0"] == pytest.approx(a0, rel=1e-9)
+    assert found["k3"] == pytest.approx(k3, rel=1e-7)
+    assert found["k5"] == pytest.approx(k5, rel=1e-6)
+    assert found["offset"] == pytest.approx(offset, abs=1e-12)
+    assert found["residual_v"] < 1e-12
+
+
+def test_fit_odd_pure_cubic():
+    vout = np.linspace(-0.5, 0.5, 41)
+    found = fit_odd(vout, (vout + 0.05 * vout**3) / 100)
+    assert found["k3"] == pytest.approx(0.05, rel=1e-9)
+    assert found["k5"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vout, vin, message", [
+    (np.linspace(-0.5, 0.5, 6), np.linspace(-5e-3, 5e-3, 6), "too few"),
+    (np.linspace(0.1, 0.5, 41), np.linspace(1e-3, 5e-3, 41), "cross zero"),
+    (np.linspace(-0.5, 0.5, 41), np.linspace(5e-3, -5e-3, 41), "reversed"),
+    (np.r_[np.linspace(-0.5, 0.5, 40), np.nan], np.linspace(-5e-3, 5e-3, 41), "nan"),
+])
+def test_fit_odd_rejects(vout, vin, message):
+    with pytest.raises(ValueError, match=message):
+        fit_odd(vout, vin)
+
+
+# PARAMETER RECORD
+
+def record():
+    a1 = OpAmp.single_pole(1e4, 50e3, freq=np.logspace(4, 7.7, 38), k3=0.04, k5=-0.01,
+                           noise_freq=[1e3, 1e5, 1e8], noise_density=[40e-9, 8e-9, 6e-9])
+    a2 = OpAmp.single_pole(2e4, 30e3, freq=np.logspace(4, 7.7, 38), k3=0.05)
+    return Biquad(Passives(r_c1=30.0), a1, a2, {"corner": "tt", "commit": "0123abc"})
+
+
+def test_record_round_trip(tmp_path):
+    path = tmp_path / "record.json"
+    original = record()
+    model.save(path, original)
+    loaded = model.load(path)
+    assert loaded.passives == original.passives
+    assert loaded.source == original.source
+    assert np.array_equal(loaded.a1.gain, original.a1.gain)
+    assert np.array_equal(loaded.a1.noise_density, original.a1.noise_density)
+    assert loaded.a2.noise_freq is None and loaded.a2.k3 == 0.05
+    freq = np.logspace(5, 7, 11)
+    assert np.array_equal(loaded.lp_gain(freq), original.lp_gain(freq))
+
+
+def garble(data):
+    data["a1"]["gain"][3] = [1.0]
+    return data
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[: len(text) // 2], "truncated or garbled"),
+    (lambda text: text.replace('"k3"', '"k3" "', 1), "truncated or garbled"),
+    (lambda text: json.dumps({**json.loads(text), "format": "other"}), "format"),
+    (lambda text: json.dumps({**json.loads(text), "version": 2}), "version"),
+    (lambda text: json.dumps(garble(json.loads(text))), r"a1\.gain\[3\] has 1 entries"),
+    (lambda text: text.replace('"k5": -0.01', '"k5": NaN', 1), "non-finite"),
+    (lambda text: text.replace('"rq"', '"rq_"', 1), "passives.rq is missing"),
+    (lambda text: json.dumps({key: value for key, value in json.loads(text).items() if key != "a2"}),
+     "a2 is missing"),
+])
+def test_bad_record_raises(tmp_path, change, message):
+    path = tmp_path / "record.json"
+    model.save(path, record())
+    path.write_text(change(path.read_text()))
+    with pytest.raises(ValueError, match=message):
+        model.load(path)
+
+
+def test_binary_record_raises(tmp_path):
+    path = tmp_path / "record.json"
+    model.save(path, record())
+    data = bytearray(path.read_bytes())
+    data[40:48] = b"\x00\xff\xfe\x80\x81\x00\xc3\x28"
+    path.write_bytes(bytes(data))
+    with pytest.raises(ValueError, match="not text"):
+        model.load(path)
+
+
+def test_wrong_length_raises(tmp_path):
+    path = tmp_path / "record.json"
+    model.save(path, record())
+    data = json.loads(path.read_text())
+    data["a2"]["freq"] = data["a2"]["freq"][:-1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="a2.gain must be a list of 37"):
+        model.load(path)
