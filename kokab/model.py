@@ -1,28 +1,3 @@
-"""Behavioural model of the kokab biquad: two op-amps with a linear in-circuit gain A(f)
-followed by the static nonlinearity of their output stage, in the Tow-Thomas network.
-
-Everything is differential. With e1 = v(vg1n) - v(vg1p) and e2 = v(vg2n) - v(vg2p) (the
-nodes fed from inp through Rin and from bpp through R2), bp = v(bpp) - v(bpn) and
-lp = v(lpp) - v(lpn), the network is
-
-    Gin (vin - e1) + (GQ + Y1) (bp - e1) + Gf (-lp - e1) - Yw e1 = 0     (Rf crossed)
-    G2 (bp - e2) + Y2 (lp - e2) - Yw e2 = 0
-    x1 = -A1 e1,   x1 = bp + k3 bp^3 + k5 bp^5
-    x2 = -A2 e2,   x2 = lp + k3 lp^3 + k5 lp^5
-
-with Y1 = s C1 / (1 + s r_c1 C1), Y2 likewise and Yw = s c_wire. A1 and A2 are exactly the
-gains that the gain bench measures inside the running biquad,
-
-    A1 = (bpp - bpn) / (vg1p - vg1n),   A2 = (lpp - lpn) / (vg2p - vg2n),
-
-both near +A0 at low frequency. Because they are ratios taken in the circuit, they already
-contain the op-amp's own output impedance against its load (C1 or C2, RQ, R2 and the next
-stage's R and C), so the op-amp outputs are ideal sources here and r_lp, c_lp, r_bp and
-c_bp do not enter the equations again. The op-amp's input capacitance is not in A and
-must be added to c_wire if it matters. The common mode is held by the CMFB and is not
-modelled.
-"""
-
 import json
 import math
 from dataclasses import dataclass, field, fields
@@ -300,7 +275,32 @@ E1, E2, BP, LP = range(4)  # unknowns, and the rows of the two virtual grounds a
 
 @dataclass(eq=False)
 class Biquad(Network):
-    """The Tow-Thomas biquad with in-circuit gains a1 and a2 (see the module's equations)."""
+    """The Tow-Thomas biquad, each op-amp a linear gain A(f) followed by the static
+    nonlinearity of its output stage.
+
+    Everything is differential. With e1 = v(vg1n) - v(vg1p) and e2 = v(vg2n) - v(vg2p) (the
+    nodes fed from inp through Rin and from bpp through R2), bp = v(bpp) - v(bpn) and
+    lp = v(lpp) - v(lpn), the network is
+
+        Gin (vin - e1) + (GQ + Y1) (bp - e1) + Gf (-lp - e1) - Yw e1 = 0     (Rf crossed)
+        G2 (bp - e2) + Y2 (lp - e2) - Yw e2 = 0
+        x1 = -A1 e1,   x1 = bp + k3 bp^3 + k5 bp^5
+        x2 = -A2 e2,   x2 = lp + k3 lp^3 + k5 lp^5
+
+    with Y1 = s C1 / (1 + s r_c1 C1), Y2 likewise and Yw = s c_wire. With ideal op-amps,
+    LP / vin = (Rf / Rin) / (1 + s C2 R2 Rf / RQ + s^2 C1 C2 R2 Rf), so that
+    f0 = 1 / (2 pi sqrt(R2 Rf C1 C2)) and Q = RQ sqrt(C1 / (R2 Rf C2)). A1 and A2 are exactly the
+    gains that the gain bench measures inside the running biquad,
+
+        A1 = (bpp - bpn) / (vg1p - vg1n),   A2 = (lpp - lpn) / (vg2p - vg2n),
+
+    both near +A0 at low frequency. Because they are ratios taken in the circuit, they already
+    contain the op-amp's own output impedance against its load (C1 or C2, RQ, R2 and the next
+    stage's R and C), so the op-amp outputs are ideal sources here and r_lp, c_lp, r_bp and
+    c_bp do not enter the equations again. The op-amp's input capacitance is not in A and
+    must be added to c_wire if it matters. The common mode is held by the CMFB and is not
+    modelled.
+    """
 
     passives: Passives
     a1: OpAmp
@@ -360,8 +360,14 @@ class Biquad(Network):
     def im3(self, f1, f2, level_vppd, order=5):
         """As Network.im3, after the fit of f0 and Q, which raises on negative damping
         because a loop that is not stable has no steady state to expand."""
-        self.f0_q()
+        self.check_stable()
         return super().im3(f1, f2, level_vppd, order)
+
+    def check_stable(self):
+        try:
+            self.f0_q()
+        except ValueError as error:
+            raise ValueError(f"the biquad is not a stable resonance with these gains: {error}") from None
 
     def im3_band(self, level_vppd, spacing=1e6, start=1e6, stop=9e6, step=0.5e6, order=5):
         """Worst IM3 (dBc) over tone pairs (f, f + spacing) for f from start to stop - spacing.
@@ -372,7 +378,7 @@ class Biquad(Network):
         count = int(round((stop - spacing - start) / step)) + 1
         if count < 1:
             raise ValueError(f"no tone pair fits between {start:g} and {stop:g} Hz")
-        self.f0_q()
+        self.check_stable()
         pairs = []
         for low in start + step * np.arange(count):
             if mix_clash(low, low + spacing):

@@ -222,7 +222,7 @@ def test_im3_band_and_unstable_loop():
 
     # 5 MHz gain-bandwidth turns the Q-enhancement of the loop into negative damping
     slow = OpAmp.single_pole(100, 50e3, k3=0.05)
-    with pytest.raises(ValueError, match="not a resonance"):
+    with pytest.raises(ValueError, match="not a stable resonance"):
         Biquad(Passives(), slow, slow).im3(3e6, 4e6, 0.4)
 
 
