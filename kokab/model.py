@@ -255,15 +255,15 @@ class Network:
             fifth = self._mix_solve(fifth_sources, f1, f2)
 
         # Levels at the output
-        def level(key, *solutions):
+        def peak(key, *solutions):
             return 2 * abs(sum(solution[key][self.output] for solution in solutions if key in solution))
 
         tone_solutions = (first, third) if order == 5 else (first,)
-        reference = min(level((1, 0), *tone_solutions), level((0, 1), *tone_solutions))
-        result = {"tone1_vpp": 2 * level((1, 0), *tone_solutions),
-                  "tone2_vpp": 2 * level((0, 1), *tone_solutions)}
+        reference = min(peak((1, 0), *tone_solutions), peak((0, 1), *tone_solutions))
+        result = {"tone1_vpp": 2 * peak((1, 0), *tone_solutions),
+                  "tone2_vpp": 2 * peak((0, 1), *tone_solutions)}
         for name, key in products.items():
-            product = level(key, third, fifth)
+            product = peak(key, third, fifth)
             result[name] = 20 * math.log10(max(product, 1e-300) / reference)
         result["im3_dbc"] = max(result["im3_2f1_f2_dbc"], result["im3_2f2_f1_dbc"])
         return result
@@ -272,6 +272,7 @@ class Network:
 # BIQUAD
 
 E1, E2, BP, LP = range(4)  # unknowns, and the rows of the two virtual grounds and op-amps
+
 
 @dataclass(eq=False)
 class Biquad(Network):
