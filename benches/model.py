@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 
@@ -23,9 +24,11 @@ LOAD_RESISTORS = {"r_lp": ("xrlp", "xrln"), "r_bp": ("xrbp", "xrbn")}
 LOAD_CAPACITORS = {"c_lp": ("xclp", "xcln"), "c_bp": ("xcbp", "xcbn")}
 BANKS = ("xc1p", "xc1n", "xc2p", "xc2n")
 WIRES = ("xwg1p", "xwg1n", "xwg2p", "xwg2n")
+PASSIVE_KEYS = ("rin", "rq", "rf", "r2", "c1", "c2", "r_c1", "r_c2", "r_lp", "c_lp", "r_bp",
+                "c_bp", "c_wire")
 
-# The stage around each op-amp, with the loads it drives in the biquad
-STAGES = {"a1": ("xrbp", "xrbn", "xcbp", "xcbn"), "a2": ("xrlp", "xrln", "xclp", "xcln")}
+# Next-stage loads of each op-amp in the biquad
+STAGE_LOADS = {"a1": ("r_bp", "c_bp"), "a2": ("r_lp", "c_lp")}
 
 
 def kokab_text():
@@ -145,10 +148,7 @@ def stage(label, resistances=None):
     the kit's rppd has no switch for its noise.
     """
     sizes = geometries()
-    surroundings = parameters.instances(bench.SURROUNDINGS, "rppd")
-    surroundings.update(parameters.instances(bench.SURROUNDINGS, "cap_cmim"))
-    r_load, _, c_load, _ = STAGES[label]
-    load_label = {"xrbp": "r_bp", "xrlp": "r_lp"}[r_load]
+    r_load, c_load = STAGE_LOADS[label]
 
     def resistor(name, a, b, part):
         if resistances is None:
@@ -163,9 +163,9 @@ def stage(label, resistances=None):
         f"rsp sp ip 100{noisy}", f"rsn sn in 100{noisy}",
         resistor("rinp", "ip", "gn", "rin"), resistor("rinn", "in", "gp", "rin"),
         resistor("rfp", "outp", "gn", "rf"), resistor("rfn", "outn", "gp", "rf"),
-        resistor("rlp", "outp", "vcm", load_label), resistor("rln", "outn", "vcm", load_label),
-        f"xclp outp 0 cap_cmim {size_text(surroundings[c_load][1])}",
-        f"xcln outn 0 cap_cmim {size_text(surroundings[c_load][1])}",
+        resistor("rlp", "outp", "vcm", r_load), resistor("rln", "outn", "vcm", r_load),
+        f"xclp outp 0 cap_cmim {size_text(sizes[c_load])}",
+        f"xcln outn 0 cap_cmim {size_text(sizes[c_load])}",
         f"xwgp gp 0 cparasitic {size_text(sizes['c_wire'])}",
         f"xwgn gn 0 cparasitic {size_text(sizes['c_wire'])}",
     ]
@@ -223,7 +223,9 @@ def measure(run):
 
     # Block runs
     values = passives(run, code)
-    freq, gains = bench.biquad_ac(run, code, GAIN_PROBES, name="gain")
+
+    # The noise budget carries every source through A down to the band's low edge
+    freq, gains = bench.biquad_ac(run, code, GAIN_PROBES, name="gain", start="5k")
     fits, noises = {}, {}
     for label in ("a1", "a2"):
         fits[label] = dc_transfer(run, label)
@@ -233,17 +235,14 @@ def measure(run):
     transistor = bench.two_tone(run, code, TONES, LEVEL_VPPD, SETTLE, RECORD, SAMPLES)
 
     # Model from its saved record
-    record = {
-        "corner": run.corner,
-        "code": code,
-        "passives": model.Passives(**{key: values[key] for key in PASSIVE_KEYS}),
-        "a1": model.OpAmp(freq, gains["a1"], fits["a1"]["k3"], fits["a1"]["k5"], *noises["a1"]),
-        "a2": model.OpAmp(freq, gains["a2"], fits["a2"]["k3"], fits["a2"]["k5"], *noises["a2"]),
-    }
+    built = model.Biquad(
+        model.Passives(**{key: values[key] for key in PASSIVE_KEYS}),
+        model.OpAmp(freq, gains["a1"], fits["a1"]["k3"], fits["a1"]["k5"], *noises["a1"]),
+        model.OpAmp(freq, gains["a2"], fits["a2"]["k3"], fits["a2"]["k5"], *noises["a2"]),
+        {"bench": "model", "corner": run.corner, "code": str(code)})
     path = run.folder / "model_parameters.json"
-    model.save(path, record)
-    loaded = model.load(path)
-    biquad = model.Biquad(loaded["passives"], loaded["a1"], loaded["a2"])
+    model.save(path, built)
+    biquad = model.load(path)
 
     # Model figures
     predicted = biquad.im3(*TONES, LEVEL_VPPD)
@@ -275,13 +274,10 @@ def measure(run):
         freq_noise, density = noises[label]
         figures[f"{label}_noise_1mhz_nv"] = float(np.interp(1e6, freq_noise, density)) * 1e9
         figures[f"{label}_noise_uv"] = noise.integrate(freq_noise, density, *BAND) * 1e6
-    for term, value in biquad.noise_budget(BAND).items():
+    temperature = 273.15 + float(os.environ["SIGNOFF_TEMP"])
+    for term, value in biquad.noise_budget(BAND, temperature).items():
         figures[f"noise_{term}_uv"] = value * 1e6
     return figures
-
-
-PASSIVE_KEYS = ("rin", "rq", "rf", "r2", "c1", "c2", "r_c1", "r_c2", "r_lp", "c_lp", "r_bp",
-                "c_bp", "c_wire")
 
 
 if __name__ == "__main__":

@@ -139,12 +139,12 @@ def ac_source():
             "vsn sn 0 dc 0.6 ac -0.5\n")
 
 
-def biquad_ac(run, code, probes=(), name=None):
+def biquad_ac(run, code, probes=(), name=None, start="100k"):
     """AC response of the biquad at one code: frequency, LP over input, and any probes."""
     name = name or f"ac_code{code}"
     vectors = ["h"] + [label for label, _ in probes]
     lets = "".join(f"let {label} = {expression}\n" for label, expression in probes)
-    control = ("op\n" + state_lines() + "ac dec 100 100k 50meg\n"
+    control = ("op\n" + state_lines() + f"ac dec 100 {start} 50meg\n"
                "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
                f"{lets}wrdata {name}.txt {' '.join(vectors)}\n")
     body = SURROUNDINGS + ac_source() + trim_sources(code) + DUT
