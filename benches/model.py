@@ -272,8 +272,8 @@ def measure(run):
         figures[f"{label}_k5"] = fit["k5"]
         figures[f"{label}_fit_residual_uv"] = fit["residual_v"] * 1e6
         freq_noise, density = noises[label]
-        figures[f"{label}_noise_1mhz_nv"] = float(np.interp(1e6, freq_noise, density)) * 1e9
-        figures[f"{label}_noise_uv"] = noise.integrate(freq_noise, density, *BAND) * 1e6
+        figures[f"{label}_input_noise_1mhz_nv"] = float(np.interp(1e6, freq_noise, density)) * 1e9
+        figures[f"{label}_input_noise_uv"] = noise.integrate(freq_noise, density, *BAND) * 1e6
     temperature = 273.15 + float(os.environ["SIGNOFF_TEMP"])
     for term, value in biquad.noise_budget(BAND, temperature).items():
         figures[f"noise_{term}_uv"] = value * 1e6
