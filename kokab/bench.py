@@ -153,7 +153,7 @@ def code_sections(log):
     return {int(code): text for code, text in zip(parts[1::2], parts[2::2])}
 
 
-def biquad_sweep(run, codes, probes=(), session="ac_codes", names=None):
+def biquad_sweep(run, codes, probes=(), session="ac_codes", names=None, start="100k"):
     """AC responses of the biquad at several codes from one ngspice session.
 
     Returns a dict of code to (frequency, data) as biquad_ac gives them. Every code has its
@@ -173,7 +173,7 @@ def biquad_sweep(run, codes, probes=(), session="ac_codes", names=None):
     control = "let high = @vdd[dc]\n"
     for code in codes:
         control += (f"echo \"trim code {code}\"\n{trim_steps(code)}"
-                    "ac dec 100 100k 50meg\n"
+                    f"ac dec 100 {start} 50meg\n"
                     f"setplot previous\n{state_lines()}setplot next\n"
                     "let h = (v(lpp) - v(lpn)) / (v(inp) - v(inn))\n"
                     f"{lets}wrdata {names[code]}.txt {' '.join(vectors)}\n"
@@ -191,10 +191,10 @@ def biquad_sweep(run, codes, probes=(), session="ac_codes", names=None):
     return responses
 
 
-def biquad_ac(run, code, probes=(), name=None):
+def biquad_ac(run, code, probes=(), name=None, start="100k"):
     """AC response of the biquad at one code: frequency, LP over input, and any probes."""
     name = name or f"ac_code{code}"
-    return biquad_sweep(run, [code], probes, session=name, names={code: name})[code]
+    return biquad_sweep(run, [code], probes, session=name, names={code: name}, start=start)[code]
 
 
 def f0_q_at(run, code):
