@@ -4,7 +4,7 @@ CONFIG = signoff/kokab.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup tables layout rules bench signoff test plots trim-bank sweep-codes crossings mismatch-100
+.PHONY: setup tables layout rules bench signoff test plots datasheet trim-bank sweep-codes crossings im3-tones mismatch-100
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib gdstk
@@ -30,6 +30,9 @@ test:
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
+datasheet:
+	PYTHONPATH=. $(PYTHON) doc/datasheet.py $(COMMIT)
+
 # OUTSIDE CI
 trim-bank:
 	$(PYTHON) benches/blocks/trim_bank.py $(CORNER)
@@ -39,6 +42,9 @@ sweep-codes:
 
 crossings:
 	PYTHONPATH=. $(PYTHON) sweeps/crossings.py
+
+im3-tones:
+	PYTHONPATH=. $(PYTHON) sweeps/im3_tones.py tt slow_hot
 
 mismatch-100:
 	mkdir -p build

@@ -40,14 +40,20 @@ Output overdrive
 Stacking
 --------
 
-- No device is cascoded. The input pair sits at 0.6 V with its tail at 0.13 to 0.23 V, near
-  or in triode at the slow corners. The tail current is therefore referenced to a diode held
-  at the tail's own drain voltage by a replica pair on the op-amp's inputs. This also removes
-  most of the input common mode from the first-stage outputs, which the class-AB pair would
-  otherwise amplify into the output common mode.
+- The input pair is cascoded (1/1 um pair, 0.3 um cascodes), because the first stage's output
+  resistance without cascodes was only 7 to 10 kOhm and held the op-amp's DC gain near 40 dB.
+  At 1.08 V this leaves little room. The cascode bias chain ends on the pair's own tail, so
+  the pair keeps about 0.15 V of Vds whatever the input common mode does, and the first stage
+  is held 10 to 50 mV above the mean of the two gate references, which gives the pair and
+  its cascodes about 0.35 V above the tail at ss, 85 C, 1.08 V.
+- The tail current is referenced to a diode held at the tail's own drain voltage by a
+  replica pair on the op-amp's inputs. This also removes most of the input common mode from
+  the first-stage outputs, which the class-AB pair would otherwise amplify into the output
+  common mode.
 - The first-stage loads take their gates from the resistive mean of the two first-stage
-  outputs, so the first stage holds its own common mode near vdd/2. The published design set
-  that level only through the resistive averaging of the gate levels.
+  outputs, and a small amplifier moves that mean to the mean of the two gate references, so
+  both gate loops' controlled sources stay mid-range. The published design set that level
+  only through the resistive averaging of the gate levels.
 - Both error amplifiers are NMOS-input, because a PMOS pair on gp leaves its tail in triode
   at every corner. Neither has a tail: each device of the drain-coupled pairs has its own
   source resistor, so the averaging side reads the true mean of the two gates at full swing.
@@ -59,5 +65,7 @@ Swing
 
 - Each tone is 0.4 Vppd at the LP output, 0.8 Vppd at the two-tone peak, around a 0.6 V
   common mode. The output-node CMFB sources also carry the feedforward current, as in the
-  published design, and got a capacitive fast path from each output to their gates, because
-  at 1.2 V the output common-mode loop otherwise oscillated.
+  published design. The CMFB senses the outputs through resistors bypassed by capacitors and
+  has a single dominant pole (1 pF on its output), with its crossover near 4 MHz. An earlier
+  capacitive fast path to the sources' gates left the loop gain near 1 over a decade, with
+  several crossings and an oscillation at slow_cold_lowrc, so it was removed.

@@ -1,0 +1,210 @@
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from kokab import biquad, ngspice, noise
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+SHEET = DOC / "datasheet.rst"
+START, END = ".. electrical start", ".. electrical end"
+CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "slow_cold_lowrc")
+
+# Rows of the electrical table: signoff row, parameter, conditions
+ROWS = [
+    ("f0", "Pole frequency f0", "best trim code"),
+    ("q", "Quality factor Q", "best trim code"),
+    ("function", "LP gain at 1 MHz", "0.4 Vppd, default code"),
+    ("gain_a1", "Op-amp gain at 5 MHz, A1", "in the biquad"),
+    ("gain_a2", "Op-amp gain at 5 MHz, A2", "in the biquad"),
+    ("pm_a1", "Phase margin, A1", "loop broken at its output"),
+    ("pm_a2", "Phase margin, A2", "loop broken at its output"),
+    ("pm_cmfb_a1", "Common-mode loop margin, A1", ""),
+    ("pm_cmfb_a2", "Common-mode loop margin, A2", ""),
+    ("im3", "IM3, tones at 3 and 4 MHz", "0.4 Vppd each at LP"),
+    ("im3_close_tones", "IM3, tones at 4.8 and 4.9 MHz", "0.4 Vppd each at LP"),
+    ("noise", "Input noise, 10 kHz to 5 MHz", "referred to the input"),
+    ("offset_a1", "Input offset sigma, A1", "mismatch run, 20 samples"),
+    ("offset_a2", "Input offset sigma, A2", "mismatch run, 20 samples"),
+    ("iq_spread", "Quiescent current spread", "worst branch, 20 samples"),
+    ("startup_cm", "Start-up common-mode error", "supply ramp 100 ns and 10 us"),
+    ("startup_gate", "Start-up gate-level error", "supply ramp 100 ns and 10 us"),
+    ("power", "Supply power", "1.2 V, 27 C"),
+    ("model_agreement", "Model against transistors, IM3", "tones at 3 and 4 MHz"),
+    ("model_band_stretch", "IM3 across the band", "1 to 9 MHz, 1 MHz apart"),
+]
+MODEL_ROWS = {"model_band_stretch"}
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
+
+
+def load(spec):
+    with open(spec / "values.csv") as handle:
+        values = list(csv.DictReader(handle))
+    limits = tomllib.loads((ROOT / "signoff" / "kokab.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "kokab.toml").read_text()).get("spec", [])
+    units = {row["name"]: row.get("unit", "") for row in limits["spec"] + own}
+    return values, units
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 100 else f"{value:.4g}"
+
+
+def electrical(spec, commit):
+    values, units = load(spec)
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ (tt)", "     - Max",
+             "     - Unit", "     - Source"]
+    for row, label, conditions in ROWS:
+        found = [(corner_of(entry["where"]), float(entry["value"]))
+                 for entry in values if entry["row"] == row and corner_of(entry["where"]) in CORNERS]
+        typical = [value for corner, value in found if corner == "tt"]
+        if found:
+            low, high = min(value for _, value in found), max(value for _, value in found)
+            if len(typical) > 1:
+                middle = f"{number(min(typical))} to {number(max(typical))}"
+            else:
+                middle = number(typical[0]) if typical else "-"
+            cells = [number(low), middle, number(high)]
+            corners = sorted({corner for corner, _ in found}, key=CORNERS.index)
+            where = "every corner" if len(corners) == len(CORNERS) else ", ".join(corners)
+        else:
+            cells, where = ["-", "-", "-"], "not measured"
+        source = "model" if row in MODEL_ROWS else "extracted core"
+        lines += [f"   * - {label}", f"     - {conditions}" if conditions else "     -",
+                  *(f"     - {cell}" for cell in cells), f"     - {units.get(row, '')}",
+                  f"     - {source}, {where}"]
+    return (f"Figures from ``signoff run signoff/kokab.toml`` on commit {commit} (CI run on a "
+            "clean clone). Min and max are over the five corners, or over the corners named in "
+            "the source column, and over ramps and mismatch samples where the row has them. "
+            "\"Extracted core\" means ota_core extracted from its layout with the other blocks "
+            "as schematic; signoff itself calls such a row schematic.\n\n" + "\n".join(lines))
+
+
+# PLOTS
+
+def best_code(folder):
+    found = ngspice.values((folder / "command.log").read_text())
+    if "code" not in found:
+        raise ValueError(f"{folder / 'command.log'} gives no code")
+    return int(found["code"])
+
+
+def figure():
+    return plt.subplots(figsize=(6, 3.6), dpi=80)
+
+
+def lp_corners(spec, commit):
+    drawing, axis = figure()
+    for corner in CORNERS:
+        folder = spec / "trim" / corner
+        code = best_code(folder)
+        freq, data = ngspice.read_wrdata(folder / f"ac_code{code}.txt", ["h"])
+        axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(data["h"])), label=f"{corner}, code {code}")
+    axis.set_xlim(0.3, 50)
+    axis.set_ylim(-40, 20)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("LP / input (dB)")
+    axis.set_title(f"LP response, extracted core, trim bench, {commit}")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    drawing.tight_layout()
+    drawing.savefig(DOC / "datasheet_lp.png")
+
+
+def f0_codes(spec, commit):
+    drawing, axis = figure()
+    for corner in CORNERS:
+        folder = spec / "trim" / corner
+        codes = list(range(16))
+        f0 = []
+        for code in codes:
+            freq, data = ngspice.read_wrdata(folder / f"ac_code{code}.txt", ["h"])
+            f0.append(biquad.f0_q(freq, data["h"])[0] / 1e6)
+        axis.plot(codes, f0, marker="o", markersize=3, label=corner)
+    axis.axhspan(4.75, 5.25, color="green", alpha=0.1)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("f0 (MHz)")
+    axis.set_title(f"f0 against trim code, extracted core, trim bench, {commit}")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    drawing.tight_layout()
+    drawing.savefig(DOC / "datasheet_f0_code.png")
+
+
+def im3_tones(spec, commit):
+    from kokab import model
+
+    drawing, axis = figure()
+    for corner, colour in (("tt", "C0"), ("slow_hot", "C3")):
+        folder = spec / "model" / corner
+        circuit = model.load(folder / "model_parameters.json")
+        starts = np.arange(1.5e6, 8.01e6, 0.25e6)
+        line = [circuit.im3(f, f + 1e6, 0.4)["im3_dbc"] for f in starts]
+        axis.plot(starts / 1e6, line, color=colour, label=f"model, {corner}")
+        point = ngspice.values((spec / "im3" / corner / "command.log").read_text())["im3_dbc"]
+        axis.plot([3], [point], "o", color=colour, label=f"transistors, {corner}")
+        close = spec / "im3_close" / corner / "command.log"
+        if close.is_file():
+            level = ngspice.values(close.read_text())["im3_dbc"]
+            near = circuit.im3(4.8e6, 4.9e6, 0.4)["im3_dbc"]
+            axis.plot([4.8], [level], "s", color=colour, label=f"transistors, 4.8/4.9 MHz, {corner}")
+            axis.plot([4.8], [near], "x", color=colour, label=f"model, 4.8/4.9 MHz, {corner}")
+    axis.axhline(-60, color="black", linewidth=0.8)
+    axis.set_xlabel("lower tone (MHz), upper tone 1 MHz above unless marked")
+    axis.set_ylabel("IM3 (dBc)")
+    axis.set_title(f"IM3 at 0.4 Vppd per tone, model and extracted core, {commit}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6)
+    drawing.tight_layout()
+    drawing.savefig(DOC / "datasheet_im3.png")
+
+
+def input_noise(spec, commit):
+    folder = spec / "noise" / "slow_hot"
+    freq, out = ngspice.read_wrdata(folder / "onoise.txt", ["onoise_spectrum"])
+    freq_ac, gain = ngspice.read_wrdata(folder / "gain.txt", ["h"])
+    magnitude = np.interp(np.log(freq), np.log(freq_ac), np.abs(gain["h"]))
+    density = out["onoise_spectrum"] / magnitude
+    total = noise.integrate(freq, density, 10e3, 5e6)
+    drawing, axis = figure()
+    axis.loglog(freq, density * 1e9)
+    axis.axvspan(10e3, 5e6, color="green", alpha=0.08)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/sqrt(Hz))")
+    axis.set_title(f"Input noise at slow_hot, extracted core, {1e6 * total:.1f} uV rms, {commit}",
+                   fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    drawing.tight_layout()
+    drawing.savefig(DOC / "datasheet_noise.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: datasheet.py COMMIT [BUILD] (the commit and build folder of a whole signoff run)")
+    commit = sys.argv[1]
+    build = Path(sys.argv[2]) if len(sys.argv) == 3 else ROOT / "build"
+    spec = build / "signoff" / "kokab" / "spec"
+    text = SHEET.read_text()
+    if START not in text or END not in text:
+        raise SystemExit(f"{SHEET.name} has no electrical markers")
+    try:
+        head, rest = text.split(START)
+        _, tail = rest.split(END)
+        SHEET.write_text(f"{head}{START}\n\n{electrical(spec, commit)}\n\n{END}{tail}")
+        lp_corners(spec, commit)
+        f0_codes(spec, commit)
+        input_noise(spec, commit)
+        im3_tones(spec, commit)
+    except (OSError, KeyError, ngspice.SimulationError, ValueError) as error:
+        raise SystemExit(f"the datasheet needs a finished signoff run: {error}")

@@ -9,8 +9,12 @@ capacitor has a 4-bit trim bank set by static pins.
 
 The op-amp core `ota_core` (the signal path's transistors) is drawn by a gdstk script and
 every biquad bench simulates it as extracted from its layout (`doc/layout.rst`). The other
-blocks are schematic. The op-amp model and the datasheet are not built yet and stand in
-`signoff/pending`, with the rows still missed.
+blocks are schematic. A Python model of the op-amp (`kokab/model.py`) closes the biquad's
+loop for IM3 against tone frequency and the noise budget, with its parameters from block runs
+that its own bench makes at each corner. The datasheet is `doc/datasheet.rst`.
+
+kokab has no clocked logic, since the trim pins are static, so there is no logic bench,
+OpenROAD flow or logic fault.
 
 ## Block diagram
 
@@ -135,9 +139,10 @@ layout.
 | `make bench BENCH=trim CORNER=tt` | one bench at one corner |
 | `make signoff` | the whole sign-off run |
 | `make test` | the measurement code's tests |
-| `make plots` | the datasheet plots, after a sign-off run |
+| `make plots` | the README plots, after a sign-off run |
+| `make datasheet COMMIT=abc1234` | the datasheet's table and plots, after a sign-off run on that commit |
 | `make trim-bank CORNER=slow_cold_lowrc` | trim bank switch check, outside CI |
-| `make sweep-codes`, `make crossings` | sweeps outside CI, recorded in `doc/sweeps.rst` |
+| `make sweep-codes`, `make crossings`, `make im3-tones` | sweeps outside CI, recorded in `doc/sweeps.rst` |
 
 ## Ports
 
@@ -168,6 +173,7 @@ the plan gave it:
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet.
 - `doc/sizing.rst`: operating points from the gm/ID tables, headroom checks.
 - `doc/layout.rst`: the drawn op-amp core, its checks and its extracted figures.
 - `doc/design_review.rst`: the design review's findings and what covers each.
