@@ -39,6 +39,7 @@ def prepare(sweep, corner):
         "SIGNOFF_DIR": str(folder),
         "SIGNOFF_CORNER": corner,
         "SIGNOFF_VDD": f"{table[corner]['vdd']:g}",
+        "SIGNOFF_TEMP": f"{table[corner]['temp']:g}",
     })
     return bench.Run()
 
