@@ -33,7 +33,9 @@ table gives the combined design.
      - im3 row at every corner; the output_im3 bench (output stage open loop, with its gate
        loops and CMFB closed, run with ``signoff sim`` outside CI since no row uses it):
        -47.6 dBc at slow_cold on commit f1c0df9, core extracted, against -42.3 dBc before
-       the two branches were combined. The model rows do not exist yet (pending).
+       the two branches were combined. The model bench closes the biquad's loop with
+       each op-amp's measured A(f) and output nonlinearity, and model_agreement compares it
+       with the transistors at every corner (0.4 to 1.6 dB on the schematic).
    * - R2
      - One-way gate-node sources cannot carry the first stage's imbalance, so a gate loop
        rails at slow_cold.

@@ -174,6 +174,7 @@ the plan gave it:
 ## Documents
 
 - `doc/datasheet.rst`: the datasheet.
+- `doc/model.rst`: the op-amp model, its parameters, its agreement and the noise budget.
 - `doc/sizing.rst`: operating points from the gm/ID tables, headroom checks.
 - `doc/layout.rst`: the drawn op-amp core, its checks and its extracted figures.
 - `doc/design_review.rst`: the design review's findings and what covers each.
