@@ -554,3 +554,67 @@ Phase margin of A2 at fast_cold (45 degrees):
    fast_cold (stability bench, commit b666b97). The margin falls with the input pair's size
    (scratch loop gains at fast_cold, code 14): 57.2 degrees at 40/0.5 um, 48.8 at 80/1 um,
    44.2 at 120/0.5 um and 42.2 at 120/1 um.
+
+A circuit fault that moves the model
+------------------------------------
+
+The planted circuit fault must make model_agreement fail, so it has to change the
+transistors' IM3 in a way that the model's block runs do not see. Each slip below was
+patched into a scratch copy and run with ``signoff sim signoff/kokab.toml model --corner tt
+--schematic`` (cells of commit 8a66205, the same as those of commit fa1e584, where the bench
+gave the first row). None moved the error past 1 dB. The model takes every parameter from
+the faulted cells themselves, so a slip that changes the op-amp's gain or its static
+nonlinearity changes the model with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - IM3, transistors (dBc)
+     - IM3, model (dBc)
+     - Error (dB)
+   * - None
+     - -73.2
+     - -73.3
+     - 0.72
+   * - NMOS gate loop's compensation capacitor a tenth (0.6 pF)
+     - -73.0
+     - -73.3
+     - 0.98
+   * - PMOS gate loop's compensation capacitor a tenth (1 pF)
+     - -73.3
+     - -73.3
+     - 0.60
+   * - CMFB's compensation capacitor a tenth (0.1 pF)
+     - -73.1
+     - -73.3
+     - 0.74
+   * - NMOS level-shift capacitors a tenth (0.1 pF)
+     - -73.3
+     - -73.3
+     - 0.69
+   * - PMOS level-shift capacitors a tenth (0.2 pF)
+     - -73.1
+     - -73.3
+     - 0.73
+   * - NMOS error amplifier's source resistors a tenth (12.5 kOhm)
+     - -72.4
+     - -72.4
+     - 0.60
+   * - NMOS replica four times wide (output NMOS near a quarter of its current)
+     - -69.7
+     - -68.7
+     - 0.96
+   * - PMOS replica four times wide
+     - -73.1
+     - -73.9
+     - 0.80
+   * - Trim bit 3 with its switch on the output plate
+     - -73.4
+     - -73.2
+     - 0.51
+
+Two more slips, the averaging side's source resistors alone a tenth (l = 24 um and 4 um),
+and the PMOS error amplifier's four source resistors a tenth, took the gate levels out of
+regulation (-215 mV on gn, +41 mV on gp), and the bench stopped at its state check, which a
+fault may not count as a catch. The fault is listed as pending.
