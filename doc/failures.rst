@@ -617,4 +617,12 @@ nonlinearity changes the model with it:
 Two more slips, the averaging side's source resistors alone a tenth (l = 24 um and 4 um),
 and the PMOS error amplifier's four source resistors a tenth, took the gate levels out of
 regulation (-215 mV on gn, +41 mV on gp), and the bench stopped at its state check, which a
-fault may not count as a catch. The fault is listed as pending.
+fault may not count as a catch.
+
+The thirteenth slip reaches a part that the model leaves out, the common mode. With one of
+A1's and A2's CMFB sense resistors at a tenth of its length (4 kOhm against 40 kOhm), the
+output common-mode loop senses part of the differential output, and the error at tt is
+7.6 dB (IM3 -61.6 dBc on the transistors, -62.9 dBc on the model, the larger error on the
+product at 2 MHz). At DC the CMFB holds the common mode whatever it senses, so the model's
+DC sweep does not see it. At slow_hot the same slip gives 16.0 dB (-56.5 dBc on the
+transistors, -40.4 dBc on the model). This is the planted fault ``cmfb_sense_short``.
