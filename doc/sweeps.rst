@@ -158,3 +158,56 @@ configuration.
 On the first cut (commit 552ab67) the same run gave Q of 3.40 to 3.42 at the three hot
 crossings, IM3 of -53.2 and -54.0 dBc at the two low-supply hot crossings and 6.07 mW at
 fast_hot_high_bcs.
+
+IM3 against tone frequency
+--------------------------
+
+``make im3-tones`` runs the model bench's block runs and its model at tt and slow_hot, draws
+the model's IM3 for tone pairs 1 MHz apart with the lower tone from 1.5 to 8 MHz, and runs the
+transistor two-tone at six pairs, each tone 0.4 Vppd at LP (schematic core, commit d3af2bd,
+``doc/im3_tones.png``). It exited 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tones (MHz)
+     - tt, transistors
+     - tt, model
+     - slow_hot, transistors
+     - slow_hot, model
+   * - 2 and 3
+     - -82.8
+     - -83.3
+     - -71.8
+     - -70.7
+   * - 3 and 4
+     - -73.2
+     - -73.3
+     - -62.2
+     - -60.6
+   * - 4 and 5
+     - -74.8
+     - -74.2
+     - -63.8
+     - -61.5
+   * - 4.8 and 4.9
+     - -68.9
+     - -68.7
+     - -57.6
+     - -56.1
+   * - 5 and 6
+     - -73.2
+     - -72.7
+     - -61.6
+     - -60.3
+   * - 7 and 8
+     - -61.1
+     - -62.2
+     - -51.6
+     - -49.5
+
+Figures in dBc, the worse of the two products. The model stays within 1.1 dB of the
+transistors at tt and within 2.3 dB at slow_hot at every pair, the close tones included, and
+at slow_hot it is pessimistic at every pair. Above f0 IM3 rises by about 12 dB, because the
+op-amps' gain falls and the product at 2 f2 - f1 still lies near the resonance, so the worst
+IM3 across the band (model_band_stretch) is set by tones near 6.5 and 7.5 MHz.
