@@ -208,6 +208,6 @@ transistor two-tone at six pairs, each tone 0.4 Vppd at LP (schematic core, comm
 
 Figures in dBc, the worse of the two products. The model stays within 1.1 dB of the
 transistors at tt and within 2.3 dB at slow_hot at every pair, the close tones included, and
-at slow_hot it is pessimistic at every pair. Above f0 IM3 rises by about 12 dB, because the
-op-amps' gain falls and the product at 2 f2 - f1 still lies near the resonance, so the worst
-IM3 across the band (model_band_stretch) is set by tones near 6.5 and 7.5 MHz.
+at slow_hot it is pessimistic at every pair. From the 5 and 6 MHz pair to the 7 and 8 MHz
+pair IM3 rises by 10 to 12 dB on both, and the worst IM3 across the band on the model
+(model_band_stretch) comes from tones near 6.5 and 7.5 MHz.
