@@ -38,9 +38,8 @@ ROWS = [
     ("startup_gate", "Start-up gate-level error", "supply ramp 100 ns and 10 us"),
     ("power", "Supply power", "1.2 V, 27 C"),
     ("model_agreement", "Model against transistors, IM3", "tones at 3 and 4 MHz"),
-    ("model_band_stretch", "IM3 across the band", "1 to 9 MHz, 1 MHz apart"),
+    ("model_band_stretch", "IM3 across the band", "tones 1.5 to 9 MHz, 1 MHz apart"),
 ]
-MODEL_ROWS = {"model_band_stretch"}
 
 
 def corner_of(where):
@@ -80,7 +79,8 @@ def electrical(spec, commit):
             where = "every corner" if len(corners) == len(CORNERS) else ", ".join(corners)
         else:
             cells, where = ["-", "-", "-"], "not measured"
-        source = "model" if row in MODEL_ROWS else "extracted core"
+        source = {"model_band_stretch": "model",
+                  "model_agreement": "model against extracted core"}.get(row, "extracted core")
         lines += [f"   * - {label}", f"     - {conditions}" if conditions else "     -",
                   *(f"     - {cell}" for cell in cells), f"     - {units.get(row, '')}",
                   f"     - {source}, {where}"]

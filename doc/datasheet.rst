@@ -100,7 +100,7 @@ README's results table gives their status at every corner.
 
 .. electrical start
 
-Figures from ``signoff run signoff/kokab.toml`` on commit f1c0df9 (CI run on a clean clone). Min and max are over the five corners, or over the corners named in the source column, and over ramps and mismatch samples where the row has them. "Extracted core" means ota_core extracted from its layout with the other blocks as schematic; signoff itself calls such a row schematic.
+Figures from ``signoff run signoff/kokab.toml`` on commit ed6f32c (CI run on a clean clone). Min and max are over the five corners, or over the corners named in the source column, and over ramps and mismatch samples where the row has them. "Extracted core" means ota_core extracted from its layout with the other blocks as schematic; signoff itself calls such a row schematic.
 
 .. list-table::
    :header-rows: 1
@@ -213,21 +213,21 @@ Figures from ``signoff run signoff/kokab.toml`` on commit f1c0df9 (CI run on a c
    * - Quiescent current spread
      - worst branch, 20 samples
      - 2.46
-     - -
+     - 3.45 to 15.3
      - 18.7
      - %
      - extracted core, every corner
    * - Start-up common-mode error
      - supply ramp 100 ns and 10 us
      - 1.38
-     - -
+     - 1.71 to 1.71
      - 2.67
      - mV
      - extracted core, every corner
    * - Start-up gate-level error
      - supply ramp 100 ns and 10 us
      - 0.12
-     - -
+     - 1.2 to 1.2
      - 2.08
      - mV
      - extracted core, every corner
@@ -240,18 +240,18 @@ Figures from ``signoff run signoff/kokab.toml`` on commit f1c0df9 (CI run on a c
      - extracted core, tt
    * - Model against transistors, IM3
      - tones at 3 and 4 MHz
-     - -
-     - -
-     - -
+     - 0.444
+     - 0.718
+     - 1.58
      - dB
-     - extracted core, not measured
+     - model against extracted core, every corner
    * - IM3 across the band
-     - 1 to 9 MHz, 1 MHz apart
-     - -
-     - -
-     - -
+     - tones 1.5 to 9 MHz, 1 MHz apart
+     - -68.1
+     - -61.5
+     - -48.8
      - dBc
-     - model, not measured
+     - model, every corner
 
 .. electrical end
 
@@ -269,9 +269,9 @@ Area and power
 --------------
 
 The drawn op-amp core covers 10,725 um2 (``ota_core.area_um2`` from signoff's LVS, CI run on
-commit f1c0df9). The bias, error amplifiers, CMFB, trim banks and resistors are not drawn yet.
+commit ed6f32c). The bias, error amplifiers, CMFB, trim banks and resistors are not drawn yet.
 Supply power is given in the table above. At ff, 85 C and 1.32 V it is 5.76 mW (power bench,
-same run).
+same run, extracted core).
 
 Curves
 ------

@@ -53,14 +53,19 @@ common mode, the gate levels and the differential output over its last 1 us, als
 of 2 ns or less. The stability bench gives the margin of every loop at every crossing of
 |T| = 1 and the gain margin at every -180 degree crossing.
 
-The whole CI run on a clean clone of commit f1c0df9 (`bash .ci/run`, 24 minutes on 8 cores)
+The whole CI run on a clean clone of commit ed6f32c (`bash .ci/run`, 40 minutes on 8 cores)
 ended `SIGNOFF OPEN` for kokab, with nothing failed but the rows in `signoff/pending`, and
-`SIGNOFF PASS` for ota_core. The drawn core covers 10,725 um2 (`ota_core.area_um2`, from
-signoff's LVS in that run), and its row gain_core, with the core extracted, is 39.0 dB at
-slow_hot and 42.0 to 44.8 dB at the other corners against 30 dB (`doc/layout.rst`).
+`SIGNOFF PASS` for ota_core. That is over the 30 minutes that CI aims at. One to three other
+simulations of ours shared the machine for most of its first 30 minutes, and the model bench
+at slow_hot took 20 minutes alone, of which its two DC sweeps of the op-amp took 13. Their
+logs show ngspice's transient fallback at many sweep points there. The drawn core covers
+10,725 um2 (`ota_core.area_um2`, from signoff's LVS in that run), and its row gain_core, with
+the core extracted, is 39.0 dB at slow_hot and 42.0 to 44.8 dB at the other corners against
+30 dB (`doc/layout.rst`). The planted fault cmfb_sense_short came after that run, and was
+run only by `signoff sim` at tt and slow_hot on the schematic (`doc/failures.rst`).
 
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit f1c0df9, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
+Figures from `signoff run signoff/kokab.toml` on commit ed6f32c, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
@@ -89,8 +94,8 @@ Figures from `signoff run signoff/kokab.toml` on commit f1c0df9, from the schema
 | iq_spread | max 20 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | met on the schematic |
 | iq_spread_stretch | max 10 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | missed on the schematic (stretch) |
 | power | max 6 mW | 5.026 | - | - | - | - | met on the schematic |
-| model_agreement | max 3 dB | - | - | - | - | - | not measured, pending |
-| model_band_stretch | max -70 dBc | - | - | - | - | - | not measured (stretch) |
+| model_agreement | max 3 dB | 0.7176 | 1.581 | 0.4915 | 0.4445 | 1.077 | met on the schematic |
+| model_band_stretch | max -70 dBc | -61.49 | -48.79 | -60.12 | -68.13 | -60.74 | missed on the schematic (stretch) |
 | startup_differential (own) | max 20 mV | 5.542e-08 to 6.544e-08 | 1.121e-07 to 1.168e-07 | 7.095e-08 to 9.922e-08 | 4.957e-08 to 7.658e-08 | 4.537e-08 to 5.642e-08 | met on the schematic |
 | cm_step_error (own) | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
 | cm_step_ripple (own) | max 1 mV | 7.985e-06 | 6.196e-06 | 9.167e-06 | 8.467e-06 | 1.071e-05 | met on the schematic |
