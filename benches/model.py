@@ -10,7 +10,7 @@ BAND = (10e3, 5e6)
 SPOT = 5e6              # frequency of the passives' AC runs
 RESISTOR_DROP = 0.01    # across each rppd at the common mode
 SWING = 0.52            # differential input of the DC sweeps, each way, for about 0.5 V out
-SWEEP_STEP = 0.005
+SWEEP_STEP = 0.01
 GAIN_PROBES = [
     ("a1", "(v(bpp) - v(bpn)) / (v(xdut.vg1p) - v(xdut.vg1n))"),
     ("a2", "(v(lpp) - v(lpn)) / (v(xdut.vg2p) - v(xdut.vg2n))"),
@@ -191,10 +191,11 @@ def dc_transfer(run, label):
                "let vout = v(outp) - v(outn)\nlet vid = v(gp) - v(gn)\n"
                f"wrdata {name}.txt vout vid\n")
 
-    # The differential input is a few mV on 0.6 V nodes, so the solution must be far tighter
-    # than the default tolerances for the fit's third and fifth orders.
-    body = stage(label) + ".option vntol=1e-12 abstol=1e-15\n"
-    log = ngspice.run(run.deck(f"kokab {name}", body, control, reltol=1e-7), run.folder, name,
+    # The differential input is a few mV on 0.6 V nodes, so the solution must be tighter than
+    # the default tolerances for the fit's third and fifth orders. At reltol 1e-7 and vntol
+    # 1e-12 the sweep at slow_hot fell back to a transient at many points and took 6.5 minutes.
+    body = stage(label) + ".option vntol=1e-9 abstol=1e-14\n"
+    log = ngspice.run(run.deck(f"kokab {name}", body, control, reltol=1e-6), run.folder, name,
                       outputs=[f"{name}.txt"], transient_op=True)
     check_stage(log, label, name)
     _, data = ngspice.read_wrdata(run.folder / f"{name}.txt", ["vout", "vid"])

@@ -626,3 +626,15 @@ output common-mode loop senses part of the differential output, and the error at
 product at 2 MHz). At DC the CMFB holds the common mode whatever it senses, so the model's
 DC sweep does not see it. At slow_hot the same slip gives 16.0 dB (-56.5 dBc on the
 transistors, -40.4 dBc on the model). This is the planted fault ``cmfb_sense_short``.
+
+Slow DC sweeps in the model bench
+---------------------------------
+
+The whole CI run on commit ed6f32c took 40 minutes, and the model bench at slow_hot took 20 of
+them alone. Its two DC sweeps of the op-amp (209 points each, reltol 1e-7, vntol 1e-12,
+abstol 1e-15) took 6.5 and 6.9 minutes, and their logs show gmin and source stepping failing
+and ngspice's transient fallback at many points. With 105 points at reltol 1e-6, vntol 1e-9
+and abstol 1e-14 each sweep takes 4 s, and the bench at slow_hot takes 5.7 minutes on the
+extracted core (``signoff sim signoff/kokab.toml model --corner slow_hot``). The fit moves
+a1_k3 from 0.1543 to 0.1520 1/V^2 and im3_error_db from 1.58 to 1.55 dB there, and at tt
+im3_error_db from 0.72 to 0.77 dB (same bench, extracted core).

@@ -58,7 +58,10 @@ ended `SIGNOFF OPEN` for kokab, with nothing failed but the rows in `signoff/pen
 `SIGNOFF PASS` for ota_core. That is over the 30 minutes that CI aims at. One to three other
 simulations of ours shared the machine for most of its first 30 minutes, and the model bench
 at slow_hot took 20 minutes alone, of which its two DC sweeps of the op-amp took 13. Their
-logs show ngspice's transient fallback at many sweep points there. The drawn core covers
+logs show ngspice's transient fallback at many sweep points there. After that run the sweeps
+got half the points and looser tolerances, which brings the bench at slow_hot to 5.7 minutes
+with the same figures within 0.03 dB (`doc/failures.rst`). The whole CI was not run again
+after that change. The drawn core covers
 10,725 um2 (`ota_core.area_um2`, from signoff's LVS in that run), and its row gain_core, with
 the core extracted, is 39.0 dB at slow_hot and 42.0 to 44.8 dB at the other corners against
 30 dB (`doc/layout.rst`). The planted fault cmfb_sense_short came after that run, and was
