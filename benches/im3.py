@@ -2,7 +2,7 @@ from kokab import bench
 
 TONES = (3e6, 4e6)
 LEVEL_VPPD = 0.4     # each tone at the LP output
-SETTLE = 6e-6        # about 25 time constants of the Q = 4 pole
+SETTLE = 4e-6        # about 16 time constants of the Q = 4 pole; 6 us gave IM3 within 0.001 dB
 RECORD = 4e-6        # four periods of the 1 MHz common frequency
 SAMPLES = 4000
 

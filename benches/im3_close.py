@@ -4,7 +4,7 @@ from kokab import bench
 # gate loops' bandwidth, so this is the in-band worst case.
 TONES = (4.8e6, 4.9e6)
 LEVEL_VPPD = 0.4
-SETTLE = 6e-6
+SETTLE = 4e-6        # 6 us gave IM3 within 0.001 dB at slow_hot
 RECORD = 10e-6       # one period of the 100 kHz common frequency
 SAMPLES = 10000
 

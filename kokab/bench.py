@@ -12,6 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "kokab.toml"
 PARENTS = ("ota", "kokab")
 FOCUS = 5e6
+SEARCH_START = "1meg"  # f0 is fitted from 0.4 to 2.5 times the peak
+
+# Against 0.5 ns, a 1 ns step moved IM3 by 0.01 dB or less at tt, slow_hot and at ff, 85 C,
+# 1.08 V, and 2 ns by up to 0.05 dB.
+TONE_STEP = 1e-9
 
 SURROUNDINGS = """
 * SUPPLY AND REFERENCES
@@ -202,13 +207,30 @@ def f0_q_at(run, code):
     return biquad.f0_q(freq, data["h"])
 
 
-def best_code(run):
-    """The corner's best trim code by the shared search, with its f0 and Q."""
-    codes = range(2**trim.BITS)
-    responses = biquad_sweep(run, codes)
-    found = {code: biquad.f0_q(freq, data["h"]) for code, (freq, data) in responses.items()}
-    code, f0, _ = trim.search(lambda code: found[code][0], codes)
-    return code, f0, found[code][1]
+def best_code(run, every=False):
+    """The corner's best trim code by the shared search, with its f0 and Q.
+
+    With every, all codes are swept from one session and f0 must fall at each code step,
+    which the shorter search relies on.
+    """
+    found = {}
+
+    def measure(codes, session, start):
+        for code, (freq, data) in biquad_sweep(run, codes, session=session, start=start).items():
+            found[code] = biquad.f0_q(freq, data["h"])
+        return {code: found[code][0] for code in codes}
+
+    if every:
+        codes = range(2**trim.BITS)
+        f0 = measure(codes, "ac_codes", "100k")
+        if any(f0[code] <= f0[code + 1] for code in codes[:-1]):
+            listed = ", ".join(f"{code}: {f0[code] / 1e6:.4f} MHz" for code in codes)
+            raise ValueError(f"f0 does not fall with the trim code ({listed})")
+        code, _, _ = trim.search(f0.__getitem__, codes)
+    else:
+        sessions = iter(range(2**trim.BITS))
+        code, _, _ = trim.nearest(lambda codes: measure(codes, f"search{next(sessions)}", SEARCH_START))
+    return code, found[code][0], found[code][1]
 
 
 def at_focus(freq, value, f=FOCUS):
@@ -244,7 +266,7 @@ def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None)
     saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()))
     lets = "".join(f"let {label} = {expression}\n" for label, expression in probes.items())
     vectors = " ".join(["lp"] + list(probes))
-    control = (f"save {saves}\ntran 0.5n {stop:g} 0 0.5n\n"
+    control = (f"save {saves}\ntran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}\n"
                f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n")
     body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
     ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])

@@ -2,6 +2,7 @@ import math
 import numbers
 
 BITS = 4
+FIXED, STEP = 0.696, 0.038  # bank capacitance at code 0 and per code, over its nominal value
 
 
 def search(measure, codes=range(16), target=5e6):
@@ -20,6 +21,58 @@ def search(measure, codes=range(16), target=5e6):
         raise ValueError("no trim codes to search")
     code, f0 = min(results, key=lambda result: (abs(result[1] - target), result[0]))
     return code, f0, results
+
+
+def nearest(measure, target=5e6, first=2**(BITS - 1)):
+    """The code whose f0 is nearest the target, from as few codes as the bank allows.
+
+    measure takes a list of codes and returns their f0 as a dict. f0 must fall at every code
+    step, as the bank adds one LSB of capacitance per step. Then the two codes that straddle
+    the target hold the nearest one, and the answer is the one that search() gives over every
+    code. Returns (code, f0, found) with found the dict of every code measured.
+    """
+    count = 2**BITS
+    found = {}
+
+    def take(codes):
+        wanted = sorted({code for code in codes if 0 <= code < count} - set(found))
+        if not wanted:
+            raise ValueError(f"trim search has no code left to measure after {sorted(found)}")
+        measured = measure(wanted)
+        for code in wanted:
+            f0 = float(measured[code])
+            if not math.isfinite(f0):
+                raise ValueError(f"trim code {code} gave f0 = {f0}")
+            found[code] = f0
+
+    # First guess from one code, with f0 inversely proportional to the bank's capacitance
+    take([first])
+    scale = found[first] * (FIXED + STEP * first)
+    guess = min(range(count), key=lambda code: abs(scale / (FIXED + STEP * code) - target))
+    take([guess - 1, guess, guess + 1])
+
+    # Close in until two adjacent codes straddle the target
+    while True:
+        codes = sorted(found)
+        if any(found[low] <= found[high] for low, high in zip(codes, codes[1:])):
+            listed = ", ".join(f"{code}: {found[code] / 1e6:.4f} MHz" for code in codes)
+            raise ValueError(f"f0 does not fall with the trim code ({listed})")
+        above = [code for code in codes if found[code] >= target]
+        below = [code for code in codes if found[code] < target]
+        if not below:
+            if codes[-1] == count - 1:
+                return codes[-1], found[codes[-1]], found
+            take([codes[-1] + 1])
+        elif not above:
+            if codes[0] == 0:
+                return 0, found[0], found
+            take([codes[0] - 1])
+        elif below[0] - above[-1] > 1:
+            take([above[-1] + 1, below[0] - 1])
+        else:
+            low, high = above[-1], below[0]
+            code = low if found[low] - target <= target - found[high] else high
+            return code, found[code], found
 
 
 def code_bits(code):

@@ -62,13 +62,13 @@ def power(run):
 def remember_search():
     """Keep each corner's trim search, so the gain and IM3 benches reuse the trim bench's.
 
-    Both benches call bench.best_code themselves, which would repeat the 16-code AC session.
+    Both benches call bench.best_code themselves, which would repeat the search.
     """
     search, found = bench.best_code, {}
 
-    def best_code(run):
+    def best_code(run, every=False):
         if run.folder not in found:
-            found[run.folder] = search(run)
+            found[run.folder] = search(run, every)
         return found[run.folder]
 
     bench.best_code = best_code
