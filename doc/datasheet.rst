@@ -100,7 +100,7 @@ README's results table gives their status at every corner.
 
 .. electrical start
 
-Figures from ``signoff run signoff/kokab.toml`` on commit ed6f32c (CI run on a clean clone). Min and max are over the five corners, or over the corners named in the source column, and over ramps and mismatch samples where the row has them. "Extracted core" means ota_core extracted from its layout with the other blocks as schematic; signoff itself calls such a row schematic.
+Figures from ``signoff run signoff/kokab.toml`` on commit e6aac6c (CI run on a clean clone). Min and max are over the five corners, or over the corners named in the source column, and over ramps and mismatch samples where the row has them. "Extracted core" means ota_core extracted from its layout with the other blocks as schematic; signoff itself calls such a row schematic.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +240,9 @@ Figures from ``signoff run signoff/kokab.toml`` on commit ed6f32c (CI run on a c
      - extracted core, tt
    * - Model against transistors, IM3
      - tones at 3 and 4 MHz
-     - 0.444
-     - 0.718
-     - 1.58
+     - 0.508
+     - 0.769
+     - 1.55
      - dB
      - model against extracted core, every corner
    * - IM3 across the band
@@ -269,7 +269,7 @@ Area and power
 --------------
 
 The drawn op-amp core covers 10,725 um2 (``ota_core.area_um2`` from signoff's LVS, CI run on
-commit ed6f32c). The bias, error amplifiers, CMFB, trim banks and resistors are not drawn yet.
+commit e6aac6c). The bias, error amplifiers, CMFB, trim banks and resistors are not drawn yet.
 Supply power is given in the table above. At ff, 85 C and 1.32 V it is 5.76 mW (power bench,
 same run, extracted core).
 

@@ -638,3 +638,56 @@ and abstol 1e-14 each sweep takes 4 s, and the bench at slow_hot takes 5.7 minut
 extracted core (``signoff sim signoff/kokab.toml model --corner slow_hot``). The fit moves
 a1_k3 from 0.1543 to 0.1520 1/V^2 and im3_error_db from 1.58 to 1.55 dB there, and at tt
 im3_error_db from 0.72 to 0.77 dB (same bench, extracted core).
+
+CI over 30 minutes
+------------------
+
+The landing CI run of commit 8c03d1a passed in 40 minutes (2425 s), still over the 30 that
+CI aims at, although the model bench no longer fell back to transients. The planted fault
+cmfb_sense_short had added a stage that runs the model bench at every corner after the rows.
+Two parts repeated in every code-dependent bench took most of the time.
+
+* The trim search swept all 16 codes, about a minute a run on the extracted core, in 34 runs
+  of the trim, gain, stability, IM3, close-tone, noise and model benches and the fault.
+* The two-tone transient ran 10 us (16 us for the close tones) at a 0.5 ns step, which
+  ngspice held for every point. The deck at tt took 279 s, against 161 s at a 1 ns step.
+
+The search now measures code 8, predicts the code from the bank's capacitance (f0 inversely
+proportional to 0.696 + 0.038 x code) and measures around it until two adjacent codes
+straddle 5 MHz. While f0 falls at every code step, the nearer of those two is the code that
+the full sweep picks. It takes three or four codes in two ngspice sessions, and the gain bench
+at tt takes 23 s in all. The trim bench still sweeps all 16 codes, and now fails if f0 does
+not fall at every step.
+
+The two-tone deck of the CI run on ed6f32c was run again in ngspice with only its step
+changed (extracted core, settle 6 us, record 4 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt (dBc)
+     - slow_hot (dBc)
+     - ff, 85 C, 1.08 V (dBc)
+   * - 0.5 ns
+     - -73.139
+     - -62.07
+     - -52.89
+   * - 1 ns
+     - -73.134
+     - -62.062
+     - -52.876
+   * - 2 ns
+     - -73.104
+     - -62.033
+     - -52.841
+   * - 4 ns
+     - -73.006
+     -
+     -
+
+At 1 ns, reading the record after 4 us instead of 6 us moved IM3 by 0.001 dB or less at all three, and
+by 0.0001 dB on the close tones at slow_hot (-57.441 dBc against -57.442 at 0.5 ns). The
+benches now run 1 ns after a 4 us settle, and the IM3 bench at tt takes about a minute. The
+whole CI run on a clean clone of commit e6aac6c took 22 minutes (1305 s), with the same trim
+code at every corner and bench and every IM3 figure within 0.01 dB of the run on ed6f32c.

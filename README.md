@@ -53,22 +53,20 @@ common mode, the gate levels and the differential output over its last 1 us, als
 of 2 ns or less. The stability bench gives the margin of every loop at every crossing of
 |T| = 1 and the gain margin at every -180 degree crossing.
 
-The whole CI run on a clean clone of commit ed6f32c (`bash .ci/run`, 40 minutes on 8 cores)
-ended `SIGNOFF OPEN` for kokab, with nothing failed but the rows in `signoff/pending`, and
-`SIGNOFF PASS` for ota_core. That is over the 30 minutes that CI aims at. One to three other
-simulations of ours shared the machine for most of its first 30 minutes, and the model bench
-at slow_hot took 20 minutes alone, of which its two DC sweeps of the op-amp took 13. Their
-logs show ngspice's transient fallback at many sweep points there. After that run the sweeps
-got half the points and looser tolerances, which brings the bench at slow_hot to 5.7 minutes
-with the same figures within 0.03 dB (`doc/failures.rst`). The whole CI was not run again
-after that change. The drawn core covers
-10,725 um2 (`ota_core.area_um2`, from signoff's LVS in that run), and its row gain_core, with
-the core extracted, is 39.0 dB at slow_hot and 42.0 to 44.8 dB at the other corners against
-30 dB (`doc/layout.rst`). The planted fault cmfb_sense_short came after that run, and was
-run only by `signoff sim` at tt and slow_hot on the schematic (`doc/failures.rst`).
+The whole CI run on a clean clone of commit e6aac6c (`bash .ci/run`, 22 minutes on 8 cores,
+with no other simulation on the machine) ended `SIGNOFF OPEN` for kokab, with nothing failed
+but the rows in `signoff/pending`, and `SIGNOFF PASS` for ota_core. kokab's rows took 16
+minutes and its two planted faults 5, because cmfb_sense_short runs the model bench at every
+corner. That fault moved model_agreement to 3.9 to 20.7 dB at the five corners, against 3 dB
+(extracted core, same run). The run before, on the landing of commit 8c03d1a, took 40
+minutes. Since then the benches search the trim code only around 5 MHz and run the two-tone
+transient at a 1 ns step, which gives the same codes and IM3 within 0.01 dB
+(`doc/failures.rst`). The drawn core covers 10,725 um2 (`ota_core.area_um2`, from signoff's
+LVS in the run on e6aac6c), and its row gain_core, with the core extracted, is 39.0 dB at
+slow_hot and 42.0 to 44.8 dB at the other corners against 30 dB (`doc/layout.rst`).
 
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit ed6f32c, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
+Figures from `signoff run signoff/kokab.toml` on commit e6aac6c, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
@@ -88,22 +86,22 @@ Figures from `signoff run signoff/kokab.toml` on commit ed6f32c, from the schema
 | pm_errp_a2 | min 45 deg | 66.93 | 70.77 | 67.95 | 65.1 | 68.34 | met on the schematic |
 | startup_cm | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
 | startup_gate | max 10 mV | 1.197 | 0.1203 to 0.1203 | 0.5294 to 0.5294 | 2.083 | 0.1847 to 0.1847 | met on the schematic |
-| im3 | max -60 dBc | -73.14 | -62.07 | -71.75 | -79.45 | -71.66 | met on the schematic |
-| im3_tone_low | min 0.38 Vppd | 0.3999 | 0.4 | 0.3999 | 0.3998 | 0.3999 | met on the schematic |
-| im3_tone_high | max 0.42 Vppd | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met on the schematic |
+| im3 | max -60 dBc | -73.13 | -62.06 | -71.74 | -79.44 | -71.65 | met on the schematic |
+| im3_tone_low | min 0.38 Vppd | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met on the schematic |
+| im3_tone_high | max 0.42 Vppd | 0.4 | 0.4001 | 0.4 | 0.4 | 0.4 | met on the schematic |
 | noise | max 60 uV rms | - | 73.24 | - | - | - | missed on the schematic, pending |
 | offset_a1 | max 2 mV | 0.7357 | 0.8169 | 0.6716 | 0.6848 | 0.6861 | met on the schematic |
 | offset_a2 | max 2 mV | 0.7072 | 0.7227 | 0.6949 | 0.6946 | 0.695 | met on the schematic |
 | iq_spread | max 20 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | met on the schematic |
 | iq_spread_stretch | max 10 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | missed on the schematic (stretch) |
 | power | max 6 mW | 5.026 | - | - | - | - | met on the schematic |
-| model_agreement | max 3 dB | 0.7176 | 1.581 | 0.4915 | 0.4445 | 1.077 | met on the schematic |
-| model_band_stretch | max -70 dBc | -61.49 | -48.79 | -60.12 | -68.13 | -60.74 | missed on the schematic (stretch) |
+| model_agreement | max 3 dB | 0.769 | 1.545 | 0.5153 | 0.5077 | 1.099 | met on the schematic |
+| model_band_stretch | max -70 dBc | -61.46 | -48.77 | -60.11 | -68.1 | -60.73 | missed on the schematic (stretch) |
 | startup_differential (own) | max 20 mV | 5.542e-08 to 6.544e-08 | 1.121e-07 to 1.168e-07 | 7.095e-08 to 9.922e-08 | 4.957e-08 to 7.658e-08 | 4.537e-08 to 5.642e-08 | met on the schematic |
 | cm_step_error (own) | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
 | cm_step_ripple (own) | max 1 mV | 7.985e-06 | 6.196e-06 | 9.167e-06 | 8.467e-06 | 1.071e-05 | met on the schematic |
 | im3_close_tones (own) | max -60 dBc | -68.8 | -57.44 | - | - | - | missed on the schematic, pending |
-| im3_fast_hot_low (own) | max -60 dBc | - | - | - | -52.89 | - | missed on the schematic, pending |
+| im3_fast_hot_low (own) | max -60 dBc | - | - | - | -52.88 | - | missed on the schematic, pending |
 | startup_gate_fast_hot_low (own) | max 10 mV | - | - | - | 2.247 | - | met on the schematic |
 | power_fast_hot_high (own) | max 6 mW | - | - | - | 5.757 | - | met on the schematic |
 
