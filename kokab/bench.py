@@ -202,11 +202,6 @@ def biquad_ac(run, code, probes=(), name=None, start="100k"):
     return biquad_sweep(run, [code], probes, session=name, names={code: name}, start=start)[code]
 
 
-def f0_q_at(run, code):
-    freq, data = biquad_ac(run, code)
-    return biquad.f0_q(freq, data["h"])
-
-
 def best_code(run, every=False):
     """The corner's best trim code by the shared search, with its f0 and Q.
 
@@ -223,9 +218,7 @@ def best_code(run, every=False):
     if every:
         codes = range(2**trim.BITS)
         f0 = measure(codes, "ac_codes", "100k")
-        if any(f0[code] <= f0[code + 1] for code in codes[:-1]):
-            listed = ", ".join(f"{code}: {f0[code] / 1e6:.4f} MHz" for code in codes)
-            raise ValueError(f"f0 does not fall with the trim code ({listed})")
+        trim.check_falling(f0)
         code, _, _ = trim.search(f0.__getitem__, codes)
     else:
         sessions = iter(range(2**trim.BITS))

@@ -23,6 +23,14 @@ def search(measure, codes=range(16), target=5e6):
     return code, f0, results
 
 
+def check_falling(found):
+    """Fail unless f0 falls at every step between the codes of a dict of code to f0."""
+    codes = sorted(found)
+    if any(found[low] <= found[high] for low, high in zip(codes, codes[1:])):
+        listed = ", ".join(f"{code}: {found[code] / 1e6:.4f} MHz" for code in codes)
+        raise ValueError(f"f0 does not fall with the trim code ({listed})")
+
+
 def nearest(measure, target=5e6, first=2**(BITS - 1)):
     """The code whose f0 is nearest the target, from as few codes as the bank allows.
 
@@ -53,10 +61,8 @@ def nearest(measure, target=5e6, first=2**(BITS - 1)):
 
     # Close in until two adjacent codes straddle the target
     while True:
+        check_falling(found)
         codes = sorted(found)
-        if any(found[low] <= found[high] for low, high in zip(codes, codes[1:])):
-            listed = ", ".join(f"{code}: {found[code] / 1e6:.4f} MHz" for code in codes)
-            raise ValueError(f"f0 does not fall with the trim code ({listed})")
         above = [code for code in codes if found[code] >= target]
         below = [code for code in codes if found[code] < target]
         if not below:
