@@ -3,6 +3,7 @@ import re
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,7 +11,6 @@ from kokab import biquad, im3, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "kokab.toml"
-PARENTS = ("ota", "kokab")
 FOCUS = 5e6
 SEARCH_START = "1meg"  # f0 is fitted from 0.4 to 2.5 times the peak
 
@@ -42,17 +42,38 @@ xcbn bpn 0 cap_cmim w=14u l=14u
 
 DUT = "xdut vdd 0 inp inn lpp lpn bpp bpn vcm ib1 ib2 t3 t2 t1 t0 kokab\n"
 
+
+# OP-AMPS
+class Opamp(NamedTuple):
+    instance: str       # in kokab
+    wrapper: str        # the cell that instance takes
+    core: str           # the drawn core inside the wrapper, instance xcore
+    inputs: tuple       # virtual grounds in kokab, the wrapper's inp and inn
+    outputs: tuple
+
+
+OPAMPS = {
+    "a1": Opamp("xa1", "ota", "ota_core", ("vg1p", "vg1n"), ("bpp", "bpn")),
+    "a2": Opamp("xa2", "ota", "ota_core", ("vg2p", "vg2n"), ("lpp", "lpn")),
+}
+PARENTS = tuple(dict.fromkeys(opamp.wrapper for opamp in OPAMPS.values())) + ("kokab",)
+
 # Largest error of any output common mode or gate level at the operating point, from the
 # start-up rows, whose errors these are
 STATE_ROWS = {"cm": "startup_cm", "gn": "startup_gate", "gp": "startup_gate"}
-STATE = {
-    "state_cm_a1": "(v(bpp) + v(bpn))/2 - v(vcm)",
-    "state_cm_a2": "(v(lpp) + v(lpn))/2 - v(vcm)",
-    "state_gn_a1": "(v(xdut.xa1.gnp) + v(xdut.xa1.gnn))/2 - v(xdut.xa1.vrefn)",
-    "state_gp_a1": "(v(xdut.xa1.gpp) + v(xdut.xa1.gpn))/2 - v(xdut.xa1.vrefp)",
-    "state_gn_a2": "(v(xdut.xa2.gnp) + v(xdut.xa2.gnn))/2 - v(xdut.xa2.vrefn)",
-    "state_gp_a2": "(v(xdut.xa2.gpp) + v(xdut.xa2.gpn))/2 - v(xdut.xa2.vrefp)",
-}
+
+
+def state_expressions():
+    found = {}
+    for name, opamp in OPAMPS.items():
+        inside = f"xdut.{opamp.instance}"
+        found[f"state_cm_{name}"] = f"(v({opamp.outputs[0]}) + v({opamp.outputs[1]}))/2 - v(vcm)"
+        found[f"state_gn_{name}"] = f"(v({inside}.gnp) + v({inside}.gnn))/2 - v({inside}.vrefn)"
+        found[f"state_gp_{name}"] = f"(v({inside}.gpp) + v({inside}.gpn))/2 - v({inside}.vrefp)"
+    return found
+
+
+STATE = state_expressions()
 
 
 def schematic_files():
@@ -65,6 +86,18 @@ def schematic_files():
         files = own.get(cell) or library["schematic"].format(cell=cell)
         paths += [ROOT / path for path in ([files] if isinstance(files, str) else files)]
     return paths
+
+
+def drawn_cells(config):
+    """Cells that a configuration simulates from their layout."""
+    entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    return [entry["name"] for entry in entries if entry.get("layout")]
+
+
+def missing_cells(netlist, cells):
+    """The cells of a list that a netlist does not define."""
+    text = netlist.lower()
+    return [cell for cell in cells if not re.search(rf"(?m)^\.subckt {re.escape(cell.lower())}\s", text)]
 
 
 def state_limits():
@@ -82,9 +115,14 @@ def state_limits():
 
 
 class Run:
-    """Where a command bench finds its corner and cells, from signoff's environment."""
+    """Where a command bench finds its corner and cells, from signoff's environment.
 
-    def __init__(self):
+    config is the configuration that runs the bench. Every cell drawn in it must come in
+    the netlist, since includes() would fill a drawn cell left off the bench's cell list
+    with its schematic.
+    """
+
+    def __init__(self, config):
         try:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -93,9 +131,13 @@ class Run:
             raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        for path in (self.header, self.netlist):
+        for path in (self.header, self.netlist, Path(config)):
             if not path.is_file():
                 raise SystemExit(f"{path} is missing")
+        missing = missing_cells(self.netlist.read_text(), drawn_cells(config))
+        if missing:
+            raise SystemExit(f"drawn cells {', '.join(missing)} of {config} are not in {self.netlist}: "
+                             "list them in the bench's cell list")
 
     def includes(self):
         # A configuration about one block lists that block alone, and the others stay schematic.
@@ -278,9 +320,14 @@ def report(figures):
 
 
 def main(measure):
-    """Run a bench body and turn any failure into a non-zero exit with its reason."""
+    """Run a bench body and turn any failure into a non-zero exit with its reason.
+
+    The bench's one argument is the configuration that runs it.
+    """
+    if len(sys.argv) != 2:
+        raise SystemExit(f"usage: {sys.argv[0]} CONFIG")
     try:
-        report(measure(Run()))
+        report(measure(Run(sys.argv[1])))
     except (ngspice.SimulationError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         raise SystemExit(1) from None

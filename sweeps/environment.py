@@ -41,7 +41,7 @@ def prepare(sweep, corner):
         "SIGNOFF_VDD": f"{table[corner]['vdd']:g}",
         "SIGNOFF_TEMP": f"{table[corner]['temp']:g}",
     })
-    return bench.Run()
+    return bench.Run(bench.CONFIG)
 
 
 def bench_module(name):

@@ -43,3 +43,46 @@ def test_missing_code_fails():
 def test_repeated_codes_are_refused():
     with pytest.raises(ValueError, match="repeated"):
         bench.biquad_sweep(None, [2, 2])
+
+
+# DRAWN CELLS
+EXTRACTED = ".subckt ota_core inp inn\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends ota_core\n"
+SCHEMATIC = ".subckt ota_shift xp xn\n.ends ota_shift\n"
+
+
+def test_drawn_cells_come_from_layout_keys():
+    assert bench.drawn_cells(bench.CONFIG) == ["ota_core"]
+
+
+def test_netlist_without_a_drawn_cell_is_found():
+    assert bench.missing_cells(SCHEMATIC, ["ota_core"]) == ["ota_core"]
+    assert bench.missing_cells(EXTRACTED + SCHEMATIC, ["ota_core"]) == []
+    assert bench.missing_cells(".subckt ota_core_a2 a\n.ends\n", ["ota_core"]) == ["ota_core"]
+
+
+def test_run_fails_on_a_netlist_that_lacks_a_drawn_cell(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(SystemExit, match="drawn cells ota_core"):
+        bench.Run(bench.CONFIG)
+    netlist.write_text(EXTRACTED + SCHEMATIC)
+    assert bench.Run(bench.CONFIG).netlist == netlist
+
+
+# OP-AMP MAP
+def test_each_opamp_is_its_wrapper_in_kokab_and_holds_its_core():
+    kokab = (bench.ROOT / "cells" / "kokab.spice").read_text()
+    for opamp in bench.OPAMPS.values():
+        line = next(line for line in kokab.splitlines() if line.split()[:1] == [opamp.instance])
+        pins = line.split(";")[0].split()
+        assert pins[-1] == opamp.wrapper
+        assert tuple(pins[3:5]) == opamp.inputs and tuple(pins[5:7]) == opamp.outputs
+        wrapper = (bench.ROOT / "cells" / f"{opamp.wrapper}.spice").read_text()
+        core = next(line for line in wrapper.splitlines() if line.startswith("xcore "))
+        assert core.split(";")[0].split()[-1] == opamp.core
