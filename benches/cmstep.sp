@@ -49,9 +49,25 @@ let e2 = (v(lpp) + v(lpn))/2 - v(vcm)
 let c1 = (v(bpp) + v(bpn))/2
 let c2 = (v(lpp) + v(lpn))/2
 
-* SETTLED ERROR AND RIPPLE, LAST 1 US
+* LARGEST STEP FROM THE RETURN TO THE END
+let n = length(time)
+let t0 = time[0,n-2]
+let dt = time[1,n-1] - t0
+let window_step = dt * (t0 ge 2u)
+let max_step_ns = 1e9*vecmax(window_step)
+
+* RECOVERY AFTER THE RETURN AT 2.002 US
+* The last sample more than 10 mV off marks the settling, and a loop that never settles reads
+* the whole 10 us.
 let a1 = abs(e1)
 let a2 = abs(e2)
+let off1 = (a1 gt 10m) * (time gt 2.002u) * time
+let off2 = (a2 gt 10m) * (time gt 2.002u) * time
+let s1 = max(vecmax(off1) - 2.002u, 0)
+let s2 = max(vecmax(off2) - 2.002u, 0)
+let cm_settle_ns = 1e9*max(s1, s2)
+
+* SETTLED ERROR AND RIPPLE, LAST 1 US
 meas tran e1_max max a1 from=11u to=12u
 meas tran e2_max max a2 from=11u to=12u
 meas tran r1_late pp c1 from=11u to=12u
@@ -75,11 +91,19 @@ let o1 = 100*(c1_peak - c1_final)/(c1_final - c1_low)
 let o2 = 100*(c2_peak - c2_final)/(c2_final - c2_low)
 let g1 = r1_late/r1_early
 let g2 = r2_late/r2_early
-echo "cm_error_mv = $&cm_error_mv"
-echo "cm_ripple_mv = $&cm_ripple_mv"
-echo "overshoot_a1_pct = $&o1"
-echo "overshoot_a2_pct = $&o2"
-echo "ripple_growth_a1 = $&g1"
-echo "ripple_growth_a2 = $&g2"
+echo "max_step_ns = $&max_step_ns"
+
+* Figures read at a coarser step than the claimed 2 ns are not printed, so every row fails.
+if max_step_ns le 2.001
+  echo "cm_settle_ns = $&cm_settle_ns"
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "cm_ripple_mv = $&cm_ripple_mv"
+  echo "overshoot_a1_pct = $&o1"
+  echo "overshoot_a2_pct = $&o2"
+  echo "ripple_growth_a1 = $&g1"
+  echo "ripple_growth_a2 = $&g2"
+else
+  echo "step check failed: largest step $&max_step_ns ns after 2 us, above 2 ns"
+end
 .endc
 .end

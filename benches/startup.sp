@@ -19,8 +19,9 @@ rsn sn inn 100
 vtramp tramp 0 {tramp}
 
 * The timestep runs up to 100 ns, which aliases a common-mode oscillation near 6 MHz. Edges
-* every 2 ns on this spare node force steps of 2 ns or less over the final window.
-vfine fine 0 pulse(0 0.1 48.9u 1n 1n 0 2n)
+* on this spare node force steps below 1 ns over the final window. The pulse needs a width,
+* since ngspice sets no breakpoints for a zero-width pulse and keeps its 100 ns steps.
+vfine fine 0 pulse(0 0.1 48.9u 1n 1n 0.5n 4n)
 rfine fine 0 1k
 
 * TRIM CODE 8
@@ -100,15 +101,29 @@ let d2 = abs(v(lpp) - v(lpn))
 meas tran d1_max max d1 from=$&twin to=$&tend
 meas tran d2_max max d2 from=$&twin to=$&tend
 
+* LARGEST STEP OVER THE LAST 1 US
+let n = length(time)
+let t0 = time[0,n-2]
+let dt = time[1,n-1] - t0
+let window_step = dt * (t0 ge twin)
+let max_step_ns = 1e9*vecmax(window_step)
+
 let cm_error_mv = 1000*max(cm1_max, cm2_max)
 let diff_error_mv = 1000*max(d1_max, d2_max)
 let gate_error_mv = 1000*max(max(gn1_max, gp1_max), max(gn2_max, gp2_max))
 let gate_overshoot_mv = 1000*max(max(gn1_peak, gp1_peak), max(gn2_peak, gp2_peak))
 let replica_error_mv = 1000*max(max(max(rn1_max, rp1_max), max(rn2_max, rp2_max)), max(rb1_max, rb2_max))
-echo "cm_error_mv = $&cm_error_mv"
-echo "gate_error_mv = $&gate_error_mv"
-echo "gate_overshoot_mv = $&gate_overshoot_mv"
-echo "diff_error_mv = $&diff_error_mv"
-echo "replica_error_mv = $&replica_error_mv"
+echo "max_step_ns = $&max_step_ns"
+
+* Figures read at a coarser step than the claimed 2 ns are not printed, so every row fails.
+if max_step_ns le 2.001
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "gate_error_mv = $&gate_error_mv"
+  echo "gate_overshoot_mv = $&gate_overshoot_mv"
+  echo "diff_error_mv = $&diff_error_mv"
+  echo "replica_error_mv = $&replica_error_mv"
+else
+  echo "step check failed: largest step $&max_step_ns ns over the last 1 us, above 2 ns"
+end
 .endc
 .end

@@ -283,6 +283,22 @@ def tone_sources(amplitudes, tones):
             f"vsn4 sn4 0 dc 0 sin(0 {-a_high / 2:.6g} {f_high:g})\n")
 
 
+def largest_step(time, start):
+    """Largest time step of a transient from start to its end."""
+    window = time[time >= start]
+    if len(window) < 2:
+        raise ngspice.SimulationError(f"the transient has {len(window)} points after {start:g} s")
+    return float(np.diff(window).max())
+
+
+def check_step(time, start, step):
+    largest = largest_step(time, start)
+    if largest > step * 1.001:
+        raise ngspice.SimulationError(
+            f"largest step {largest:.3g} s after {start:g} s, above the {step:g} s the deck sets")
+    return largest
+
+
 def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None):
     """Tone levels and IM3 at LP, each tone level_vppd at LP, from a transient after settle.
 
@@ -306,6 +322,7 @@ def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None)
     body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
     ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
     time, traces = ngspice.read_wrdata(run.folder / "im3.txt", ["lp"] + list(probes))
+    check_step(time, settle, TONE_STEP)
     t, v = im3.resample(time, traces["lp"], settle, stop, samples)
     result = im3.two_tone(t, v, *tones)
     window = time >= settle

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from kokab import bench
@@ -86,3 +87,14 @@ def test_each_opamp_is_its_wrapper_in_kokab_and_holds_its_core():
         wrapper = (bench.ROOT / "cells" / f"{opamp.wrapper}.spice").read_text()
         core = next(line for line in wrapper.splitlines() if line.startswith("xcore "))
         assert core.split(";")[0].split()[-1] == opamp.core
+
+
+def test_check_step_takes_a_fine_window():
+    time = np.concatenate([np.arange(0, 4e-6, 100e-9), np.arange(4e-6, 5e-6 + 1e-12, 0.5e-9)])
+    assert bench.check_step(time, 4e-6, 1e-9) == pytest.approx(0.5e-9)
+
+
+def test_check_step_fails_a_coarse_window():
+    time = np.arange(0, 5e-6 + 1e-12, 100e-9)
+    with pytest.raises(SimulationError):
+        bench.check_step(time, 4e-6, 1e-9)

@@ -46,11 +46,12 @@ from that run's `spec/values.csv` and `spec/table.md` (`PYTHONPATH=. python3 doc
 
 Two benches show at every corner that no loop oscillates, because the function, AC and
 mismatch benches start from an operating point, where an unstable loop can rest. The
-cmstep bench dips vcm by 200 mV for 1 us, which drives both common-mode loops and the gate
-loops out of their small-signal range, and reads the output common mode over the last 1 us
-of 11 us at a step of 2 ns or less. The startup bench ramps the supply from 0 and reads the
-common mode, the gate levels and the differential output over its last 1 us, also at a step
-of 2 ns or less. The stability bench gives the margin of every loop at every crossing of
+cmstep bench dips vcm by 200 mV from 1 to 2 us, which drives both common-mode loops and the
+gate loops out of their small-signal range. It reads the time from the return until the
+output common mode stays within 10 mV of vcm, and the error and ripple from 11 to 12 us, the
+last 1 us of the run. The startup bench ramps the supply from 0 and reads the common mode,
+the gate levels and the differential output over its last 1 us. Both decks print the largest
+time step over the windows they read, and print no figure when it is above 2 ns. The stability bench gives the margin of every loop at every crossing of
 |T| = 1 and the gain margin at every -180 degree crossing.
 
 The whole CI run on a clean clone of commit e6aac6c (`bash .ci/run`, 22 minutes on 8 cores,
