@@ -3,12 +3,13 @@ import math
 from dataclasses import dataclass, field, fields
 
 import numpy as np
+from scipy.interpolate import make_interp_spline
 
 from kokab import biquad, noise
 
 BOLTZMANN = 1.380649e-23
 FORMAT = "kokab-opamp-model"
-VERSION = 1
+VERSION = 2
 EDGE_TOLERANCE = 1e-9  # relative, for end points printed with rounding
 FIT_POINTS = 11  # fewest points fit_odd accepts
 
@@ -29,10 +30,6 @@ class Passives:
     c2: float = C_NOMINAL
     r_c1: float = 0.0  # series resistance of the C1 bank
     r_c2: float = 0.0
-    r_lp: float = 5e3
-    c_lp: float = 0.5e-12
-    r_bp: float = 10e3
-    c_bp: float = 0.3e-12
     c_wire: float = 30e-15  # on each virtual-ground node
 
     def __post_init__(self):
@@ -43,21 +40,26 @@ class Passives:
             value = float(value)
             if not math.isfinite(value):
                 raise ValueError(f"passives.{item.name} is not finite")
-            allowed_zero = item.name in ("r_c1", "r_c2", "c_wire", "c_lp", "c_bp")
+            allowed_zero = item.name in ("r_c1", "r_c2", "c_wire")
             if value < 0 or (value == 0 and not allowed_zero):
                 raise ValueError(f"passives.{item.name} = {value:g} must be positive")
             setattr(self, item.name, value)
 
 
-def _interpolate(freq, f, what):
+def _log_spline(freq, values):
+    """Piecewise-linear interpolant of values on log frequency."""
+    return make_interp_spline(np.log(freq), values, k=1)
+
+
+def _log_frequency(freq, f, what):
+    """log f for an interpolant on freq, after checking that f lies inside it."""
     f = np.asarray(f, dtype=float)
     low, high = freq[0] * (1 - EDGE_TOLERANCE), freq[-1] * (1 + EDGE_TOLERANCE)
     if np.any(~np.isfinite(f)) or np.any(f < low) or np.any(f > high):
         outside = f[~((f >= low) & (f <= high))]
         raise ValueError(f"{what} is known from {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
                          f"not at {outside.flat[0]:.4g} Hz")
-    x = np.log(np.clip(f, freq[0], freq[-1]))
-    return x, np.log(freq)
+    return np.log(np.clip(f, freq[0], freq[-1]))
 
 
 @dataclass(eq=False)
@@ -102,6 +104,13 @@ class OpAmp:
                 raise ValueError("op-amp noise frequencies must be positive and increasing")
             if np.any(self.noise_density < 0):
                 raise ValueError("op-amp noise density is negative")
+        self._gain_spline = _log_spline(self.freq, self.gain)
+        self._noise_spline = None
+        if self.noise_freq is not None:
+            # Log-log where the density is positive throughout, else linear in the density
+            positive = bool(np.all(self.noise_density > 0))
+            level = np.log(self.noise_density) if positive else self.noise_density
+            self._noise_spline = (_log_spline(self.noise_freq, level), positive)
 
     @classmethod
     def single_pole(cls, a0, pole, freq=None, **rest):
@@ -111,18 +120,15 @@ class OpAmp:
 
     def at(self, f):
         """A at f (Hz, f > 0), interpolated in real and imaginary part on log frequency."""
-        x, grid = _interpolate(self.freq, f, "op-amp gain")
-        return np.interp(x, grid, self.gain.real) + 1j * np.interp(x, grid, self.gain.imag)
+        return self._gain_spline(_log_frequency(self.freq, f, "op-amp gain"))
 
     def density_at(self, f):
-        """Input-referred density at f, interpolated on log-log axes (linear across zeros)."""
-        if self.noise_freq is None:
+        """Input-referred density at f, interpolated on log-log axes (on log f when it holds a zero)."""
+        if self._noise_spline is None:
             raise ValueError("op-amp has no noise data")
-        x, grid = _interpolate(self.noise_freq, f, "op-amp noise")
-        density = self.noise_density
-        if np.all(density > 0):
-            return np.exp(np.interp(x, grid, np.log(density)))
-        return np.interp(x, grid, density)
+        spline, positive = self._noise_spline
+        level = spline(_log_frequency(self.noise_freq, f, "op-amp noise"))
+        return np.exp(level) if positive else level
 
 
 # NETWORK AND VOLTERRA SERIES
@@ -297,8 +303,8 @@ class Biquad(Network):
 
     both near +A0 at low frequency. Because they are ratios taken in the circuit, they already
     contain the op-amp's own output impedance against its load (C1 or C2, RQ, R2 and the next
-    stage's R and C), so the op-amp outputs are ideal sources here and r_lp, c_lp, r_bp and
-    c_bp do not enter the equations again. The op-amp's input capacitance is not in A and
+    stage's R and C), so the op-amp outputs are ideal sources here and the next-stage loads
+    are not parameters of the model. The op-amp's input capacitance is not in A and
     must be added to c_wire if it matters. The common mode is held by the CMFB and is not
     modelled.
     """

@@ -1,16 +1,14 @@
 import numpy as np
+from scipy.interpolate import make_interp_spline
 
 EDGE_TOLERANCE = 1e-6  # relative, for sweep end points printed with rounding
 
 
 def density_at(freq, density, f):
-    index = np.clip(np.searchsorted(freq, f), 1, freq.size - 1)
-    f_a, f_b = freq[index - 1], freq[index]
-    d_a, d_b = density[index - 1], density[index]
-    if d_a > 0 and d_b > 0:
-        slope = np.log(d_b / d_a) / np.log(f_b / f_a)
-        return d_a * (f / f_a) ** slope
-    return d_a + (d_b - d_a) * (f - f_a) / (f_b - f_a)
+    """Density at f, interpolated on log-log axes, or on log f when the data hold a zero."""
+    if np.all(density > 0):
+        return np.exp(make_interp_spline(np.log(freq), np.log(density), k=1)(np.log(f)))
+    return make_interp_spline(np.log(freq), density, k=1)(np.log(f))
 
 
 def integrate(freq, density, f_lo, f_hi):

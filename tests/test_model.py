@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import integrate, optimize
 
 from kokab import model
 from kokab.model import Biquad, Network, OpAmp, Passives, fit_odd
@@ -48,58 +49,66 @@ def test_finite_flat_gain_moves_f0_and_q_as_derived():
     assert q < 0.9 * p.rq * np.sqrt(p.c1 / (p.r2 * p.rf * p.c2))
 
 
-def nodal_lp(p, a1, a2, freq, sources=(0, 0)):
-    """Both sides of the netlist with each op-amp as outp - outn = A (inp - inn), outp + outn = 0.
+# Both sides of the netlist, as branch name -> (node a, node b, kind)
+BRANCHES = {
+    "rinp": ("inp", "vg1n", "rin"), "rinn": ("inn", "vg1p", "rin"),
+    "rqp": ("bpp", "vg1n", "rq"), "rqn": ("bpn", "vg1p", "rq"),
+    "rfp": ("lpn", "vg1n", "rf"), "rfn": ("lpp", "vg1p", "rf"),
+    "c1p": ("vg1n", "bpp", "c1"), "c1n": ("vg1p", "bpn", "c1"),
+    "r2p": ("bpp", "vg2n", "r2"), "r2n": ("bpn", "vg2p", "r2"),
+    "c2p": ("vg2n", "lpp", "c2"), "c2n": ("vg2p", "lpn", "c2"),
+}
+NODES = ["vg1p", "vg1n", "vg2p", "vg2n", "bpp", "bpn", "lpp", "lpn"]
 
-    sources adds a term to each op-amp's differential equation. Returns lp and bp.
+
+def nodal(p, a1, a2, freq, drive=1.0, emfs=None, inputs=(0, 0), outputs=(0, 0)):
+    """Solve both sides of the netlist, each op-amp as outp - outn = A (inp - inn + input) + output
+    and outp + outn = 0.
+
+    emfs maps a branch to a voltage source in series with it, which raises the branch's second
+    node as seen from its first. drive is the differential input. Returns lp and bp.
     """
-    nodes = ["vg1p", "vg1n", "vg2p", "vg2n", "bpp", "bpn", "lpp", "lpn"]
-    index = {name: position for position, name in enumerate(nodes)}
-    vin = {"inp": 0.5, "inn": -0.5}
-    lp, bp = [], []
-    for f in np.atleast_1d(freq):
-        s = 2j * np.pi * f
-        matrix = np.zeros((8, 8), dtype=complex)
-        rhs = np.zeros(8, dtype=complex)
+    emfs = emfs or {}
+    freq = np.atleast_1d(np.asarray(freq, dtype=float))
+    s = 2j * np.pi * freq
+    index = {name: position for position, name in enumerate(NODES)}
+    source = {"inp": drive / 2, "inn": -drive / 2}
+    matrix = np.zeros((freq.size, 8, 8), dtype=complex)
+    rhs = np.zeros((freq.size, 8), dtype=complex)
+    admittance = {
+        "rin": 1 / p.rin + 0 * s, "rq": 1 / p.rq + 0 * s, "rf": 1 / p.rf + 0 * s, "r2": 1 / p.r2 + 0 * s,
+        "c1": 1 / (p.r_c1 + 1 / (s * p.c1)), "c2": 1 / (p.r_c2 + 1 / (s * p.c2)),
+    }
 
-        def branch(a, b, admittance):
-            for node, other in ((a, b), (b, a)):
-                if node not in index or not node.startswith("vg"):
-                    continue
-                row = index[node]
-                matrix[row, row] -= admittance
-                if other in index:
-                    matrix[row, index[other]] += admittance
-                else:
-                    rhs[row] -= admittance * vin.get(other, 0)
+    # Current into a virtual ground from each branch, y (v_other - v_node + emf)
+    for name, (a, b, kind) in BRANCHES.items():
+        y = admittance[kind]
+        emf = emfs.get(name, 0)
+        for node, other, sign in ((a, b, 1), (b, a, -1)):
+            if not node.startswith("vg"):
+                continue
+            row = index[node]
+            matrix[:, row, row] -= y
+            rhs[:, row] -= sign * y * emf
+            if other in index:
+                matrix[:, row, index[other]] += y
+            else:
+                rhs[:, row] -= y * source.get(other, 0)
+    for node in ("vg1p", "vg1n", "vg2p", "vg2n"):
+        matrix[:, index[node], index[node]] -= s * p.c_wire
 
-        branch("inp", "vg1n", 1 / p.rin)
-        branch("inn", "vg1p", 1 / p.rin)
-        branch("bpp", "vg1n", 1 / p.rq)
-        branch("bpn", "vg1p", 1 / p.rq)
-        branch("lpn", "vg1n", 1 / p.rf)
-        branch("lpp", "vg1p", 1 / p.rf)
-        branch("vg1n", "bpp", 1 / (p.r_c1 + 1 / (s * p.c1)))
-        branch("vg1p", "bpn", 1 / (p.r_c1 + 1 / (s * p.c1)))
-        branch("bpp", "vg2n", 1 / p.r2)
-        branch("bpn", "vg2p", 1 / p.r2)
-        branch("vg2n", "lpp", 1 / (p.r_c2 + 1 / (s * p.c2)))
-        branch("vg2p", "lpn", 1 / (p.r_c2 + 1 / (s * p.c2)))
-        for node in ("vg1p", "vg1n", "vg2p", "vg2n"):
-            branch(node, "gnd", s * p.c_wire)
+    # Op-amps, differential and common-mode rows
+    for row, (amp, inp, inn, outp, outn, noise, extra) in zip(
+            (4, 6), ((a1, "vg1p", "vg1n", "bpp", "bpn", inputs[0], outputs[0]),
+                     (a2, "vg2p", "vg2n", "lpp", "lpn", inputs[1], outputs[1]))):
+        gain = amp.at(freq)
+        matrix[:, row, index[outp]], matrix[:, row, index[outn]] = 1, -1
+        matrix[:, row, index[inp]], matrix[:, row, index[inn]] = -gain, gain
+        rhs[:, row] = gain * noise + extra
+        matrix[:, row + 1, index[outp]], matrix[:, row + 1, index[outn]] = 1, 1
 
-        for row, (amp, inp, inn, outp, outn, extra) in zip(
-                (4, 6), ((a1, "vg1p", "vg1n", "bpp", "bpn", sources[0]),
-                         (a2, "vg2p", "vg2n", "lpp", "lpn", sources[1]))):
-            gain = amp.at(f)
-            matrix[row, index[outp]], matrix[row, index[outn]] = 1, -1
-            matrix[row, index[inp]], matrix[row, index[inn]] = -gain, gain
-            rhs[row] = extra
-            matrix[row + 1, index[outp]], matrix[row + 1, index[outn]] = 1, 1
-        v = np.linalg.solve(matrix, rhs)
-        lp.append(v[index["lpp"]] - v[index["lpn"]])
-        bp.append(v[index["bpp"]] - v[index["bpn"]])
-    return np.array(lp), np.array(bp)
+    v = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+    return v[:, index["lpp"]] - v[:, index["lpn"]], v[:, index["bpp"]] - v[:, index["bpn"]]
 
 
 def test_matches_a_nodal_solve_of_both_sides():
@@ -107,7 +116,7 @@ def test_matches_a_nodal_solve_of_both_sides():
     a1 = OpAmp.single_pole(3e3, 80e3)
     a2 = OpAmp.single_pole(8e3, 40e3)
     freq = np.array([2e5, 1.3e6, 4.1e6, 5.3e6, 9e6, 3e7])
-    expected, _ = nodal_lp(p, a1, a2, freq)
+    expected, _ = nodal(p, a1, a2, freq)
     assert np.allclose(Biquad(p, a1, a2).lp_gain(freq), expected, rtol=1e-9, atol=0)
 
 
@@ -194,7 +203,7 @@ def test_biquad_im3_against_the_nodal_solve(f1, f2):
     a2 = OpAmp.single_pole(2e4, 30e3)
     level = 0.4
 
-    lp1, bp1 = nodal_lp(p, a1, a2, [f1, f2])
+    lp1, bp1 = nodal(p, a1, a2, [f1, f2])
     scale = level / 2 / np.abs(lp1)
     tone1, tone2 = bp1 * scale
 
@@ -204,13 +213,76 @@ def test_biquad_im3_against_the_nodal_solve(f1, f2):
     for name, (big, small), f in (("im3_2f1_f2_dbc", (tone1, tone2), 2 * f1 - f2),
                                   ("im3_2f2_f1_dbc", (tone2, tone1), 2 * f2 - f1)):
         source = -0.05 * 0.75 * big**2 * np.conj(small)
-        with_source, _ = nodal_lp(p, a1, a2, [f], sources=(source, 0))
-        without, _ = nodal_lp(p, a1, a2, [f])
+        with_source, _ = nodal(p, a1, a2, [f], outputs=(source, 0))
+        without, _ = nodal(p, a1, a2, [f])
         expected[name] = 20 * np.log10(abs(with_source[0] - without[0]) / (level / 2))
 
     found = Biquad(p, a1, a2).im3(f1, f2, level, order=3)
     assert found["im3_2f1_f2_dbc"] == pytest.approx(expected["im3_2f1_f2_dbc"], abs=1e-6)
     assert found["im3_2f2_f1_dbc"] == pytest.approx(expected["im3_2f2_f1_dbc"], abs=1e-6)
+
+
+def harmonic_balance(circuit, f1, f2, level, samples=128):
+    """LP phasors (peak) at the harmonics of the tones' common frequency, solved in full.
+
+    Unknowns are samples of BP and LP over one common period. DC is left out, because
+    no odd product of order below seven falls on it.
+    """
+    common = math.gcd(int(f1), int(f2))
+    harmonics = np.arange(1, samples // 2)
+    matrix, drive = circuit.system(harmonics * common)
+    vin = np.zeros(harmonics.size, dtype=complex)
+    for f in (f1, f2):
+        vin[round(f / common) - 1] = level / 2 / abs(circuit.gain(f)[0])
+
+    def phasors(waveform):
+        return np.fft.rfft(waveform, axis=-1)[..., 1:samples // 2] * 2 / samples
+
+    def waveform(phasor):
+        spectrum = np.zeros(phasor.shape[:-1] + (samples // 2 + 1,), dtype=complex)
+        spectrum[..., 1:samples // 2] = phasor * samples / 2
+        return np.fft.irfft(spectrum, samples, axis=-1)
+
+    def outputs(samples_now):
+        rhs = drive * vin[:, None]
+        for waveform_now, (index, amp) in zip(samples_now, circuit.amplifiers):
+            rhs[:, index] += phasors(-amp.k3 * waveform_now**3 - amp.k5 * waveform_now**5)
+        nodes = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+        return nodes[:, [model.BP, model.LP]].T
+
+    start = waveform(outputs(np.zeros((2, samples))))
+    found = optimize.root(lambda x: (x.reshape(2, samples) - waveform(outputs(x.reshape(2, samples)))).ravel(),
+                          start.ravel(), method="hybr", options={"xtol": 1e-14})
+    assert found.success, found.message
+    return harmonics * common, outputs(found.x.reshape(2, samples))[1]
+
+
+@pytest.mark.parametrize("f1, f2", [(3e6, 4e6), (4e6, 3e6)])
+def test_biquad_im3_against_harmonic_balance(f1, f2):
+    # Gains and nonlinearity chosen so that the tones move by 0.2 to 0.3 % (0.02 dB), while the
+    # terms of seventh order and above stay near 0.001 dB.
+    p = Passives(**{**PASSIVES, "c_wire": 0.2e-12, "r_c1": 60.0, "r_c2": 90.0})
+    a1 = OpAmp.single_pole(1e3, 500e3, k3=20.0, k5=10.0)
+    a2 = OpAmp.single_pole(1.5e3, 500e3, k3=14.0, k5=-6.7)
+    circuit = Biquad(p, a1, a2)
+    level = 0.1
+
+    freq, lp = harmonic_balance(circuit, f1, f2, level)
+    line = {f: lp[np.argmin(np.abs(freq - f))] for f in (f1, f2, abs(2 * f1 - f2), abs(2 * f2 - f1))}
+    tones = np.array([2 * abs(line[f1]), 2 * abs(line[f2])])
+    exact = {"im3_2f1_f2_dbc": 20 * np.log10(2 * abs(line[abs(2 * f1 - f2)]) / tones.min()),
+             "im3_2f2_f1_dbc": 20 * np.log10(2 * abs(line[abs(2 * f2 - f1)]) / tones.min())}
+
+    fifth = circuit.im3(f1, f2, level, order=5)
+    third = circuit.im3(f1, f2, level, order=3)
+    for name, value in exact.items():
+        assert fifth[name] == pytest.approx(value, abs=0.005)
+        assert abs(third[name] - value) > 0.03
+
+    # Third-order compression of each tone, against the full solution's
+    found = np.array([fifth["tone1_vpp"], fifth["tone2_vpp"]])
+    assert np.all(np.abs(tones / level - 1) > 1.5e-3)
+    assert found / level - 1 == pytest.approx(tones / level - 1, rel=0.05)
 
 
 def test_im3_band_and_unstable_loop():
@@ -257,6 +329,40 @@ def test_noise_of_the_first_integrator_against_closed_forms():
     assert budget["a1"] == pytest.approx(expected, rel=1e-3)
     assert budget["total"] == pytest.approx(
         math.sqrt(sum(value**2 for name, value in budget.items() if name != "total")))
+
+
+NOISY = dict(
+    passives=Passives(**{**PASSIVES, "c_wire": 0.3e-12, "r_c1": 60.0, "r_c2": 90.0}),
+    a1=OpAmp.single_pole(3e3, 80e3, noise_freq=[1e3, 1e5, 1e8], noise_density=[60e-9, 9e-9, 7e-9]),
+    a2=OpAmp.single_pole(8e3, 40e3, noise_freq=[1e3, 3e5, 1e8], noise_density=[30e-9, 12e-9, 5e-9]),
+)
+# Budget terms and the branches whose series sources make them up
+THERMAL = {"rin": "rin", "rq": "rq", "rf": "rf", "r2": "r2", "r_c1": "c1", "r_c2": "c2"}
+
+
+@pytest.mark.parametrize("term", ["a1", "a2", *THERMAL])
+def test_noise_term_by_injection(term):
+    p, a1, a2 = NOISY["passives"], NOISY["a1"], NOISY["a2"]
+    band, temperature = (10e3, 5e6), 300.0
+    freq = np.geomspace(*band, 4001)
+    gain = np.abs(nodal(p, a1, a2, freq)[0])
+
+    # Each source on its own side, its output power summed with the others'
+    if term in ("a1", "a2"):
+        density = (a1 if term == "a1" else a2).density_at(freq)
+        unit = (1, 0) if term == "a1" else (0, 1)
+        power = np.abs(nodal(p, a1, a2, freq, drive=0, inputs=unit)[0] * density) ** 2
+    else:
+        resistance = getattr(p, term)
+        power = 0
+        for branch in [name for name, (_, _, kind) in BRANCHES.items() if kind == THERMAL[term]]:
+            lp = nodal(p, a1, a2, freq, drive=0, emfs={branch: 1})[0]
+            power = power + np.abs(lp) ** 2 * 4 * BOLTZMANN * temperature * resistance
+
+    expected = np.sqrt(integrate.simpson(power / gain**2 * freq, x=np.log(freq)))
+    budget = Biquad(p, a1, a2).noise_budget(band, temperature)
+    assert expected > 0
+    assert budget[term] == pytest.approx(expected, rel=1e-4)
 
 
 def test_noise_needs_every_density():
@@ -330,7 +436,7 @@ def garble(data):
     (lambda text: text[: len(text) // 2], "truncated or garbled"),
     (lambda text: text.replace('"k3"', '"k3" "', 1), "truncated or garbled"),
     (lambda text: json.dumps({**json.loads(text), "format": "other"}), "format"),
-    (lambda text: json.dumps({**json.loads(text), "version": 2}), "version"),
+    (lambda text: json.dumps({**json.loads(text), "version": model.VERSION + 1}), "version"),
     (lambda text: json.dumps(garble(json.loads(text))), r"a1\.gain\[3\] has 1 entries"),
     (lambda text: text.replace('"k5": -0.01', '"k5": NaN', 1), "non-finite"),
     (lambda text: text.replace('"rq"', '"rq_"', 1), "passives.rq is missing"),
