@@ -11,10 +11,6 @@ SPOT = 5e6              # frequency of the passives' AC runs
 RESISTOR_DROP = 0.01    # across each rppd at the common mode
 SWING = 0.52            # differential input of the DC sweeps, each way, for about 0.5 V out
 SWEEP_STEP = 0.01
-GAIN_PROBES = [
-    ("a1", "(v(bpp) - v(bpn)) / (v(xdut.vg1p) - v(xdut.vg1n))"),
-    ("a2", "(v(lpp) - v(lpn)) / (v(xdut.vg2p) - v(xdut.vg2n))"),
-]
 
 # PASSIVES
 # One side of the biquad, with the n-side twin that must match it
@@ -24,11 +20,7 @@ LOAD_RESISTORS = {"r_lp": ("xrlp", "xrln"), "r_bp": ("xrbp", "xrbn")}
 LOAD_CAPACITORS = {"c_lp": ("xclp", "xcln"), "c_bp": ("xcbp", "xcbn")}
 BANKS = ("xc1p", "xc1n", "xc2p", "xc2n")
 WIRES = ("xwg1p", "xwg1n", "xwg2p", "xwg2n")
-PASSIVE_KEYS = ("rin", "rq", "rf", "r2", "c1", "c2", "r_c1", "r_c2", "r_lp", "c_lp", "r_bp",
-                "c_bp", "c_wire")
-
-# Next-stage loads of each op-amp in the biquad
-STAGE_LOADS = {"a1": ("r_bp", "c_bp"), "a2": ("r_lp", "c_lp")}
+PASSIVE_KEYS = ("rin", "rq", "rf", "r2", "c1", "c2", "r_c1", "r_c2", "c_wire")
 
 
 def kokab_text():
@@ -71,10 +63,31 @@ def size_text(size):
     return " ".join(f"{key}={value:.6g}" for key, value in size.items())
 
 
+def stage_load(label):
+    """The next-stage resistor and capacitor that hang on an op-amp's outputs in the biquad bench."""
+    outputs = tuple(bench.OPAMPS[label].outputs)
+    found = []
+    for parts, master in ((LOAD_RESISTORS, "rppd"), (LOAD_CAPACITORS, "cap_cmim")):
+        placed = parameters.instances(bench.SURROUNDINGS, master)
+        matches = [part for part, pair in parts.items()
+                   if all(name in placed for name in pair)
+                   and tuple(placed[name][0][0] for name in pair) == outputs]
+        if len(matches) != 1:
+            raise ValueError(f"{len(matches)} {master} loads on the outputs {', '.join(outputs)} of {label}")
+        found.append(matches[0])
+    return tuple(found)
+
+
+def gain_probes():
+    """A of each op-amp inside the running biquad, output over input, both differential."""
+    return [(label, f"(v({opamp.outputs[0]}) - v({opamp.outputs[1]})) / "
+                    f"(v(xdut.{opamp.inputs[0]}) - v(xdut.{opamp.inputs[1]}))")
+            for label, opamp in bench.OPAMPS.items()]
+
+
 def passives(run, code):
     sizes = geometries()
     resistors = [label for label in sizes if label.startswith("r")]
-    capacitors = list(LOAD_CAPACITORS)
 
     # Resistors in DC, centred on the common mode
     lines = ["vdd vdd 0 {vdd}"]
@@ -86,14 +99,11 @@ def passives(run, code):
     # Capacitors in AC
     lines += ["vbankvg bankvg 0 dc 0.6 ac 1", "vbankout bankout 0 dc 0.6 ac 0",
               "xbank bankvg bankout t3 t2 t1 t0 vdd 0 trim_bank"]
-    for label in capacitors:
-        lines += [f"v{label} {label} 0 dc 0.6 ac 1", f"x{label} {label} 0 cap_cmim {size_text(sizes[label])}"]
     lines += ["vwire wire 0 dc 0.6 ac 1", f"xwire wire 0 cparasitic {size_text(sizes['c_wire'])}"]
     body = "\n".join(lines) + "\n" + bench.trim_sources(code)
 
     # The bank passes its current on to out, and a grounded part draws it from its source
     currents = {"bank": "i(vbankout)", "wire": "-i(vwire)"}
-    currents.update({label: f"-i(v{label})" for label in capacitors})
     control = "op\n"
     for label in resistors:
         control += f"let {label} = {RESISTOR_DROP:g} / i(v{label}b)\necho \"{label} = $&{label}\"\n"
@@ -115,8 +125,6 @@ def passives(run, code):
     admittances = {label: complex(found[f"y_{label}_real"], found[f"y_{label}_imag"]) for label in currents}
     result["c1"], result["r_c1"] = parameters.series_rc(admittances["bank"], SPOT)
     result["c2"], result["r_c2"] = result["c1"], result["r_c1"]
-    for label in capacitors:
-        result[label] = parameters.series_rc(admittances[label], SPOT)[0]
     result["c_wire"] = parameters.series_rc(admittances["wire"], SPOT)[0]
     return result
 
@@ -131,7 +139,10 @@ def stage_state(label):
 
 
 def check_stage(log, label, where):
-    """The single op-amp's equivalent of bench.check_state, with the same limits."""
+    """The single op-amp's equivalent of bench.check_state, with the same limits.
+
+    Returns the state that was read.
+    """
     state = stage_state(label)
     found = ngspice.require(ngspice.values(log), state)
     limits = bench.state_limits()
@@ -139,16 +150,19 @@ def check_stage(log, label, where):
     if wrong:
         listed = ", ".join(f"{name} {1000 * value:+.1f} mV" for name, value in wrong.items())
         raise ngspice.SimulationError(f"{where} settled out of regulation: {listed}")
+    return found
 
 
 def stage(label, resistances=None):
-    """Inverting stage of one op-amp at unity gain, driven from vd through 100 ohm.
+    """Inverting stage of one op-amp in its own wrapper at unity gain, driven from vd through
+    100 ohm, with the next-stage load that its outputs carry in the biquad bench.
 
     With resistances given, every resistor is a plain noiseless one of that value, because
     the kit's rppd has no switch for its noise.
     """
     sizes = geometries()
-    r_load, c_load = STAGE_LOADS[label]
+    wrapper = bench.OPAMPS[label].wrapper
+    r_load, c_load = stage_load(label)
 
     def resistor(name, a, b, part):
         if resistances is None:
@@ -172,10 +186,10 @@ def stage(label, resistances=None):
 
     # The noise run reads the gain from a source in series with the op-amp's input
     if resistances is None:
-        lines.append("xa vdd 0 gp gn outp outn vcm ib ota")
+        lines.append(f"xa vdd 0 gp gn outp outn vcm ib {wrapper}")
     else:
         lines += ["vep gp ap dc 0 ac 0.5", "ven gn an dc 0 ac -0.5",
-                  "xa vdd 0 ap an outp outn vcm ib ota"]
+                  f"xa vdd 0 ap an outp outn vcm ib {wrapper}"]
     return "\n".join(lines) + "\n"
 
 
@@ -218,6 +232,15 @@ def noise_density(run, label, resistances):
     return freq, parameters.input_referred(freq, out["onoise_spectrum"], freq_ac, gain["g"])
 
 
+def opamp_runs(run, values):
+    """DC fit and input noise of every op-amp, each from runs of its own wrapper and load."""
+    fits, noises = {}, {}
+    for label in bench.OPAMPS:
+        fits[label] = dc_transfer(run, label)
+        noises[label] = noise_density(run, label, values)
+    return fits, noises
+
+
 # MEASURE
 def measure(run):
     code, f0_transistor, q_transistor = bench.best_code(run)
@@ -226,21 +249,19 @@ def measure(run):
     values = passives(run, code)
 
     # The noise budget carries every source through A down to the band's low edge
-    freq, gains = bench.biquad_ac(run, code, GAIN_PROBES, name="gain", start="5k")
-    fits, noises = {}, {}
-    for label in ("a1", "a2"):
-        fits[label] = dc_transfer(run, label)
-        noises[label] = noise_density(run, label, values)
+    freq, gains = bench.biquad_ac(run, code, gain_probes(), name="gain", start="5k")
+    fits, noises = opamp_runs(run, values)
 
     # Transistors
     transistor = bench.two_tone(run, code, TONES, LEVEL_VPPD, SETTLE, RECORD, SAMPLES)
 
     # Model from its saved record
+    amplifiers = {label: model.OpAmp(freq, gains[label], fits[label]["k3"], fits[label]["k5"], *noises[label])
+                  for label in bench.OPAMPS}
     built = model.Biquad(
-        model.Passives(**{key: values[key] for key in PASSIVE_KEYS}),
-        model.OpAmp(freq, gains["a1"], fits["a1"]["k3"], fits["a1"]["k5"], *noises["a1"]),
-        model.OpAmp(freq, gains["a2"], fits["a2"]["k3"], fits["a2"]["k5"], *noises["a2"]),
-        {"bench": "model", "corner": run.corner, "code": str(code)})
+        model.Passives(**{key: values[key] for key in PASSIVE_KEYS}), amplifiers["a1"], amplifiers["a2"],
+        {"bench": "model", "corner": run.corner, "code": str(code),
+         **{label: f"{opamp.wrapper} with {opamp.core}" for label, opamp in bench.OPAMPS.items()}})
     path = run.folder / "model_parameters.json"
     model.save(path, built)
     biquad = model.load(path)
@@ -266,8 +287,7 @@ def measure(run):
         "q_model": q_model,
         "q_transistor": q_transistor,
     }
-    for label in ("a1", "a2"):
-        fit = fits[label]
+    for label, fit in fits.items():
         figures[f"{label}_a0_db"] = 20 * math.log10(abs(fit["a0"]))
         figures[f"{label}_k3"] = fit["k3"]
         figures[f"{label}_k5"] = fit["k5"]
