@@ -691,3 +691,22 @@ by 0.0001 dB on the close tones at slow_hot (-57.441 dBc against -57.442 at 0.5 
 benches now run 1 ns after a 4 us settle, and the IM3 bench at tt takes about a minute. The
 whole CI run on a clean clone of commit e6aac6c took 22 minutes (1305 s), with the same trim
 code at every corner and bench and every IM3 figure within 0.01 dB of the run on ed6f32c.
+
+Model tests that let slips through
+----------------------------------
+
+Each of four slips was applied to a copy of commit efdebc0 (A2's noise term at A1's output
+row and doubled, R2's at A1's virtual ground at half power, the r_c1 term doubled, and the
+fifth-order IM3 without the compression of the tones). The model, noise and IM3 tests passed
+all 50 cases with every one of them. On c35f95d each slip fails exactly its own new test,
+the noise term's injection test or both tone orders of the harmonic-balance test.
+
+The first harmonic-balance setup (A0 of 100 and 150, k3 of 2 and 1.4 1/V^2, 0.2 Vppd) moved
+the tones by only 0.05 %, so leaving out their compression shifted IM3 by 0.004 dB, too
+close to the series' own error of 0.0008 dB for a test. With A0 of 1000 and 1500, k3 of 20
+and 14 1/V^2 and 0.1 Vppd the tones move by 0.2 to 0.35 % and the fifth-order IM3 stays within 0.0013 dB of the full solve,
+while the third-order IM3 is 0.06 to 0.07 dB off.
+
+The first run of the model bench at tt on efdebc0 failed at once, because
+``build/gds/ota_core.gds`` had not been made in a new worktree. ``make layout`` made it, and
+the run after it gave model_agreement 0.769 dB.

@@ -11,6 +11,10 @@ nonlinearity at once and every product taken through the same linear network. Th
 budget carries each op-amp's input-referred density and 4kTR of every resistor to the
 biquad's input at unity DC gain.
 
+The next-stage loads (r_lp, c_lp, r_bp and c_bp) are not in the model's equations. A1 and A2
+are measured inside the running biquad, so they already hold the op-amp's output impedance
+against these loads, and adding them again would count them twice.
+
 Parameters
 ----------
 
@@ -27,14 +31,23 @@ another bench:
        (vg1p - vg1n) and A2 = (lpp - lpn) / (vg2p - vg2n), so each includes its own load
    * - k3, k5
      - DC sweep of each op-amp alone in an inverting stage of kit resistors (2.5 kOhm in and
-       back) with its biquad load, output -0.5 to 0.5 V differential, all loops closed; odd
-       fit with offset and even terms, residual printed
+       back), output -0.5 to 0.5 V differential, all loops closed; odd fit with offset and
+       even terms, residual printed
    * - Input noise
      - .noise of the same stage with noiseless resistors, divided by the gain from a 0 V
        source in series with the op-amp's inputs
    * - Passives
      - DC runs of each rppd size, AC runs of the trim bank at the code (C and series R at
-       5 MHz), of the load capacitors and of the wire loads
+       5 MHz) and of the wire loads
+
+The stage is not the op-amp's biquad load. Besides Rin and Rf it holds, on each output, the
+next-stage resistor and capacitor that the biquad bench hangs on that op-amp's outputs (r_bp
+and c_bp for A1, r_lp and c_lp for A2), and the gate wire load on each input. RQ, R2 and the
+trim banks are not in it. Each op-amp has its own DC and noise runs (``dc_a1``,
+``noise_a1``, ``dc_a2`` and ``noise_a2``), which place the wrapper that the bench's op-amp map
+gives for it. A1's k3, k5 and noise come from A1's runs and A2's from A2's, so a second op-amp
+design would be fitted from its own wrapper. Today both op-amps are the ``ota`` wrapper around
+``ota_core``, and the record's source names the wrapper and core of each.
 
 The bench writes the parameters to ``model_parameters.json`` in its run folder and builds the
 model from that file, so the record format is read on every run. The transistor two-tone at
@@ -99,14 +112,18 @@ same code before a renaming of two noise figures (other corners), schematic core
      - 47.0
 
 The README's results table gives the row on the extracted core from the whole sign-off run.
+``signoff sim signoff/kokab.toml model --corner tt`` (extracted ota_core, other blocks
+schematic) gave an error of
+0.769 dB (transistors -73.13 dBc, model -73.25 dBc) on efdebc0 and the same 35 figures on
+0c31e5d, the commit that gives each op-amp its own runs.
 The model leaves out the trim banks' stray capacitance to ground and the op-amp's input
 capacitance, which puts f0 0.3 % high and Q about 1 % low.
 
 The worst IM3 across the band lies above f0, for tones near 6.5 and 7.5 MHz, where the op-amp
 gain is lower and the products at 5.5 and 8.5 MHz still sit near the resonance. The
 stretch row (-70 dBc across the band) is missed at every corner. Only the 3 and 4 MHz pair is
-compared with transistors in CI. ``make im3-tones`` compares more pairs outside CI
-(``doc/sweeps.rst``).
+compared with transistors in CI. ``make im3-tones`` compares more pairs outside CI (Sweeps
+outside CI).
 
 Noise budget
 ------------
@@ -118,3 +135,22 @@ commit). A1's own noise is most of the budget.
 
 The k3 fit depends on the sweep range: sweeping to 0.477 V instead of 0.5 V moved k3 at tt
 from 0.064 to 0.056 1/V^2, while the IM3 error at 3 and 4 MHz stayed within 1.6 dB.
+
+Checks
+------
+
+The unit tests check the model against independent solutions:
+
+- a nodal solve of both sides of the netlist, for the linear response and for A1's cubic
+  product,
+- the same nodal solve with each noise source placed in its own branch or op-amp input, one
+  side at a time, for every term of the budget (with nonzero series resistance in both trim
+  banks),
+- a harmonic-balance solve of the whole biquad for one tone pair (``scipy.optimize``), which
+  the fifth-order IM3 must match within 0.005 dB and whose tone compression it must match
+  within 5 %.
+
+Four slips that the earlier tests let through are kept as patches (A2's noise at A1's
+output row and doubled, R2's noise at A1's virtual ground at half power, the C1 banks' series
+resistance noise doubled, and the tone compression left out). A test applies each to a copy
+and checks that the test written for it fails.

@@ -259,7 +259,7 @@ def harmonic_balance(circuit, f1, f2, level, samples=128):
 
 @pytest.mark.parametrize("f1, f2", [(3e6, 4e6), (4e6, 3e6)])
 def test_biquad_im3_against_harmonic_balance(f1, f2):
-    # Gains and nonlinearity chosen so that the tones move by 0.2 to 0.3 % (0.02 dB), while the
+    # Gains and nonlinearity chosen so that the tones move by 0.2 to 0.35 % (0.02 dB), while the
     # terms of seventh order and above stay near 0.001 dB.
     p = Passives(**{**PASSIVES, "c_wire": 0.2e-12, "r_c1": 60.0, "r_c2": 90.0})
     a1 = OpAmp.single_pole(1e3, 500e3, k3=20.0, k5=10.0)
