@@ -225,8 +225,8 @@ def test_biquad_im3_against_the_nodal_solve(f1, f2):
 def harmonic_balance(circuit, f1, f2, level, samples=128):
     """LP phasors (peak) at the harmonics of the tones' common frequency, solved in full.
 
-    Unknowns are samples of BP and LP over one common period. DC is left out, because
-    no odd product of order below seven falls on it.
+    Unknowns are samples of BP and LP over one common period. DC is left out, because for
+    tones at 3 and 4 MHz no product below seventh order falls on it.
     """
     common = math.gcd(int(f1), int(f2))
     harmonics = np.arange(1, samples // 2)
