@@ -1,14 +1,18 @@
 Design review findings
 ======================
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan,
-and a second reading of the plan added three cases (D1 to D3). The first transistor cut
-showed further cases (F1 to F7). The changes proposed after it, a cascoded first stage that
-holds its own common mode, linear averaging in the error amplifiers, replicas held at vcm and
-an NMOS-input PMOS-gate amplifier, were reviewed before they were built by a reviewer who had
-only the requirements and the changed plan (F8 to F16). The table keeps each finding with its
-failing case, its severity, what we did and the test or run that covers it. Where no test or
-run exists yet, the table says so, and the item is on the pending list.
+R1 to R10 come from a reading of the requirements and the plan alone, before any circuit was
+designed, and a second reading of the plan added three cases (D1 to D3). The first transistor
+cut showed further cases (F1 to F7). The changes proposed after it, a cascoded first stage
+that holds its own common mode, linear averaging in the error amplifiers, replicas held at
+vcm and an NMOS-input PMOS-gate amplifier, were read before they were built, again with only
+the requirements and the changed plan (F8 to F16). G1 to G9 come from a review of main at
+commit 2fe5443 that read the benches, the model, its tests and the documents, and ran the
+whole CI on a clean clone, a start-up from a 10 us ramp at a fine step at three corners, IM3
+at tt, 85 C and 1.08 V, and the smallest Vds - Vdsat over the two-tone run at slow_hot. The
+table keeps each finding with its failing case, its severity, what we did and the test or
+run that covers it. Where no test or run exists yet, the table says so, and the item is on
+the pending list.
 
 The signal-path changes and the gate-loop changes were designed side by side and combined
 afterwards. Figures in the table come from the runs named in the failure notes, on the

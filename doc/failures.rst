@@ -1,9 +1,12 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause we found and the fix. Figures are from the schematic.
-Runs named ``signoff sim`` are single benches at one corner; scratch runs were decks built
-from the same cells outside signoff and are not kept.
+Each note gives what failed, the cause we found and the fix. Figures from runs before commit
+774eadc, which made the drawn core an extracted leaf of the benches, are from the schematic.
+From then on a ``signoff sim`` run takes the extracted core unless the note says schematic,
+and a scratch copy of changed cells runs as schematic. Runs named ``signoff sim`` are single
+benches at one corner, and scratch runs were decks built from copies of the same cells
+outside signoff and are not kept.
 
 Common-mode oscillation of the op-amp
 -------------------------------------
@@ -619,13 +622,14 @@ and the PMOS error amplifier's four source resistors a tenth, took the gate leve
 regulation (-215 mV on gn, +41 mV on gp), and the bench stopped at its state check, which a
 fault may not count as a catch.
 
-The thirteenth slip reaches a part that the model leaves out, the common mode. With one of
-A1's and A2's CMFB sense resistors at a tenth of its length (4 kOhm against 40 kOhm), the
-output common-mode loop senses part of the differential output, and the error at tt is
-7.6 dB (IM3 -61.6 dBc on the transistors, -62.9 dBc on the model, the larger error on the
-product at 2 MHz). At DC the CMFB holds the common mode whatever it senses, so the model's
-DC sweep does not see it. At slow_hot the same slip gives 16.0 dB (-56.5 dBc on the
-transistors, -40.4 dBc on the model). This is the planted fault ``cmfb_sense_short``.
+The thirteenth slip puts one of A1's and A2's CMFB sense resistors at a tenth of its length
+(4 kOhm against 40 kOhm), so the output common-mode loop senses part of the differential
+output. The model does see it, and overstates it. Its IM3 moves from -73.3 to -62.9 dBc at
+tt and from -60.6 to -40.4 dBc at slow_hot, against -61.6 and -56.5 dBc on the transistors,
+an error of 7.6 and 16.0 dB. The model's op-amp comes from a DC sweep, where the CMFB has its
+full gain and turns the differential output into a common-mode shift, which the sweep reads
+as a large odd-order term. At 3 to 4 MHz the transistors' CMFB has little gain left, so the
+shift and its distortion are much smaller there, and the model is pessimistic. This is the planted fault ``cmfb_sense_short``.
 
 Slow DC sweeps in the model bench
 ---------------------------------
