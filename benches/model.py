@@ -78,13 +78,6 @@ def stage_load(label):
     return tuple(found)
 
 
-def gain_probes():
-    """A of each op-amp inside the running biquad, output over input, both differential."""
-    return [(label, f"(v({opamp.outputs[0]}) - v({opamp.outputs[1]})) / "
-                    f"(v(xdut.{opamp.inputs[0]}) - v(xdut.{opamp.inputs[1]}))")
-            for label, opamp in bench.OPAMPS.items()]
-
-
 def passives(run, code):
     sizes = geometries()
     resistors = [label for label in sizes if label.startswith("r")]
@@ -249,7 +242,7 @@ def measure(run):
     values = passives(run, code)
 
     # The noise budget carries every source through A down to the band's low edge
-    freq, gains = bench.biquad_ac(run, code, gain_probes(), name="gain", start="5k")
+    freq, gains = bench.biquad_ac(run, code, bench.gain_probes(), name="gain", start="5k")
     fits, noises = opamp_runs(run, values)
 
     # Transistors

@@ -63,6 +63,13 @@ PARENTS = tuple(dict.fromkeys(opamp.wrapper for opamp in OPAMPS.values())) + ("k
 STATE_ROWS = {"cm": "startup_cm", "gn": "startup_gate", "gp": "startup_gate"}
 
 
+def gain_probes():
+    """A of each op-amp inside the running biquad, output over input, both differential."""
+    return [(label, f"(v({opamp.outputs[0]}) - v({opamp.outputs[1]})) / "
+                    f"(v(xdut.{opamp.inputs[0]}) - v(xdut.{opamp.inputs[1]}))")
+            for label, opamp in OPAMPS.items()]
+
+
 def state_expressions():
     found = {}
     for name, opamp in OPAMPS.items():

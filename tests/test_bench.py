@@ -98,3 +98,16 @@ def test_check_step_fails_a_coarse_window():
     time = np.arange(0, 5e-6 + 1e-12, 100e-9)
     with pytest.raises(SimulationError):
         bench.check_step(time, 4e-6, 1e-9)
+
+
+def test_shift_probes_follow_the_opamps(monkeypatch):
+    import sys
+    sys.path.insert(0, str(bench.ROOT / "benches"))
+    import gain
+
+    moved = {"a1": bench.OPAMPS["a1"]._replace(instance="xfirst"),
+             "a2": bench.OPAMPS["a2"]._replace(instance="xsecond")}
+    monkeypatch.setattr(bench, "OPAMPS", moved)
+    probes = dict(gain.shift_probes())
+    assert set(probes) == {"gn1", "gp1", "gn2", "gp2"}
+    assert "xdut.xfirst.gpp" in probes["gp1"] and "xdut.xsecond.gnn" in probes["gn2"]

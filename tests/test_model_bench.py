@@ -124,7 +124,7 @@ def test_each_opamp_runs_in_its_own_wrapper(monkeypatch, tmp_path):
 
 
 def test_gain_probes_follow_the_opamps():
-    probes = dict(bench_model.gain_probes())
+    probes = dict(bench.gain_probes())
     assert probes == {"a1": "(v(bpp) - v(bpn)) / (v(xdut.vg1p) - v(xdut.vg1n))",
                       "a2": "(v(lpp) - v(lpn)) / (v(xdut.vg2p) - v(xdut.vg2n))"}
 
