@@ -4,7 +4,7 @@ CONFIG = signoff/kokab.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup tables layout rules bench signoff test plots datasheet trim-bank sweep-codes crossings im3-tones mismatch-100
+.PHONY: setup tables layout rules bench signoff test datasheet trim-bank sweep-codes crossings im3-tones mismatch-100
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib gdstk
@@ -26,9 +26,6 @@ signoff:
 
 test:
 	$(PYTHON) -m pytest -q
-
-plots:
-	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 datasheet:
 	PYTHONPATH=. $(PYTHON) doc/datasheet.py $(COMMIT)

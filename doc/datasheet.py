@@ -17,29 +17,46 @@ SHEET = DOC / "datasheet.rst"
 START, END = ".. electrical start", ".. electrical end"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "slow_cold_lowrc")
 
-# Rows of the electrical table: signoff row, parameter, conditions
-ROWS = [
-    ("f0", "Pole frequency f0", "best trim code"),
-    ("q", "Quality factor Q", "best trim code"),
-    ("function", "LP gain at 1 MHz", "0.4 Vppd, default code"),
-    ("gain_a1", "Op-amp gain at 5 MHz, A1", "in the biquad"),
-    ("gain_a2", "Op-amp gain at 5 MHz, A2", "in the biquad"),
-    ("pm_a1", "Phase margin, A1", "loop broken at its output"),
-    ("pm_a2", "Phase margin, A2", "loop broken at its output"),
-    ("pm_cmfb_a1", "Common-mode loop margin, A1", ""),
-    ("pm_cmfb_a2", "Common-mode loop margin, A2", ""),
-    ("im3", "IM3, tones at 3 and 4 MHz", "0.4 Vppd each at LP"),
-    ("im3_close_tones", "IM3, tones at 4.8 and 4.9 MHz", "0.4 Vppd each at LP"),
-    ("noise", "Input noise, 10 kHz to 5 MHz", "referred to the input"),
-    ("offset_a1", "Input offset sigma, A1", "mismatch run, 20 samples"),
-    ("offset_a2", "Input offset sigma, A2", "mismatch run, 20 samples"),
-    ("iq_spread", "Quiescent current spread", "worst branch, 20 samples"),
-    ("startup_cm", "Start-up common-mode error", "supply ramp 100 ns and 10 us"),
-    ("startup_gate", "Start-up gate-level error", "supply ramp 100 ns and 10 us"),
-    ("power", "Supply power", "1.2 V, 27 C"),
-    ("model_agreement", "Model against transistors, IM3", "tones at 3 and 4 MHz"),
-    ("model_band_stretch", "IM3 across the band", "tones 1.5 to 9 MHz, 1 MHz apart"),
-]
+# Parameter and conditions of each row; a row not named here shows its own name and reason
+LABELS = {
+    "function_tt": ("LP gain at 1 MHz", "0.4 Vppd, default code, tt"),
+    "function": ("LP gain at 1 MHz", "0.4 Vppd, default code"),
+    "f0": ("Pole frequency f0", "best trim code"),
+    "q": ("Quality factor Q", "best trim code"),
+    "gain_a1": ("Op-amp gain at 5 MHz, A1", "in the biquad"),
+    "gain_a2": ("Op-amp gain at 5 MHz, A2", "in the biquad"),
+    "pm_a1": ("Phase margin, A1", "loop broken at its output"),
+    "pm_a2": ("Phase margin, A2", "loop broken at its output"),
+    "pm_cmfb_a1": ("Output common-mode loop margin, A1", ""),
+    "pm_cmfb_a2": ("Output common-mode loop margin, A2", ""),
+    "pm_errn_a1": ("NMOS gate loop margin, A1", ""),
+    "pm_errp_a1": ("PMOS gate loop margin, A1", ""),
+    "pm_errn_a2": ("NMOS gate loop margin, A2", ""),
+    "pm_errp_a2": ("PMOS gate loop margin, A2", ""),
+    "startup_cm": ("Start-up common-mode error", "supply ramp 100 ns and 10 us"),
+    "startup_gate": ("Start-up gate-level error", "supply ramp 100 ns and 10 us"),
+    "im3": ("IM3, tones at 3 and 4 MHz", "0.4 Vppd each at LP"),
+    "im3_tone_low": ("Lower tone level at LP", "IM3 bench"),
+    "im3_tone_high": ("Upper tone level at LP", "IM3 bench"),
+    "noise": ("Input noise, 10 kHz to 5 MHz", "referred to the input"),
+    "offset_a1": ("Input offset sigma, A1", "20 mismatch samples"),
+    "offset_a2": ("Input offset sigma, A2", "20 mismatch samples"),
+    "iq_spread": ("Quiescent current spread", "worst branch, 20 samples"),
+    "iq_spread_stretch": ("Quiescent current spread, stretch", "worst branch, 20 samples"),
+    "power": ("Supply power", "1.2 V, 27 C"),
+    "model_agreement": ("Model against transistors, IM3", "tones at 3 and 4 MHz"),
+    "model_band_stretch": ("IM3 across the band, stretch", "model, tones 1.5 to 9 MHz, 1 MHz apart"),
+    "startup_differential": ("Start-up differential output", "supply ramp 100 ns and 10 us, no input"),
+    "cm_step_recovery": ("Common-mode recovery to 10 mV", "after a 200 mV, 1 us dip of vcm"),
+    "cm_step_ripple": ("Common-mode ripple, settled", "after a 200 mV, 1 us dip of vcm"),
+    "im3_close_tones": ("IM3, tones at 4.8 and 4.9 MHz", "0.4 Vppd each at LP"),
+    "im3_fast_hot_low": ("IM3, tones at 3 and 4 MHz", "ff, 85 C, 1.08 V, bcs passives"),
+    "im3_tt_hot_low": ("IM3, tones at 3 and 4 MHz", "tt, 85 C, 1.08 V"),
+    "startup_gate_fast_hot_low": ("Start-up gate-level error", "ff, 85 C, 1.08 V, both ramps"),
+    "power_fast_hot_high": ("Supply power", "ff, 85 C, 1.32 V, bcs passives"),
+}
+EXTRACTED = re.compile(r"^\* (\S+), extracted by", re.MULTILINE)
+MODEL_BENCHES = {"model"}
 
 
 def corner_of(where):
@@ -49,24 +66,51 @@ def corner_of(where):
 def load(spec):
     with open(spec / "values.csv") as handle:
         values = list(csv.DictReader(handle))
-    limits = tomllib.loads((ROOT / "signoff" / "kokab.limits.toml").read_text())
+    rows = tomllib.loads((ROOT / "signoff" / "kokab.limits.toml").read_text())["spec"]
     own = tomllib.loads((ROOT / "signoff" / "kokab.toml").read_text()).get("spec", [])
-    units = {row["name"]: row.get("unit", "") for row in limits["spec"] + own}
-    return values, units
+    rows = rows + [dict(row, own=True) for row in own]
+    statuses = [line.split("|")[-2].strip() for line in (spec / "table.md").read_text().splitlines()[2:]]
+    if len(statuses) != len(rows):
+        raise ValueError("table.md and the configuration disagree on the rows")
+    pending = {line.split()[0].split(":")[-1]
+               for line in (ROOT / "signoff" / "pending").read_text().splitlines()
+               if line.startswith("kokab:spec:")}
+    return values, rows, statuses, pending
 
 
 def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.4g}"
 
 
+def limit(row):
+    bounds = [f"min {row['min']:g}" if "min" in row else "", f"max {row['max']:g}" if "max" in row else ""]
+    return ", ".join(bound for bound in bounds if bound)
+
+
+def source(spec, bench):
+    """What the row's runs simulated, read from the cells each run was given."""
+    files = sorted((spec / bench).glob("*/cells.spice"))
+    if not files:
+        raise ValueError(f"no run of the {bench} bench kept its cells")
+    extracted = set()
+    for path in files:
+        extracted |= set(EXTRACTED.findall(path.read_text()))
+    netlist = (f"{', '.join(sorted(extracted))} extracted, other blocks schematic" if extracted
+               else "schematic")
+    return f"model against {netlist}" if bench in MODEL_BENCHES else netlist
+
+
 def electrical(spec, commit):
-    values, units = load(spec)
+    values, rows, statuses, pending = load(spec)
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Parameter", "     - Conditions", "     - Min", "     - Typ (tt)", "     - Max",
-             "     - Unit", "     - Source"]
-    for row, label, conditions in ROWS:
+             "     - Unit", "     - Limit", "     - Status", "     - Source"]
+    misses = []
+    for row, status in zip(rows, statuses):
+        name = row["name"]
+        label, conditions = LABELS.get(name, (name.replace("_", " "), row.get("reason", "")))
         found = [(corner_of(entry["where"]), float(entry["value"]))
-                 for entry in values if entry["row"] == row and corner_of(entry["where"]) in CORNERS]
+                 for entry in values if entry["row"] == name and corner_of(entry["where"]) in CORNERS]
         typical = [value for corner, value in found if corner == "tt"]
         if found:
             low, high = min(value for _, value in found), max(value for _, value in found)
@@ -79,16 +123,26 @@ def electrical(spec, commit):
             where = "every corner" if len(corners) == len(CORNERS) else ", ".join(corners)
         else:
             cells, where = ["-", "-", "-"], "not measured"
-        source = {"model_band_stretch": "model",
-                  "model_agreement": "model against extracted core"}.get(row, "extracted core")
-        lines += [f"   * - {label}", f"     - {conditions}" if conditions else "     -",
-                  *(f"     - {cell}" for cell in cells), f"     - {units.get(row, '')}",
-                  f"     - {source}, {where}"]
+        if name in pending:
+            status += ", pending"
+        if not status.startswith("met"):
+            below = "min" in row and found and low < row["min"]
+            worst = (f"{number(low if below or 'max' not in row else high)} {row.get('unit', '')}".strip()
+                     if found else "no figure")
+            misses.append(f"- {name}: {worst} against {limit(row)} {row.get('unit', '')} ({status})")
+        title = label + (" (own row)" if row.get("own") else "")
+        lines += [f"   * - {title}", f"     - {conditions}" if conditions else "     -",
+                  *(f"     - {cell}" for cell in cells), f"     - {row.get('unit', '')}",
+                  f"     - {limit(row)}", f"     - {status}",
+                  f"     - {source(spec, row['figure'].split('.')[0])}, {where}"]
+    summary = ("Rows not met in this run:\n\n" + "\n".join(misses)) if misses else "Every row is met in this run."
     return (f"Figures from ``signoff run signoff/kokab.toml`` on commit {commit} (CI run on a "
-            "clean clone). Min and max are over the five corners, or over the corners named in "
-            "the source column, and over ramps and mismatch samples where the row has them. "
-            "\"Extracted core\" means ota_core extracted from its layout with the other blocks "
-            "as schematic; signoff itself calls such a row schematic.\n\n" + "\n".join(lines))
+            "clean clone). Min and max are over the corners named in the source column, and "
+            "over ramps, crossings and mismatch samples where the row has them. The source column "
+            "names the blocks that each row's runs took as extracted from their layout, read from "
+            "the cells that signoff gave those runs, and signoff calls a row schematic while any of "
+            "its blocks is. Rows marked own are the project's own, outside the specification's.\n\n"
+            + "\n".join(lines) + "\n\n" + summary)
 
 
 # PLOTS

@@ -714,3 +714,64 @@ while the third-order IM3 is 0.06 to 0.07 dB off.
 The first run of the model bench at tt on efdebc0 failed at once, because
 ``build/gds/ota_core.gds`` had not been made in a new worktree. ``make layout`` made it, and
 the run after it gave model_agreement 0.769 dB.
+
+Common-mode step row that read the start-up figure
+--------------------------------------------------
+
+The row cm_step_error read the largest output common-mode error over the last 1 us of the
+12 us step run, long after the dip of vcm had passed, so it printed the start-up bench's
+settled error at every corner (1.71 mV at tt on both). It judged the CMFB's static offset,
+not the recovery. The row cm_step_recovery now reads the time from the return of vcm at
+2.002 us until the output common mode of both op-amps stays within 10 mV of vcm, and a loop
+that never settles reads the whole 10 us. The settled error is still printed.
+
+On commit 29b3799 (cmstep bench, extracted core) it reads 804 ns at tt, 1652 ns at
+slow_hot, 1121 ns at slow_cold, 379 ns at fast_cold and 1111 ns at slow_cold_lowrc, against a
+limit of 2000 ns, ten periods of f0. A scratch copy with the first-stage loads at 128/1 um
+(cmstep bench, schematic) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loads
+     - Corner
+     - cm_settle_ns
+     - cm_error_mv
+   * - 32/0.5 um
+     - tt
+     - 790
+     - 1.71
+   * - 128/1 um
+     - tt
+     - 1070
+     - 1.71
+   * - 32/0.5 um
+     - slow_cold_lowrc
+     - 1060
+     - 1.91
+   * - 128/1 um
+     - slow_cold_lowrc
+     - 9998 (never within 10 mV)
+     - 530
+
+At slow_cold_lowrc the long loads no longer settle at all on today's cells, so the old
+figure fails there too, while the failure note of attempt 8 recorded it as met on earlier
+cells. At tt they settle 35 % slower, and the old figure cannot tell the two apart.
+
+During the dip itself the output common mode of both op-amps swings by up to 650 mV at tt
+(schematic), since vcm at 0.4 V leaves the input common mode of 0.6 V far from the outputs'.
+The dip is a disturbance outside the operating range, so no row reads it.
+
+Start-up window read at 100 ns steps
+------------------------------------
+
+The start-up bench claimed a step of 2 ns or less over its last 1 us through a pulse on a
+spare node, but the pulse had zero width, and ngspice sets no breakpoints from such a pulse.
+The deck kept its 100 ns steps over the window. With a 0.5 ns width and a 4 ns period the
+largest step over the window is 0.54 ns (startup bench, tt, extracted core). Both the
+start-up and step decks now print max_step_ns and print no other figure when it is above
+2 ns, so every row of the bench then fails. The same deck with the zero-width pulse (scratch
+copy, tt) printed max_step_ns = 100 and left every start-up row without a value. The step
+deck's 2 ns limit on the time step holds (2 ns from the return to the end). The two-tone
+transient of the IM3, close-tone and model benches checks its 1 ns step after the settle in
+Python and stops the bench when a larger step is found.

@@ -146,7 +146,6 @@ layout.
 | `make bench BENCH=trim CORNER=tt` | one bench at one corner |
 | `make signoff` | the whole sign-off run |
 | `make test` | the measurement code's tests |
-| `make plots` | the README plots, after a sign-off run |
 | `make datasheet COMMIT=abc1234` | the datasheet's table and plots, after a sign-off run on that commit |
 | `make trim-bank CORNER=slow_cold_lowrc` | trim bank switch check, outside CI |
 | `make sweep-codes`, `make crossings`, `make im3-tones` | sweeps outside CI, recorded in `doc/sweeps.rst` |
@@ -189,5 +188,5 @@ the plan gave it:
 - `doc/failures.rst`: design failures, their causes and fixes, and attempts at unmet rows.
 - `doc/sweeps.rst`: sweeps run outside CI.
 
-![LP response](doc/lp_response.png)
-![Two-tone spectrum](doc/im3_spectrum.png)
+![LP response at every corner](doc/datasheet_lp.png)
+![IM3 against tone frequency](doc/datasheet_im3.png)
