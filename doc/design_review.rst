@@ -285,3 +285,66 @@ table gives the combined design.
        of the start-up run.
      - stability bench (stage1_cm, refn, refp and refb figures, printed, no row); startup
        rows at every corner, and the start-up bench's replica_error_mv (printed).
+   * - G1
+     - cm_step_error read the output common mode over the last 1 us of the step run, long
+       after the dip, so it repeated startup_cm at every corner and printed 128/1 um loads
+       that swung 0.86 V as met.
+     - high
+     - The row cm_step_recovery reads the time from the return of vcm until the output
+       common mode of both op-amps stays within 10 mV (at most 2000 ns, ten periods of
+       f0). The settled error is still printed.
+     - cm_step_recovery at every corner; a scratch copy with 128/1 um loads never settles
+       at slow_cold_lowrc (9998 ns) and takes 1070 ns against 790 ns at tt (failure notes).
+   * - G2
+     - The start-up deck's fine-step pulse had zero width, so ngspice kept 100 ns steps over
+       the window that its rows read.
+     - high
+     - The pulse has a width (0.5 ns every 4 ns). The start-up and step decks print their
+       largest step over the windows they read and print no figure above 2 ns. The
+       two-tone transient checks its 1 ns step.
+     - max_step_ns printed by both decks at every corner (0.54 ns in the start-up window);
+       the zero-width pulse in a scratch copy printed 100 ns and left every start-up row
+       without a value; tests of the step check on a coarse and a fine time axis.
+   * - G5
+     - The datasheet printed unmet figures with no limit or status, left out the rows of our
+       own, and named its source by fixed text. The README plots dated from 02bba82.
+     - high
+     - The datasheet takes every row of the run with its limit and status, names the
+       blocks each row's runs took as extracted from the cells that signoff gave them, and
+       lists the misses under the table. The README shows the datasheet's plots, which name
+       the run's commit and the extracted core, and the two old plots are gone. Every
+       pending row gives its present figure, the best attempt with its commit, and the
+       count of attempts.
+     - tests of the datasheet table on a made-up run (every row, a miss listed, a run with
+       no miss, a run folder without its cells); the datasheet made from the final CI run.
+   * - G6
+     - The notes said the model cannot see a CMFB that senses part of the differential
+       output, while its IM3 moved from -73.3 to -62.9 dBc at tt with that slip.
+     - medium
+     - The fault's comment and the failure note say that the model's DC sweep reads the
+       common-mode shift as a large odd-order term that the transistors' CMFB, with little
+       gain at 3 to 4 MHz, does not make, so the model overstates IM3.
+     - The planted fault cmfb_sense_short, caught by model_agreement in every CI run.
+   * - G7
+     - A2's noise term at the wrong node and doubled, R2's at A1's node at half power, r_c1's
+       doubled, and IM3 without the fifth-order tone compression, each passed every model
+       test.
+     - medium
+     - Every noise term is injected into the node equations of both sides with non-zero
+       r_c1 and r_c2, the Volterra IM3 is checked against a harmonic-balance solve of the
+       biquad with scipy.optimize, and the log-frequency interpolation uses scipy. The f0
+       and Q fit stays a linear least-squares solve by numpy, which is already a library
+       routine.
+     - The four slips are kept as deliberate test-bug patches, and a test applies each to a
+       copy and checks that its own test fails.
+   * - G8
+     - Leftovers: an old copy of the layout script, a test that asserted nothing, a note
+       that said the DC sweep runs with the biquad load, next-stage loads saved but never
+       used by the model, a failure-note opening that said every figure is from the
+       schematic, and a review note that named no reading or run.
+     - low
+     - The copy is deleted, the test asserts the state it reads, the model note says what
+       the op-amp stage holds, the unused loads left the model's parameters, and both
+       openings say what was read and run.
+     - make test; the model bench at tt gives the same 35 figures before and after
+       (model_agreement 0.769 dB).
