@@ -4,7 +4,7 @@ CONFIG = signoff/kokab.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: setup tables layout rules bench signoff test plots datasheet trim-bank sweep-codes crossings im3-tones mismatch-100
+.PHONY: setup tables layout rules bench signoff test plots datasheet trim-bank sweep-codes crossings im3-tones mismatch-100 headroom
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib gdstk
@@ -50,3 +50,7 @@ mismatch-100:
 	mkdir -p build
 	signoff sim $(CONFIG) mismatch --corner tt --samples 100 > build/mismatch_100_tt.log
 	signoff sim $(CONFIG) mismatch --corner slow_cold --samples 100 > build/mismatch_100_slow_cold.log
+
+headroom: layout
+	signoff extract $(CONFIG) ota_core
+	PYTHONPATH=. $(PYTHON) doc/headroom.py

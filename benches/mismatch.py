@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from kokab import bench, ngspice
+from kokab import bench, devices, ngspice
 
 CODE = 8
 SETTLE = 40e-6  # many time constants of the slower (PMOS) gate loop
@@ -12,9 +12,8 @@ STEP = 200e-9
 DRIFT_LIMIT_MV = 0.01
 DRIFT_LIMIT_PCT = 0.1
 
-AMPLIFIERS = {"a1": ("vg1p", "vg1n", "bpp", "bpn"), "a2": ("vg2p", "vg2n", "lpp", "lpn")}
-OUTPUT_DEVICES = {"mnp": ("nmos", "outp", "gnp", "vss"), "mnn": ("nmos", "outn", "gnn", "vss"),
-                  "mpp": ("pmos", "outp", "gpp", "vdd"), "mpn": ("pmos", "outn", "gpn", "vdd")}  # kind, drain, gate, source
+AMPLIFIERS = {name: (*opamp.inputs, *opamp.outputs) for name, opamp in bench.OPAMPS.items()}
+OUTPUT_DEVICES = {"mnp": "nmos", "mnn": "nmos", "mpp": "pmos", "mpn": "pmos"}  # xoutput in each core
 CMFB_SOURCES = {"m6p": "pmos", "m6n": "pmos"}  # output-node sources, they carry the difference
 GATE_SOURCES = {"m6p": "nmos", "m6n": "nmos", "m7p": "nmos", "m7n": "nmos",
                 "m8p": "pmos", "m8n": "pmos", "m9p": "pmos", "m9n": "pmos"}
@@ -31,31 +30,17 @@ FAILED_OP = re.compile(r"transient op|source stepping failed|dc solution failed"
 
 
 def output_fingers(netlist):
-    """The instance path of every finger of each output device inside the core.
-
-    The schematic holds one instance per device inside ota_output. An extracted core is flat,
-    with one instance per finger and its drain and source in either order, so there the
-    fingers are found by their nets. [ids] is a finger's channel current in either order.
-    """
-    text = netlist.lower()
-    if re.search(r"(?m)^\.subckt ota_output ", text):
-        return {device: [f"xoutput.x{device}"] for device in OUTPUT_DEVICES}
-    core = re.search(r"(?ms)^\.subckt ota_core .*?^\.ends", text)
-    if not core:
-        raise ValueError("the netlist holds neither ota_output nor a flat ota_core")
-    found = {}
-    for device, (kind, drain, gate, source) in OUTPUT_DEVICES.items():
-        found[device] = [name for name, *nets, model in re.findall(r"(?m)^(x\S+) (\S+) (\S+) (\S+) \S+ (sg13_lv_\w+)", core[0])
-                         if model == f"sg13_lv_{kind}" and nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
-        if not found[device]:
-            raise ValueError(f"the extracted ota_core has no finger of {device}")
-    return found
+    """Every finger of each output device, by op-amp, from that op-amp's own core."""
+    cores = devices.core_devices(netlist)
+    return {amp: {device: devices.find(cores[amp], f"xoutput.x{device}").fingers for device in OUTPUT_DEVICES}
+            for amp in AMPLIFIERS}
 
 
 def probes(fingers):
     """Label, unit and expression of every quantity read from a run, and the vectors to save."""
     found = []
     for amp, (inp, inn, outp, outn) in AMPLIFIERS.items():
+        inside = f"xdut.{bench.OPAMPS[amp].instance}"
         # Each op-amp's input holds its offset plus its output over its DC gain, and both outputs are
         # millivolts (A1's equals A2's input, since R2 carries no DC current, and A2's is about 2.2
         # times A1's offset). The output term is printed because A2's DC gain is only 30 to 40 dB.
@@ -63,18 +48,18 @@ def probes(fingers):
         found.append((f"{amp}_output", "mv", f"v({outp}) - v({outn})", []))
         for side, reference in (("n", "vrefn"), ("p", "vrefp")):
             found.append((f"{amp}_gate_{side}_error", "mv",
-                          f"(v(xdut.x{amp}.g{side}p) + v(xdut.x{amp}.g{side}n)) / 2 - v(xdut.x{amp}.{reference})", []))
-        for device, (kind, *_) in OUTPUT_DEVICES.items():
-            vectors = [f"@n.xdut.x{amp}.xcore.{path}.nsg13_lv_{kind}[ids]" for path in fingers[device]]
+                          f"(v({inside}.g{side}p) + v({inside}.g{side}n)) / 2 - v({inside}.{reference})", []))
+        for device, kind in OUTPUT_DEVICES.items():
+            vectors = [f"@n.{inside}.{path}.nsg13_lv_{kind}[ids]" for path in fingers[amp][device]]
             found.append((f"{amp}_{device}", "ua", " + ".join(vectors), vectors))
         for device, kind in CMFB_SOURCES.items():
-            vector = f"@n.xdut.x{amp}.xcmfb.x{device}.nsg13_lv_{kind}[ids]"
+            vector = f"@n.{inside}.xcmfb.x{device}.nsg13_lv_{kind}[ids]"
             found.append((f"{amp}_cmfb_{device}", "ua", vector, [vector]))
         for device, kind in GATE_SOURCES.items():
-            vector = f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{kind}[ids]"
+            vector = f"@n.{inside}.xshift.x{device}.nsg13_lv_{kind}[ids]"
             found.append((f"{amp}_{device}", "ua", vector, [vector]))
         for device in CONTROLLED:
-            element = f"@n.xdut.x{amp}.xshift.x{device}.nsg13_lv_{GATE_SOURCES[device]}"
+            element = f"@n.{inside}.xshift.x{device}.nsg13_lv_{GATE_SOURCES[device]}"
             vectors = [f"{element}[vds]", f"{element}[vdss]"]
             found.append((f"{amp}_{device}_margin", "mv", f"abs({vectors[0]}) - abs({vectors[1]})", vectors))
     return found

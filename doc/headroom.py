@@ -1,172 +1,177 @@
-"""Vds - Vdsat of every MOS device of one op-amp (A1) at its operating point and at the two-tone
-peak and trough of the IM3 run, written to doc/headroom.rst.
-
-    PYTHONPATH=. python3 doc/headroom.py [--op] [CORNER ...]
-
-The default corners are slow_hot and ff, 85 C, 1.08 V with bcs passives.
-"""
-import re
+import os
 import sys
-from pathlib import Path
+import tomllib
 
-import numpy as np
+from kokab import bench, devices, ngspice
+from sweeps.environment import BUILD, bench_module, commit
 
-from kokab import bench, ngspice
-from sweeps.environment import prepare
-
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = bench.ROOT
 OUTPUT = ROOT / "doc" / "headroom.rst"
-AMPLIFIER = "xa1"
-OUTPUTS = ("bpp", "bpn")
-TONES = (3e6, 4e6)         # the im3 bench's tones and level
-LEVEL_VPPD = 0.4
-CODE = 8
-SETTLE = 6e-6
-RECORD = 1e-6              # one period of the 1 MHz common frequency
-STEP = 0.5e-9
+EXTRACTED = ROOT / "build" / "extracted"
 MARGIN = 0.05              # devices below this are listed
 
 # fast_cold moved to 85 C and 1.08 V, as the rows of our own at that crossing
 EXTRA = {"fast_hot_low_bcs": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"}}
 DEFAULT = ("slow_hot", "fast_hot_low_bcs")
-DEVICE = re.compile(r"^(x\S+)\s.*\s(sg13_lv_[np]mos)\b", re.IGNORECASE)
-INSTANCE = re.compile(r"^(x\S+)\s(?:.*\s)?(\w+)\s*$")
 
 
-# DEVICE LIST
-def definitions():
-    """Text of every subcircuit in cells/, by name."""
-    found = {}
-    for path in sorted((ROOT / "cells").glob("*.spice")):
-        for block in re.findall(r"^\.subckt (\S+) .*?^\.ends\b", path.read_text(), re.M | re.S | re.I):
-            found[block.lower()] = None
-        for match in re.finditer(r"^\.subckt (\S+) (.*?)^\.ends\b", path.read_text(), re.M | re.S | re.I):
-            found[match.group(1).lower()] = match.group(2)
-    return found
-
-
-def devices(cell, prefix, cells):
-    """(path, kind) of every MOS device below cell, the path as ngspice names the instance."""
-    found = []
-    for line in cells[cell].splitlines():
-        code = re.split(r"\s[;$]", line.strip(), maxsplit=1)[0]
-        mos = DEVICE.match(code)
-        if mos:
-            found.append((f"{prefix}.{mos.group(1).lower()}", mos.group(2).lower()))
+# ENVIRONMENT
+def netlist_files():
+    """Every cell of kokab.toml, the drawn ones as extracted."""
+    config = tomllib.loads(bench.CONFIG.read_text())
+    drawn = bench.drawn_cells(bench.CONFIG)
+    own = {entry["name"]: entry.get("schematic") for entry in config.get("cell", [])}
+    paths = []
+    for cell in config["library"]["cells"]:
+        if cell in drawn:
+            paths.append(EXTRACTED / f"{cell}.spice")
             continue
-        child = INSTANCE.match(code)
-        if child and child.group(2).lower() in cells:
-            found += devices(child.group(2).lower(), f"{prefix}.{child.group(1).lower()}", cells)
-    return found
+        files = own.get(cell) or config["library"]["schematic"].format(cell=cell)
+        paths += [ROOT / path for path in ([files] if isinstance(files, str) else files)]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ngspice.SimulationError(f"missing {', '.join(missing)}: run make headroom, which extracts the drawn cells")
+    return paths
 
 
-def vector(path, kind, quantity):
-    return f"@n.{path}.n{kind}[{quantity}]"
+def prepare(corner):
+    """A bench Run at one corner, with the netlist that signoff gives the benches."""
+    table = ngspice.corners()
+    folder = BUILD / "headroom" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* {corner}\n" + ngspice.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(path.read_text().rstrip() + "\n" for path in netlist_files()))
+    os.environ.update({
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_CORNER": corner,
+        "SIGNOFF_VDD": f"{table[corner]['vdd']:g}",
+        "SIGNOFF_TEMP": f"{table[corner]['temp']:g}",
+    })
+    return bench.Run(bench.CONFIG)
 
 
 # RUNS
-def op_figures(run, mos):
-    quantities = [vector(path, kind, name) for path, kind in mos for name in ("vds", "vdss", "ids")]
-    lets = "".join(f"let q{index} = {expression}\necho \"q{index} = $&q{index}\"\n"
-                   for index, expression in enumerate(quantities))
-    control = "op\n" + bench.state_lines() + lets
-    body = bench.SURROUNDINGS + bench.ac_source() + bench.trim_sources(CODE) + bench.DUT
+def finger_table(run):
+    """Every finger of both op-amps as label: (op-amp, device, element)."""
+    cores = devices.core_devices(run.netlist.read_text())
+    leaves = devices.leaf_devices()
+    table = {}
+    for amp, opamp in bench.OPAMPS.items():
+        for device in cores[amp] + leaves[amp]:
+            for finger in device.fingers:
+                table[f"f{len(table)}"] = (amp, device, devices.element(opamp, finger, device.kind))
+    return table
+
+
+def operating_point(run, code, fingers):
+    """Vds, Vdsat and Id of every finger at the operating point, and the largest state error."""
+    lines = "".join(f"let {label}_{name} = {element}[{name}]\necho \"{label}_{name} = $&{label}_{name}\"\n"
+                    for label, (_, _, element) in fingers.items() for name in ("vds", "vdss", "ids"))
+    control = "op\n" + bench.state_lines() + lines
+    body = bench.SURROUNDINGS + bench.ac_source() + bench.trim_sources(code) + bench.DUT
     log = ngspice.run(run.deck("kokab headroom op", body, control), run.folder, "headroom_op",
                       transient_op=True)
+    bench.check_state(log, "headroom op")
     values = ngspice.values(log)
-    state = {name: values[name] for name in bench.STATE}
-    table = np.array([values[f"q{index}"] for index in range(len(quantities))]).reshape(-1, 3)
-    return table, state
+    names = [f"{label}_{name}" for label in fingers for name in ("vds", "vdss", "ids")]
+    values = ngspice.require(values, names + list(bench.STATE))
+    state = max(abs(values[name]) for name in bench.STATE)
+    return {label: (abs(values[f"{label}_vds"]) - abs(values[f"{label}_vdss"]), abs(values[f"{label}_ids"]))
+            for label in fingers}, state
 
 
-def tone_figures(run, mos):
-    """Vds, Vdsat and Id of every device at the peak and the trough of v(bpp) - v(bpn)."""
-    freq, data = bench.biquad_ac(run, CODE, [("hs", "v(lpp) - v(lpn)")], name="headroom_levels")
-    amplitudes = [LEVEL_VPPD / 2 / abs(bench.at_focus(freq, data["hs"], f)) for f in TONES]
-    stop = SETTLE + RECORD
-    quantities = [vector(path, kind, name) for path, kind in mos for name in ("vds", "vdss", "ids")]
-    lets = "".join(f"let q{index} = {expression}\n" for index, expression in enumerate(quantities))
-    names = " ".join(f"q{index}" for index in range(len(quantities)))
-    control = (f"save v({OUTPUTS[0]}) v({OUTPUTS[1]}) {' '.join(quantities)}\n"
-               f"tran {STEP:g} {stop:g} {SETTLE:g} {STEP:g}\n"
-               f"let out = v({OUTPUTS[0]}) - v({OUTPUTS[1]})\n{lets}wrdata headroom_tran.txt out {names}\n")
-    body = bench.SURROUNDINGS + bench.tone_sources(amplitudes, TONES) + bench.trim_sources(CODE) + bench.DUT
-    ngspice.run(run.deck("kokab headroom tones", body, control), run.folder, "headroom_tran",
-                outputs=["headroom_tran.txt"])
-    columns = ["out"] + [f"q{index}" for index in range(len(quantities))]
-    time, traces = ngspice.read_wrdata(run.folder / "headroom_tran.txt", columns)
-    out = traces["out"]
-    found = {}
-    for label, index in (("peak", int(np.argmax(out))), ("trough", int(np.argmin(out)))):
-        row = np.array([traces[f"q{k}"][index] for k in range(len(quantities))]).reshape(-1, 3)
-        found[label] = (row, float(out[index]))
-    return found
+def corner_figures(corner, im3):
+    run = prepare(corner)
+    fingers = finger_table(run)
+    code, _, _ = bench.best_code(run)
+    op, state = operating_point(run, code, fingers)
+    readings = devices.margin_probes({label: element for label, (_, _, element) in fingers.items()},
+                                     im3.SETTLE, im3.SETTLE + im3.RECORD)
+    result = bench.two_tone(run, code, im3.TONES, im3.LEVEL_VPPD, im3.SETTLE, im3.RECORD, im3.SAMPLES,
+                            readings=readings)
+    if result["step"] > bench.TONE_STEP * (1 + im3.STEP_SLACK):
+        raise ngspice.SimulationError(f"{corner}: a step of {1e9 * result['step']:.6g} ns over the record")
+    tones = ngspice.require(ngspice.values(result["log"]), [f"{label}_min" for label in fingers])
+
+    # Logical devices, each the worst of its fingers and the sum of their currents
+    rows = {}
+    for label, (amp, device, _) in fingers.items():
+        margin, current = op[label]
+        entry = rows.setdefault(device.name, {"group": device.group})
+        old = entry.get(amp, (float("inf"), 0.0, float("inf")))
+        entry[amp] = (min(old[0], margin), old[1] + current, min(old[2], tones[f"{label}_min"]))
+    return {"code": code, "state": state, "im3": result["im3_dbc"], "step": result["step"], "rows": rows}
 
 
-# TABLE
-def margins(table):
-    vds, vdsat, ids = np.abs(table[:, 0]), np.abs(table[:, 1]), np.abs(table[:, 2])
-    return vds - vdsat, vds, ids
+# DOCUMENT
+def table_lines(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    return ([rule, "  ".join(item.ljust(width) for item, width in zip(header, widths)).rstrip(), rule]
+            + ["  ".join(item.ljust(width) for item, width in zip(row, widths)).rstrip() for row in rows]
+            + [rule, ""])
 
 
-def write(results, op_only):
-    lines = ["Device headroom", "===============", "",
-             f"This file is generated by ``doc/headroom.py`` from ngspice runs of the schematic. It gives",
-             f"\\|Vds\\| - \\|Vdsat\\| (the model's vdss) in mV for every MOS device of A1 at its operating",
-             "point" + ("." if op_only else f" and at the peak and trough of its differential output in the"),
-             *([] if op_only else ["two-tone run of the im3 bench (3 and 4 MHz, 0.4 Vppd each at LP, code 8)."]),
-             f"Devices below {1000 * MARGIN:.0f} mV at any column are listed after the table.", ""]
-    table = ngspice.corners()
-    for corner, (mos, op, tones, state) in results.items():
-        setting = table[corner]
-        title = (f"{corner} ({setting['process']}, {setting['temp']} C, {setting['vdd']} V, "
-                 f"{setting.get('res', 'typ')} passives)")
-        lines += [title, "-" * len(title), ""]
-        worst = max(abs(value) for value in state.values())
-        lines += [f"Largest state error at the operating point: {1000 * worst:.1f} mV.", ""]
-        header = ["device", "Id (uA)", "op"] + ([] if op_only else ["peak", "trough"])
-        rows = []
-        columns = [margins(op)] + ([] if op_only else [margins(tones["peak"][0]), margins(tones["trough"][0])])
-        low = []
-        for index, (path, _) in enumerate(mos):
-            name = path.split(".", 2)[-1]
-            values = [column[0][index] for column in columns]
-            rows.append([name, f"{1e6 * columns[0][2][index]:.1f}"] + [f"{1000 * value:+.0f}" for value in values])
-            if min(values) < MARGIN:
-                low.append(f"``{name}`` ({', '.join(f'{1000 * value:+.0f}' for value in values)} mV)")
-        widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
-        rule = "  ".join("=" * width for width in widths)
-        lines += [rule, "  ".join(item.ljust(width) for item, width in zip(header, widths)), rule]
-        lines += ["  ".join(item.ljust(width) for item, width in zip(row, widths)) for row in rows]
-        lines += [rule, ""]
-        if not op_only:
-            lines += [f"Differential output at the peak and trough: {tones['peak'][1]:+.3f} V and "
-                      f"{tones['trough'][1]:+.3f} V.", ""]
-        lines += ([f"Below {1000 * MARGIN:.0f} mV: " + ", ".join(low) + "."] if low
+def write(results, revision, im3):
+    setting = ngspice.corners()
+    lines = [f".. Generated by ``make headroom`` (doc/headroom.py) on commit {revision}. Do not edit.", "",
+             "Device headroom", "===============", "",
+             f"This note is generated by ``make headroom`` (``doc/headroom.py``) on commit {revision}. It",
+             "gives \\|Vds\\| - \\|Vdsat\\| in mV for every MOS device of both op-amps, with Vdsat the PSP",
+             "model's vdss. The core is simulated as extracted from its layout (``signoff extract``) and the",
+             "other cells from their schematics. A core device is the set of extracted fingers on its nets,",
+             "and its figure is the worst of its fingers, while its current is their sum.",
+             "",
+             "Each corner is trimmed to its best code by the benches' search. The op column is the",
+             "operating point at that code. The tones column is the smallest figure over the record of",
+             f"the im3 bench's two-tone run ({im3.TONES[0] / 1e6:g} and {im3.TONES[1] / 1e6:g} MHz, "
+             f"{im3.LEVEL_VPPD:g} Vppd each at LP, {1e6 * im3.SETTLE:g} to "
+             f"{1e6 * (im3.SETTLE + im3.RECORD):g} us, {1e9 * bench.TONE_STEP:g} ns step).",
+             f"The group column marks the devices that the im3 bench's headroom_mv figure reads. Devices below",
+             f"{1000 * MARGIN:.0f} mV in any column are listed after each table.", ""]
+    for corner, found in results.items():
+        corner_setting = setting[corner]
+        title = (f"{corner} ({corner_setting['process']}, {corner_setting['temp']} C, {corner_setting['vdd']} V, "
+                 f"{corner_setting.get('res', 'typ')} passives)")
+        lines += [title, "-" * len(title), "",
+                  f"Trim code {found['code']}, IM3 {found['im3']:.2f} dBc, largest step over the record "
+                  f"{1e9 * found['step']:.3f} ns, largest state error at the operating point "
+                  f"{1000 * found['state']:.1f} mV.", ""]
+        header = ["device", "group", "A1 Id (uA)", "A1 op", "A1 tones", "A2 Id (uA)", "A2 op", "A2 tones"]
+        rows, low = [], []
+        for name, entry in found["rows"].items():
+            row = [name, entry["group"] or "-"]
+            for amp in bench.OPAMPS:
+                op, current, tones = entry[amp]
+                row += [f"{1e6 * current:.1f}", f"{1000 * op:+.0f}", f"{1000 * tones:+.0f}"]
+                if min(op, tones) < MARGIN:
+                    low.append(f"``{name}`` of {amp.upper()} ({1000 * op:+.0f} and {1000 * tones:+.0f} mV)")
+            rows.append(row)
+        lines += table_lines(header, rows)
+        lines += ([f"Below {1000 * MARGIN:.0f} mV (op and tones): " + ", ".join(low) + "."] if low
                   else [f"No device is below {1000 * MARGIN:.0f} mV."]) + [""]
     OUTPUT.write_text("\n".join(lines))
     print(f"wrote {OUTPUT}")
 
 
 def main(arguments):
-    op_only = "--op" in arguments
-    corners = [argument for argument in arguments if not argument.startswith("--")] or list(DEFAULT)
+    corners = arguments or list(DEFAULT)
     ngspice.CROSSINGS.update(EXTRA)
-    cells = definitions()
-    mos = devices("ota", f"xdut.{AMPLIFIER}", cells)
+    im3 = bench_module("im3")
+    revision = commit()
     results = {}
     for corner in corners:
-        run = prepare("headroom", corner)
-        op, state = op_figures(run, mos)
-        tones = None if op_only else tone_figures(run, mos)
-        results[corner] = (mos, op, tones, state)
-        for index, (path, _) in enumerate(mos):
-            margin, vds, ids = (column[index] for column in margins(op))
-            print(f"{corner} {path.split('.', 2)[-1]:28s} id {1e6 * ids:8.2f} uA  vds {vds:.3f}  "
-                  f"margin {1000 * margin:+5.0f} mV")
-        print(corner, " ".join(f"{name} {1000 * value:+.1f}" for name, value in state.items()))
-    write(results, op_only)
+        results[corner] = corner_figures(corner, im3)
+        print(f"{corner}: code {results[corner]['code']}, im3 {results[corner]['im3']:.3f} dBc", flush=True)
+    write(results, revision, im3)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        main(sys.argv[1:])
+    except (ngspice.SimulationError, ValueError) as error:
+        raise SystemExit(f"headroom failed: {error}") from None

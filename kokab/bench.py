@@ -283,13 +283,16 @@ def tone_sources(amplitudes, tones):
             f"vsn4 sn4 0 dc 0 sin(0 {-a_high / 2:.6g} {f_high:g})\n")
 
 
-def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None):
+def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None, readings=None):
     """Tone levels and IM3 at LP, each tone level_vppd at LP, from a transient after settle.
 
     probes maps a label to a voltage expression whose peak-to-peak over the record is
-    returned under "ripple".
+    returned under "ripple". readings is a list of vectors to save and control lines run
+    after the transient, whose log is returned under "log". The largest time step over the
+    record is returned under "step".
     """
     probes = probes or {}
+    extra, after = readings or ([], "")
 
     # Tone levels from the source to LP
     freq, data = biquad_ac(run, code, [("hs", "v(lpp) - v(lpn)")], name="levels")
@@ -298,19 +301,23 @@ def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None)
 
     # Two-tone transient
     stop = settle + record
-    saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()))
+    saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()) + list(extra))
     lets = "".join(f"let {label} = {expression}\n" for label, expression in probes.items())
     vectors = " ".join(["lp"] + list(probes))
     control = (f"save {saves}\ntran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}\n"
-               f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n")
+               f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n{after}")
     body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
-    ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
+    log = ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
     time, traces = ngspice.read_wrdata(run.folder / "im3.txt", ["lp"] + list(probes))
     t, v = im3.resample(time, traces["lp"], settle, stop, samples)
     result = im3.two_tone(t, v, *tones)
     window = time >= settle
     result["ripple"] = {label: float(traces[label][window].max() - traces[label][window].min())
                         for label in probes}
+    start = max(int(np.argmax(window)) - 1, 0)
+    result["step"] = float(np.diff(time[start:]).max())
+    if readings:
+        result["log"] = log
     return result
 
 
