@@ -148,11 +148,13 @@ def write(results, revision, im3):
             for amp in bench.OPAMPS:
                 op, current, tones = entry[amp]
                 row += [f"{1e6 * current:.1f}", f"{1000 * op:+.0f}", f"{1000 * tones:+.0f}"]
-                if min(op, tones) < MARGIN:
-                    low.append(f"``{name}`` of {amp.upper()} ({1000 * op:+.0f} and {1000 * tones:+.0f} mV)")
             rows.append(row)
+            op = min(entry[amp][0] for amp in bench.OPAMPS)
+            tones = min(entry[amp][2] for amp in bench.OPAMPS)
+            if min(op, tones) < MARGIN:
+                low.append(f"``{name}`` ({1000 * op:+.0f}, {1000 * tones:+.0f})")
         lines += table_lines(header, rows)
-        lines += ([f"Below {1000 * MARGIN:.0f} mV (op and tones): " + ", ".join(low) + "."] if low
+        lines += ([f"Below {1000 * MARGIN:.0f} mV in either op-amp (op and tones, mV): " + ", ".join(low) + "."] if low
                   else [f"No device is below {1000 * MARGIN:.0f} mV."]) + [""]
     OUTPUT.write_text("\n".join(lines))
     print(f"wrote {OUTPUT}")

@@ -301,13 +301,17 @@ def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None,
 
     # Two-tone transient
     stop = settle + record
-    saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()) + list(extra))
+    # ngspice ignores a save line of some hundreds of vectors ("too many args"), so they are split
+    saved = ["v(lpp) v(lpn)"] + list(probes.values()) + list(extra)
+    saves = "".join(f"save {' '.join(saved[start:start + 100])}\n" for start in range(0, len(saved), 100))
     lets = "".join(f"let {label} = {expression}\n" for label, expression in probes.items())
     vectors = " ".join(["lp"] + list(probes))
-    control = (f"save {saves}\ntran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}\n"
+    control = (f"{saves}tran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}\n"
                f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n{after}")
     body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
     log = ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
+    if "too many args" in log:
+        raise ngspice.SimulationError(f"ngspice refused a line of the two-tone deck, log in {run.folder / 'im3.log'}")
     time, traces = ngspice.read_wrdata(run.folder / "im3.txt", ["lp"] + list(probes))
     t, v = im3.resample(time, traces["lp"], settle, stop, samples)
     result = im3.two_tone(t, v, *tones)
