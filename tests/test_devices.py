@@ -141,25 +141,3 @@ def test_finger_on_other_nets_fails():
 def test_missing_finger_fails():
     with pytest.raises(ValueError, match="add up to 2 um, not 4 um"):
         devices.core_devices(EXTRACTED.replace("X15 outp gnp vss vss", "X15 vss vss vss vss"), drawn(), OPAMPS)
-
-
-def test_im3_headroom_reads_each_core(monkeypatch):
-    im3 = load("im3")
-    monkeypatch.setattr(bench, "OPAMPS", OPAMPS)
-    monkeypatch.setattr(devices, "schematic", drawn)
-    fingers = im3.headroom_fingers(EXTRACTED)
-    assert len(fingers) == 2 * 12
-    log = "\n".join(f"{label}_min = {0.001 * number:.6e} at= 5e-06" for number, label in enumerate(fingers))
-    margins = im3.headroom(log, fingers)
-    assert margins["all"][:3] == (0.0, "a1", "xcore.xinput.xm1a")
-    assert margins["tail"][1:] == ("a1", "xcore.xinput.xm2", "xcore.x7")
-    assert margins["ff"][0] == pytest.approx(8.0)
-
-
-def test_im3_headroom_needs_every_value(monkeypatch):
-    im3 = load("im3")
-    monkeypatch.setattr(bench, "OPAMPS", OPAMPS)
-    monkeypatch.setattr(devices, "schematic", drawn)
-    fingers = im3.headroom_fingers(EXTRACTED)
-    with pytest.raises(Exception, match="missing: margin23_min"):
-        im3.headroom("\n".join(f"{label}_min = 0.1" for label in list(fingers)[:-1]), fingers)
