@@ -1,5 +1,6 @@
 import os
 import sys
+import textwrap
 import tomllib
 
 from kokab import bench, devices, ngspice
@@ -9,6 +10,7 @@ ROOT = bench.ROOT
 OUTPUT = ROOT / "doc" / "headroom.rst"
 EXTRACTED = ROOT / "build" / "extracted"
 MARGIN = 0.05              # devices below this are listed
+WIDTH = 96
 
 # fast_cold moved to 85 C and 1.08 V, as the rows of our own at that crossing
 EXTRA = {"fast_hot_low_bcs": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs"}}
@@ -138,9 +140,9 @@ def write(results, revision, im3):
         title = (f"{corner} ({corner_setting['process']}, {corner_setting['temp']} C, {corner_setting['vdd']} V, "
                  f"{corner_setting.get('res', 'typ')} passives)")
         lines += [title, "-" * len(title), "",
-                  f"Trim code {found['code']}, IM3 {found['im3']:.2f} dBc, largest step over the record "
-                  f"{1e9 * found['step']:.3f} ns, largest state error at the operating point "
-                  f"{1000 * found['state']:.1f} mV.", ""]
+                  *textwrap.wrap(f"Trim code {found['code']}, IM3 {found['im3']:.2f} dBc, largest step over the "
+                                 f"record {1e9 * found['step']:.3f} ns, largest state error at the operating "
+                                 f"point {1000 * found['state']:.1f} mV.", WIDTH), ""]
         header = ["device", "group", "A1 Id (uA)", "A1 op", "A1 tones", "A2 Id (uA)", "A2 op", "A2 tones"]
         rows, low = [], []
         for name, entry in found["rows"].items():
@@ -154,8 +156,9 @@ def write(results, revision, im3):
             if min(op, tones) < MARGIN:
                 low.append(f"``{name}`` ({1000 * op:+.0f}, {1000 * tones:+.0f})")
         lines += table_lines(header, rows)
-        lines += ([f"Below {1000 * MARGIN:.0f} mV in either op-amp (op and tones, mV): " + ", ".join(low) + "."] if low
-                  else [f"No device is below {1000 * MARGIN:.0f} mV."]) + [""]
+        summary = (f"Below {1000 * MARGIN:.0f} mV in either op-amp (op and tones, mV): " + ", ".join(low) + "."
+                   if low else f"No device is below {1000 * MARGIN:.0f} mV.")
+        lines += textwrap.wrap(summary, WIDTH, break_long_words=False, break_on_hyphens=False) + [""]
     OUTPUT.write_text("\n".join(lines))
     print(f"wrote {OUTPUT}")
 
