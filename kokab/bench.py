@@ -306,13 +306,16 @@ def check_step(time, start, step):
     return largest
 
 
-def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None):
+def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None, readings=None):
     """Tone levels and IM3 at LP, each tone level_vppd at LP, from a transient after settle.
 
     probes maps a label to a voltage expression whose peak-to-peak over the record is
-    returned under "ripple".
+    returned under "ripple". readings is a list of vectors to save and control lines run
+    after the transient, whose log is returned under "log". The largest time step over the
+    record is returned under "step".
     """
     probes = probes or {}
+    extra, after = readings or ([], "")
 
     # Tone levels from the source to LP
     freq, data = biquad_ac(run, code, [("hs", "v(lpp) - v(lpn)")], name="levels")
@@ -321,13 +324,17 @@ def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None)
 
     # Two-tone transient
     stop = settle + record
-    saves = " ".join(["v(lpp) v(lpn)"] + list(probes.values()))
+    # ngspice ignores a save line of some hundreds of vectors ("too many args"), so they are split
+    saved = ["v(lpp) v(lpn)"] + list(probes.values()) + list(extra)
+    saves = "".join(f"save {' '.join(saved[start:start + 100])}\n" for start in range(0, len(saved), 100))
     lets = "".join(f"let {label} = {expression}\n" for label, expression in probes.items())
     vectors = " ".join(["lp"] + list(probes))
-    control = (f"save {saves}\ntran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}\n"
-               f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n")
+    control = (f"{saves}tran {TONE_STEP:g} {stop:g} 0 {TONE_STEP:g}\n"
+               f"let lp = v(lpp) - v(lpn)\n{lets}wrdata im3.txt {vectors}\n{after}")
     body = SURROUNDINGS + tone_sources(amplitudes, tones) + trim_sources(code) + DUT
-    ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
+    log = ngspice.run(run.deck("kokab two tones", body, control), run.folder, "im3", outputs=["im3.txt"])
+    if "too many args" in log:
+        raise ngspice.SimulationError(f"ngspice refused a line of the two-tone deck, log in {run.folder / 'im3.log'}")
     time, traces = ngspice.read_wrdata(run.folder / "im3.txt", ["lp"] + list(probes))
     check_step(time, settle, TONE_STEP)
     t, v = im3.resample(time, traces["lp"], settle, stop, samples)
@@ -335,6 +342,10 @@ def two_tone(run, code, tones, level_vppd, settle, record, samples, probes=None)
     window = time >= settle
     result["ripple"] = {label: float(traces[label][window].max() - traces[label][window].min())
                         for label in probes}
+    start = max(int(np.argmax(window)) - 1, 0)
+    result["step"] = float(np.diff(time[start:]).max())
+    if readings:
+        result["log"] = log
     return result
 
 
