@@ -12,15 +12,32 @@ SWEEP = "ac dec 50 1k 1g"
 # instances keep the new net (net_instance, or net_first_second for a group), the rest of
 # the cell keeps the old one, and both become ports of the copy.
 CMFB_SPLITS = [(("xm6p", "xm6n"), "vcmfb")]
-# The first-stage loop is cut at its amplifier's output. The loads' resistive mean and its
-# capacitors stay closed, since cutting them leaves the input-pair tail path unstable alone.
+# The first stage's common-mode loops all pass through xp and xn: the hold network, the
+# common-mode amplifier and the input-pair tail path through the biquad. Every reader of xp
+# and xn is moved off the core's outputs together, and the two probes are driven in phase.
+# A break at the load gates alone would cut the hold capacitors and leave the tail path
+# closed, an unstable loop of its own.
+READERS = ("xinputcm", "xhold", "xshift")
 OTA_SPLITS = [("xerrn", "vctln"), ("xerrp", "vctlp"), ("xrefn", "vrefn"), ("xrefp", "vrefp"),
-              ("xrefb", "vbp"), ("xinputcm", "vload")]
-KOKAB_SPLITS = [("xa1", "bpp"), ("xa1", "bpn"), ("xa2", "lpp"), ("xa2", "lpn")]
-AMPLIFIERS = {"a1": ("xa1", "bpp", "bpn"), "a2": ("xa2", "lpp", "lpn")}
+              ("xrefb", "vbp"), ("xinputcm", "vload"), (READERS, "xp"), (READERS, "xn")]
+CORE_SIDE = ("xp", "xn")  # nets whose probe faces the core rather than the moved instances
 
 
 # CELL COPIES
+def split_name(group, net):
+    members = (group,) if isinstance(group, str) else tuple(group)
+    return "_".join((net,) + members)
+
+
+def amplifiers():
+    """Each op-amp as name: (instance, positive output, negative output)."""
+    return {name: (opamp.instance, *opamp.outputs) for name, opamp in bench.OPAMPS.items()}
+
+
+def kokab_splits():
+    return [(opamp.instance, net) for opamp in bench.OPAMPS.values() for net in opamp.outputs]
+
+
 def code_part(line):
     """The line without its trailing comment."""
     return re.split(r"\s[;$]", line, maxsplit=1)[0]
@@ -61,7 +78,7 @@ def broken_copy(text, cell, name, splits=(), children=None):
     # Split nets
     for group, net in splits:
         members = (group,) if isinstance(group, str) else tuple(group)
-        split = "_".join((net,) + members)
+        split = split_name(group, net)
         moved = {}
         for instance in members:
             index, tokens, master = instance_line(lines, cell, instance)
@@ -93,19 +110,41 @@ def broken_copy(text, cell, name, splits=(), children=None):
     return "\n".join(lines) + "\n", added
 
 
-def broken_cells(run):
-    """ota_cmfb_break, ota_break and kokab_break, and kokab_break's added ports.
+def master(text, cell, instance):
+    lines = subckt(text, cell).splitlines()
+    _, tokens, position = instance_line(lines, cell, instance)
+    return tokens[position].lower()
 
-    ota_cmfb is a leaf, so its text comes from the netlist signoff gives this run. The
-    parents are taken from the cells as they are now.
+
+def broken_cells(run):
+    """ota_cmfb_break, a broken copy of each op-amp wrapper and kokab_break, and kokab_break's
+    added ports.
+
+    Every wrapper in bench.OPAMPS gets its own copy (ota_break for ota), so an op-amp with
+    its own wrapper and core is broken in its own copy. ota_cmfb is a leaf, so its text comes
+    from the netlist signoff gives this run. The parents are taken from the cells as they
+    are now.
     """
     cmfb, cmfb_ports = broken_copy(run.netlist.read_text(), "ota_cmfb", "ota_cmfb_break", CMFB_SPLITS)
-    ota, ota_ports = broken_copy((CELLS / "ota.spice").read_text(), "ota", "ota_break", OTA_SPLITS,
-                                 {"xcmfb": ("ota_cmfb", "ota_cmfb_break", cmfb_ports)})
-    children = {instance: ("ota", "ota_break", ota_ports) for instance, _, _ in AMPLIFIERS.values()}
+    copies, children = [cmfb], {}
+
+    # One copy per wrapper
+    made = {}
+    for opamp in bench.OPAMPS.values():
+        text = (CELLS / f"{opamp.wrapper}.spice").read_text()
+        core = master(text, opamp.wrapper, "xcore")
+        if core != opamp.core.lower():
+            raise ValueError(f"{opamp.wrapper} holds {core} as xcore, not {opamp.core}")
+        if opamp.wrapper not in made:
+            copy, ports = broken_copy(text, opamp.wrapper, f"{opamp.wrapper}_break", OTA_SPLITS,
+                                      {"xcmfb": ("ota_cmfb", "ota_cmfb_break", cmfb_ports)})
+            copies.append(copy)
+            made[opamp.wrapper] = ports
+        children[opamp.instance] = (opamp.wrapper, f"{opamp.wrapper}_break", made[opamp.wrapper])
+
     kokab, kokab_ports = broken_copy((CELLS / "kokab.spice").read_text(), "kokab", "kokab_break",
-                                     KOKAB_SPLITS, children)
-    return cmfb + "\n" + ota + "\n" + kokab, kokab_ports
+                                     kokab_splits(), children)
+    return "\n".join(copies + [kokab]), kokab_ports
 
 
 # PROBES
@@ -116,13 +155,13 @@ def sites(facing_amplifier=True):
     probe round.
     """
     found = {}
-    for amplifier, (instance, outp, outn) in AMPLIFIERS.items():
+    for amplifier, (instance, outp, outn) in amplifiers().items():
         pairs = {"outp": (f"{outp}_{instance}", outp), "outn": (f"{outn}_{instance}", outn)}
-        for child, net in OTA_SPLITS:
-            pairs[net] = (f"{instance}_{net}_{child}", f"{instance}_{net}")
+        for group, net in OTA_SPLITS:
+            moved, kept = f"{instance}_{split_name(group, net)}", f"{instance}_{net}"
+            pairs[net] = (kept, moved) if net in CORE_SIDE else (moved, kept)
         for group, net in CMFB_SPLITS:
-            split = "_".join((net,) + tuple(group))
-            pairs[net] = (f"{instance}_xcmfb_{net}", f"{instance}_xcmfb_{split}")
+            pairs[net] = (f"{instance}_xcmfb_{net}", f"{instance}_xcmfb_{split_name(group, net)}")
         for label, (x, y) in pairs.items():
             found[f"{amplifier}_{label}"] = (x, y) if facing_amplifier else (y, x)
     return found
@@ -131,7 +170,7 @@ def sites(facing_amplifier=True):
 def loops():
     """Each loop as name: {site: weight}, weights +1 or -1 giving the injection's sense."""
     found = {}
-    for amplifier in AMPLIFIERS:
+    for amplifier in bench.OPAMPS:
         outp, outn = f"{amplifier}_outp", f"{amplifier}_outn"
         gaten, gatep = f"{amplifier}_vctln", f"{amplifier}_vctlp"
         found[amplifier] = {outp: 1, outn: -1}
@@ -140,7 +179,8 @@ def loops():
         found[f"errp_alone_{amplifier}"] = {gatep: 1}
         found[f"err_inphase_{amplifier}"] = {gaten: 1, gatep: 1}
         found[f"err_antiphase_{amplifier}"] = {gaten: 1, gatep: -1}
-        found[f"stage1_cm_{amplifier}"] = {f"{amplifier}_vload": 1}
+        found[f"stage1_cm_{amplifier}"] = {f"{amplifier}_xp": 1, f"{amplifier}_xn": 1}
+        found[f"inputcm_{amplifier}"] = {f"{amplifier}_vload": 1}
         found[f"refn_{amplifier}"] = {f"{amplifier}_vrefn": 1}
         found[f"refp_{amplifier}"] = {f"{amplifier}_vrefp": 1}
         found[f"refb_{amplifier}"] = {f"{amplifier}_vbp": 1}
@@ -176,7 +216,8 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
     vectors = " ".join(f"v({x}) i(vprobe_{site})" for site, (x, _) in probe_sites.items())
     # A split net leaves the cell as a port, so the state reads it by its name at the top
     state = bench.state_lines()
-    for instance, _, _ in AMPLIFIERS.values():
+    for opamp in bench.OPAMPS.values():
+        instance = opamp.instance
         for _, net in OTA_SPLITS:
             state = state.replace(f"v(xdut.{instance}.{net})", f"v({instance}_{net})")
     control, outputs, previous = ["op", state.rstrip()], [], None
@@ -206,18 +247,24 @@ def loop_gains(run, code, probe_sites=None, name="loops"):
                 raise ValueError(f"{name}_{site}_{kind}.txt: frequencies differ from the first run's")
             responses[site, kind] = data
 
-    # Combine the probes of a loop in its own sense
-    gains = {}
-    for loop_name, weights in loops().items():
-        runs = []
-        for kind in ("v", "i"):
-            response = {label: sum(weight * responses[injected, kind][label]
-                                   for injected, weight in weights.items()) for label in columns}
-            for quantity in ("v", "i"):
-                runs.append(sum(weight * response[f"{quantity}_{site}"]
-                                for site, weight in weights.items()) / len(weights))
-        gains[loop_name] = loop.tian(*runs)
+    gains = {loop_name: combined(responses, columns, weights) for loop_name, weights in loops().items()}
     return freq, gains
+
+
+def combined(responses, columns, weights):
+    """Loop gain of a loop broken at several sites, driven at all of them in its own sense.
+
+    responses maps (site, "v" or "i") to the run with that one probe driven, each run
+    holding v_SITE and i_SITE of every site.
+    """
+    runs = []
+    for kind in ("v", "i"):
+        response = {label: sum(weight * responses[injected, kind][label]
+                               for injected, weight in weights.items()) for label in columns}
+        for quantity in ("v", "i"):
+            runs.append(sum(weight * response[f"{quantity}_{site}"]
+                            for site, weight in weights.items()) / len(weights))
+    return loop.tian(*runs)
 
 
 # FIGURES
@@ -236,15 +283,14 @@ def margins(freq, gains):
     return found, missing
 
 
-def measure(run):
-    code, _, _ = bench.best_code(run)
-    freq, gains = loop_gains(run, code)
+def summary(freq, gains):
+    """Figures of every loop, and the lowest margin of each group of loops."""
     found, missing = margins(freq, gains)
 
     for loop_name, reason in missing.items():
         print(f"no crossover in loop {loop_name}, {reason}")
 
-    figures = {"code": code}
+    figures = {}
     for loop_name, (degrees, crossover) in found.items():
         figures[f"pm_{loop_name}_deg"] = degrees
         figures[f"crossover_{loop_name}_mhz"] = crossover / 1e6
@@ -264,16 +310,25 @@ def measure(run):
             figures[f"gm_{loop_name}_db"] = level
             figures[f"f180_{loop_name}_mhz"] = frequency / 1e6
 
-    # Gate loops take the lowest of their own break and both breaks together
-    for amplifier in AMPLIFIERS:
-        for gate in ("errn", "errp"):
-            parts = [f"{gate}_alone_{amplifier}", f"err_inphase_{amplifier}", f"err_antiphase_{amplifier}"]
+    # Gate loops take the lowest of their own break and both breaks together, and the
+    # reference loops the lowest of the three
+    for amplifier in bench.OPAMPS:
+        groups = {gate: [f"{gate}_alone_{amplifier}", f"err_inphase_{amplifier}", f"err_antiphase_{amplifier}"]
+                  for gate in ("errn", "errp")}
+        groups["ref"] = [f"{reference}_{amplifier}" for reference in ("refn", "refp", "refb")]
+        for group, parts in groups.items():
             lacking = [part for part in parts if part not in found]
             if lacking:
-                print(f"pm_{gate}_{amplifier}_deg not given, no crossover in {', '.join(lacking)}")
+                print(f"pm_{group}_{amplifier}_deg not given, no crossover in {', '.join(lacking)}")
                 continue
-            figures[f"pm_{gate}_{amplifier}_deg"] = loop.worst((part, found[part]) for part in parts)[1][0]
+            figures[f"pm_{group}_{amplifier}_deg"] = loop.worst((part, found[part]) for part in parts)[1][0]
     return figures
+
+
+def measure(run):
+    code, _, _ = bench.best_code(run)
+    freq, gains = loop_gains(run, code)
+    return {"code": code, **summary(freq, gains)}
 
 
 if __name__ == "__main__":
