@@ -275,16 +275,19 @@ table gives the combined design.
      - The first-stage common-mode loop shares xp and xn with both gate loops and needs its
        own stability and start-up coverage.
      - low
-     - The stability bench breaks the amplifier's output (loop stage1_cm) and prints its
-       margin. The loop crosses at 1.0 to 2.1 MHz with 83 to 94 degrees, not ten times above
-       the gate loops, because the fast common-mode hold is the loads' resistive mean with
-       its capacitors, which is not a loop. The amplifier only trims the DC level, and is kept
-       weak so that it cannot rail the loads in a large step.
-       The three reference loops of each op-amp (ota_refamp) are break points of the
-       stability bench as well, and their drains are checked against vcm over the last 1 us
-       of the start-up run.
-     - stability bench (stage1_cm, refn, refp and refb figures, printed, no row); startup
-       rows at every corner, and the start-up bench's replica_error_mv (printed).
+     - The stability bench breaks the first stage's common-mode loop with an in-phase probe
+       at xp and xn, between the core and the cells that read them (G4), so that the
+       hold network and the input-pair tail path are inside the loop. It crosses at 146 MHz
+       in A1 and 165 MHz in A2 with 118 degrees at tt. An earlier entry here said that the
+       fast hold is not a loop: it is one, and it was left closed by every bench until G4.
+       The input common-mode sensor's loop, which only trims the DC level and is kept weak
+       so that it cannot rail the loads in a large step, is broken at its output vload and
+       crosses at 1.3 MHz with 98 degrees at tt. The three reference loops of each op-amp
+       (ota_refamp) are break points too, and their drains are checked against vcm over
+       the last 1 us of the start-up run.
+     - The rows pm_stage1_cm, pm_inputcm and pm_ref of each op-amp at every corner and at
+       ff, 85 C, 1.08 V (G4); startup rows at every corner, and the start-up bench's
+       replica_error_mv (printed).
    * - G1
      - cm_step_error read the output common mode over the last 1 us of the step run, long
        after the dip, so it repeated startup_cm at every corner and printed 128/1 um loads
@@ -305,6 +308,42 @@ table gives the combined design.
      - max_step_ns printed by both decks at every corner (0.54 ns in the start-up window);
        the zero-width pulse in a scratch copy printed 100 ns and left every start-up row
        without a value; tests of the step check on a coarse and a fine time axis.
+   * - G3
+     - The headroom note was written from the cells of 2357c32 (a 40/0.5 um pair with no
+       cascodes), and the sizing note quoted it; the cascodes, which the failure notes put
+       56 to 92 mV short at slow_hot, were not in it.
+     - high
+     - ``make headroom`` writes the note from the built cells and the extracted core: the
+       operating point and the smallest Vds - Vdsat over the im3 bench's two-tone run of
+       every MOS device of both op-amps, at slow_hot and at ff, 85 C, 1.08 V with bcs
+       passives, each at its best trim code, with the command and commit in its first
+       lines. The im3 bench prints headroom_mv, the smallest figure of the input pairs,
+       their cascodes, the input and feedforward tails and the feedforward pairs of both
+       op-amps, and one figure a group. The sizing note quotes the new note.
+     - The rows headroom_slow_hot and headroom_fast_hot_low (at least 0 mV), both missing on
+       this circuit and pending; tests of the im3 bench's headroom reading (each core read
+       by its own fingers, a missing value fails, a step longer than 1 ns fails).
+   * - G4
+     - The first stage's common-mode loop (the hold network with the input-pair tail path),
+       which oscillated near 50 MHz in an earlier cut, was left closed by the stability
+       bench, and the three reference loops printed margins with no row.
+     - high
+     - A common-mode probe in series at xp and xn, between the core and every cell that
+       reads them (hold, input common-mode sensor, level shifters), drives both sides in
+       phase and cuts no DC path. The input common-mode sensor's loop is broken at vload,
+       and pm_ref of each op-amp is the lowest of its three reference loops. Every margin
+       is the lowest over all crossings of \|T\| = 1.
+     - Rows of our own at least 45 degrees at every corner and at ff, 85 C, 1.08 V:
+       pm_stage1_cm, pm_inputcm and pm_ref of each op-amp. At tt on commit 9844a6c
+       (extracted core) they read 117.7 and 118.1, 98.6 and 98.1, 71.2 and 71.2 degrees.
+       At slow_cold the first-stage loop's gain dips below 1 at 37 to 38 MHz and rises
+       again: 57.0 degrees in A1 and 42.2 in A2, so pm_stage1_cm_a2 misses (pending), and
+       the first stage's hold is still needed near 40 MHz. A scratch step run at slow_cold
+       that reads xp and xn shows a 1 us relaxation burst after the 200 mV step of vcm,
+       ending in a 38 MHz ring that decays (failure notes).
+       Tests: every reader of xp and xn leaves the core, the probe drives both sides in
+       phase, a made-up circuit's common-mode probe sees its common-mode loop alone, the
+       reference figure is the lowest of three.
    * - G5
      - The datasheet printed unmet figures with no limit or status, left out the rows of our
        own, and named its source by fixed text. The README plots dated from 02bba82.
@@ -348,3 +387,21 @@ table gives the combined design.
        openings say what was read and run.
      - make test; the model bench at tt gives the same 35 figures before and after
        (model_agreement 0.769 dB).
+   * - G9
+     - The benches assumed one core for both op-amps: a drawn core left off a bench's cell
+       list ran as schematic with no word, the mismatch bench took output fingers from
+       ``ota_core`` alone for both op-amps, the stability bench broke both with one copy of
+       A1's wrapper, and the model's block runs used one ``ota`` for both.
+     - high
+     - One map gives each op-amp its instance, wrapper, core, inputs and outputs. Devices
+       are found per core, from the extracted fingers grouped by their nets. A kokab bench
+       fails when a cell with a layout key in the project's configuration is missing from
+       its netlist. The stability bench breaks each wrapper in its own copy, and the model's
+       block runs use each op-amp's wrapper.
+     - Tests: drawn cells come from the layout keys, a netlist without a drawn cell fails
+       the run, each op-amp probes and breaks its own core and wrapper in a made-up netlist
+       of two cores, a wrapper that holds another core is refused, and each op-amp's model
+       run uses its wrapper. With one core for both, the stability, mismatch and im3 benches
+       at tt on commit 9844a6c gave the figures of before (pm_a1 61.75, pm_a2 57.59,
+       pm_cmfb_a1 72.82, pm_errn_a1 66.71 degrees, offsets 0.736 and 0.707 mV, quiescent
+       spread 3.45 to 15.27 %, IM3 -73.13 dBc).

@@ -775,3 +775,33 @@ copy, tt) printed max_step_ns = 100 and left every start-up row without a value.
 deck's 2 ns limit on the time step holds (2 ns from the return to the end). The two-tone
 transient of the IM3, close-tone and model benches checks its 1 ns step after the settle in
 Python and stops the bench when a larger step is found.
+
+First-stage common-mode loop near 40 MHz at slow_cold
+-----------------------------------------------------
+
+The common-mode probe at xp and xn (design review G4) breaks the first stage's common-mode
+loop with the hold network and the input-pair tail path inside it. At slow_cold (code 3) its
+gain falls through 1 at 38 MHz in A1 and 36.9 MHz in A2, rises again at 47 and 57 MHz and
+falls for good at 99 and 126 MHz. The lowest margin is at the first fall: 57.0 degrees in
+A1 and 42.2 in A2, so pm_stage1_cm_a2 misses its 45 degrees (stability bench, all corners,
+extracted core, working tree of 9844a6c with the new rows). At slow_cold_lowrc (code 14)
+A2 crosses the same way at 40 MHz with 93.1 degrees; at tt, slow_hot, fast_cold and ff,
+85 C, 1.08 V the loop crosses once, at 106 to 216 MHz with 111 to 126 degrees. The two slow
+cold corners share their transistors and differ in passives and trim code, so the biquad's
+capacitors take part in this loop; which part of it sets the dip is not yet found.
+
+A scratch copy of the step bench that also saves the mean of xp and xn of both op-amps,
+at a 0.5 ns step, shows what the margin means at slow_cold. During the 200 mV dip of vcm
+and for about 1 us after its return, the first stage's common mode swings in a relaxation
+burst of 300 to 380 mV peak to peak, with periods of about 350 ns during the dip and 100
+falling to 50 ns after the return, which ends in a ring at about 38 MHz (zero crossings
+every 13 ns) that decays. At code 3 it is within 10 mV of its final level from 3.12 us, and
+over 11 to 12 us it moves by 0.2 nV peak to peak; at code 8 it moves by 0.06 mV over 3.5 to
+3.6 us. The loop is not in a sustained oscillation, and the output common mode recovers in
+1188 ns (code 3) against the row's 2000, but most of that time is the burst. The same run at
+tt (code 8) shows the burst during the dip alone (480 mV peak to peak in A2); after the
+return A2's xp and xn are within 10 mV of their final level at 2.51 us.
+
+Fix: none in this issue, which changes no circuit. The row is pending, and the first-stage
+redesign of the next issue starts from it: the hold at xp and xn is still needed near 40 MHz
+at slow_cold.

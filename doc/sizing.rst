@@ -142,7 +142,9 @@ Where the tables move the first estimates:
 Headroom at slow_cold and slow_cold_lowrc
 -----------------------------------------
 
-Both corners are ss, 1.08 V and -40 C, so they share every figure here. The tail nodes
+This table is the hand check of the device table above (a first stage with no cascodes); the
+built cascoded stage's figures are in the device headroom note below. Both corners are ss, 1.08 V
+and -40 C, so they share every figure here. The tail nodes
 include the body effect of the pair, taken from the same model at the node's own voltage.
 The error amplifier P has its n-well at vdd. The output swing is 0.2 V peak per side
 about 0.6 V, the sum of the two test tones.
@@ -212,17 +214,24 @@ mirror is 32/8 um. The amplifier's output sits at the mirror diode's level, vdd 
 Vsg, and the reference devices' Vds is that level less vref + Vgs. At ff, 85 C, 1.08 V this
 leaves 50 mV for the P amplifier, so the controlled sources cannot run at a lower gm/ID.
 
-The headroom of every device of A1 at slow_hot and at ff, 85 C, 1.08 V with bcs passives, at
-the operating point and at the two-tone peak and trough, is in ``doc/headroom.rst``, written
-by ``doc/headroom.py``. On commit b87fe2b the devices below 50 mV are:
+The headroom of every device of both op-amps at slow_hot and at ff, 85 C, 1.08 V with bcs
+passives, at the operating point and over the two-tone run, is in the device headroom note,
+written by ``make headroom`` from the built cells and the extracted core. The note of commit
+eb4774d (the cascoded first stage) reads, in the worse of the two op-amps:
 
-- at slow_hot, the reference amplifiers' tails (41 to 45 mV) and the PMOS reference
-  amplifier's output-side input device (xrefb.xm2, 3 mV);
-- at ff, 85 C, 1.08 V, the P error amplifier's pairs (12 to 52 mV at the two-tone peak and
-  trough), xrefb.xm2 (36 mV) and xrefn.xm2, 69 mV into triode because vrefn is only 0.41 V
-  there and the amplifier's tail sits near 0.38 V;
-- at both, the input and feedforward tails, the CMFB tail, the output-node sources at the swing
-  peak and the tail reference (xbias.xm5a to xm6), as on the first cut.
+- at slow_hot, the input pair 16 to 17 mV into triode at the two-tone trough, the cascodes
+  xm5a/b 22 to 32 mV and the feedforward tail 4 to 8 mV; the input tail keeps 41 to 43 mV;
+- at ff, 85 C, 1.08 V, the input pair 44 mV into triode, the cascodes 62 mV and the
+  feedforward pair 48 mV at the tones, and the tail reference xbias.xm5a to xm5c 126 to
+  130 mV, with xrefn.xm2 66 mV into triode;
+- at slow_hot, the input common-mode sensor xinputcm.xm2a/b and its tail 10 to 30 mV into
+  triode and the tail reference's xbias.xm6 17 to 19 mV;
+- at both, the CMFB tail xcmfb.xm5 (18 to 75 mV into triode) and the output-node sources
+  xcmfb.xm6p/n (21 to 30 mV at the tones).
+
+The im3 bench prints the smallest of these over the input pairs, cascodes, tails and
+feedforward pairs as headroom_mv, and the headroom rows of our own hold it to at least 0 mV at
+slow_hot and at ff, 85 C, 1.08 V. Both miss on this circuit (pending list).
 
 xrefn.xm2 in triode lowers that loop's gain at ff, 85 C, 1.08 V. The gate-level error there
 stays within 1.2 mV (state check of the same run), but the loop is not shown to hold the
