@@ -217,7 +217,7 @@ leaves 50 mV for the P amplifier, so the controlled sources cannot run at a lowe
 The headroom of every device of both op-amps at slow_hot and at ff, 85 C, 1.08 V with bcs
 passives, at the operating point and over the two-tone run, is in the device headroom note,
 written by ``make headroom`` from the built cells and the extracted core. The note of commit
-eb4774d (the cascoded first stage) reads, in the worse of the two op-amps:
+9004d92 (the cascoded first stage) reads, in the worse of the two op-amps:
 
 - at slow_hot, the input pair 16 to 17 mV into triode at the two-tone trough, the cascodes
   xm5a/b 22 to 32 mV and the feedforward tail 4 to 8 mV; the input tail keeps 41 to 43 mV;

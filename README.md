@@ -52,7 +52,13 @@ output common mode stays within 10 mV of vcm, and the error and ripple from 11 t
 last 1 us of the run. The startup bench ramps the supply from 0 and reads the common mode,
 the gate levels and the differential output over its last 1 us. Both decks print the largest
 time step over the windows they read, and print no figure when it is above 2 ns. The stability bench gives the margin of every loop at every crossing of
-|T| = 1 and the gain margin at every -180 degree crossing.
+|T| = 1 and the gain margin at every -180 degree crossing. Its loops include the first
+stage's common-mode loop, broken in phase at xp and xn between the core and every cell that
+reads them, the input common-mode sensor's loop and the three reference loops of each
+op-amp, each with a row of our own. The im3 bench also prints the smallest Vds - Vdsat over
+its two-tone run of the first stage's pairs, cascodes and tails and the feedforward pairs
+and tails (headroom rows at slow_hot and at ff, 85 C, 1.08 V; the device headroom note,
+`doc/headroom.rst`, lists every device).
 
 The whole CI run on a clean clone of commit e6aac6c (`bash .ci/run`, 22 minutes on 8 cores,
 with no other simulation on the machine) ended `SIGNOFF OPEN` for kokab, with nothing failed
@@ -147,6 +153,7 @@ layout.
 | `make signoff` | the whole sign-off run |
 | `make test` | the measurement code's tests |
 | `make datasheet COMMIT=abc1234` | the datasheet's table and plots, after a sign-off run on that commit |
+| `make headroom` | the device headroom note, from the built cells and the extracted core |
 | `make trim-bank CORNER=slow_cold_lowrc` | trim bank switch check, outside CI |
 | `make sweep-codes`, `make crossings`, `make im3-tones` | sweeps outside CI, recorded in `doc/sweeps.rst` |
 
@@ -182,6 +189,7 @@ the plan gave it:
 - `doc/datasheet.rst`: the datasheet.
 - `doc/model.rst`: the op-amp model, its parameters, its agreement and the noise budget.
 - `doc/sizing.rst`: operating points from the gm/ID tables, headroom checks.
+- `doc/headroom.rst`: every device's Vds - Vdsat at slow_hot and at ff, 85 C, 1.08 V, written by `make headroom`.
 - `doc/layout.rst`: the drawn op-amp core, its checks and its extracted figures.
 - `doc/design_review.rst`: the design review's findings and what covers each.
 - `doc/porting.rst`: changes from the published 1.8 V design.
