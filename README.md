@@ -60,20 +60,23 @@ its two-tone run of the first stage's pairs, cascodes and tails and the feedforw
 and tails (headroom rows at slow_hot and at ff, 85 C, 1.08 V; the device headroom note,
 `doc/headroom.rst`, lists every device).
 
-The whole CI run on a clean clone of commit e6aac6c (`bash .ci/run`, 22 minutes on 8 cores,
-with no other simulation on the machine) ended `SIGNOFF OPEN` for kokab, with nothing failed
-but the rows in `signoff/pending`, and `SIGNOFF PASS` for ota_core. kokab's rows took 16
-minutes and its two planted faults 5, because cmfb_sense_short runs the model bench at every
+The whole CI run on a clean clone of commit 21e19d8 (`bash .ci/run` with an empty HOME, 28.6
+minutes on 8 cores from the pip install to the last line, with no other simulation on the
+machine) ended `SIGNOFF OPEN` for kokab, 40 of its 47 rows met and the 7 others all in
+`signoff/pending`, and `SIGNOFF PASS` for ota_core; 210 tests passed. kokab's rows took 17.5
+minutes and its two planted faults 4.9, because cmfb_sense_short runs the model bench at every
 corner. That fault moved model_agreement to 3.9 to 20.7 dB at the five corners, against 3 dB
-(extracted core, same run). The run before, on the landing of commit 8c03d1a, took 40
-minutes. Since then the benches search the trim code only around 5 MHz and run the two-tone
-transient at a 1 ns step, which gives the same codes and IM3 within 0.01 dB
-(`doc/failures.rst`). The drawn core covers 10,725 um2 (`ota_core.area_um2`, from signoff's
-LVS in the run on e6aac6c), and its row gain_core, with the core extracted, is 39.0 dB at
-slow_hot and 42.0 to 44.8 dB at the other corners against 30 dB (`doc/layout.rst`).
+(ota_core extracted, same run). The run on e6aac6c took 22 minutes, before the
+rows of our own added since (the loop and headroom rows, the crossing). The run on the
+landing of commit 8c03d1a took 40 minutes. Since then the benches search the trim code only
+around 5 MHz and run the two-tone transient at a 1 ns step, which gives the same codes and IM3
+within 0.01 dB (`doc/failures.rst`). The drawn core covers 10,725 um2 (`ota_core.area_um2`,
+from signoff's LVS in the run on 21e19d8), and its row gain_core, with the core extracted, is
+39.0 dB at slow_hot and 42.0 to 44.8 dB at the other corners against 30 dB (same run;
+`doc/layout.rst`).
 
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit e6aac6c, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
+Figures from `signoff run signoff/kokab.toml` on commit 21e19d8, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
@@ -92,7 +95,7 @@ Figures from `signoff run signoff/kokab.toml` on commit e6aac6c, from the schema
 | pm_errn_a2 | min 45 deg | 66.7 | 64.46 | 58.18 | 69.79 | 56.86 | met on the schematic |
 | pm_errp_a2 | min 45 deg | 66.93 | 70.77 | 67.95 | 65.1 | 68.34 | met on the schematic |
 | startup_cm | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
-| startup_gate | max 10 mV | 1.197 | 0.1203 to 0.1203 | 0.5294 to 0.5294 | 2.083 | 0.1847 to 0.1847 | met on the schematic |
+| startup_gate | max 10 mV | 1.197 | 0.1203 | 0.5294 | 2.083 | 0.1847 | met on the schematic |
 | im3 | max -60 dBc | -73.13 | -62.06 | -71.74 | -79.44 | -71.65 | met on the schematic |
 | im3_tone_low | min 0.38 Vppd | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met on the schematic |
 | im3_tone_high | max 0.42 Vppd | 0.4 | 0.4001 | 0.4 | 0.4 | 0.4 | met on the schematic |
@@ -104,11 +107,26 @@ Figures from `signoff run signoff/kokab.toml` on commit e6aac6c, from the schema
 | power | max 6 mW | 5.026 | - | - | - | - | met on the schematic |
 | model_agreement | max 3 dB | 0.769 | 1.545 | 0.5153 | 0.5077 | 1.099 | met on the schematic |
 | model_band_stretch | max -70 dBc | -61.46 | -48.77 | -60.11 | -68.1 | -60.73 | missed on the schematic (stretch) |
-| startup_differential (own) | max 20 mV | 5.542e-08 to 6.544e-08 | 1.121e-07 to 1.168e-07 | 7.095e-08 to 9.922e-08 | 4.957e-08 to 7.658e-08 | 4.537e-08 to 5.642e-08 | met on the schematic |
-| cm_step_error (own) | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
+| startup_differential (own) | max 20 mV | 2.101e-08 to 2.15e-08 | 6.131e-08 to 9.048e-08 | 2.761e-08 to 4.117e-08 | 3.235e-08 to 3.288e-08 | 2.856e-08 to 2.927e-08 | met on the schematic |
+| cm_step_recovery (own) | max 2000 ns | 804.4 | 1652 | 1121 | 378.9 | 1111 | met on the schematic |
 | cm_step_ripple (own) | max 1 mV | 7.985e-06 | 6.196e-06 | 9.167e-06 | 8.467e-06 | 1.071e-05 | met on the schematic |
+| pm_stage1_cm_a1 (own) | min 45 deg | 117.7 | 122.2 | 57.02 | 112 | 121.2 | met on the schematic |
+| pm_stage1_cm_a2 (own) | min 45 deg | 118.1 | 125.7 | 42.19 | 111.3 | 93.09 | missed on the schematic, pending |
+| pm_inputcm_a1 (own) | min 45 deg | 98.63 | 105.5 | 101.1 | 91.41 | 107.5 | met on the schematic |
+| pm_inputcm_a2 (own) | min 45 deg | 98.13 | 105.6 | 101.3 | 90.88 | 107.6 | met on the schematic |
+| pm_ref_a1 (own) | min 45 deg | 71.19 | 75.62 | 73.77 | 66.57 | 71.81 | met on the schematic |
+| pm_ref_a2 (own) | min 45 deg | 71.21 | 75.62 | 73.8 | 66.6 | 71.83 | met on the schematic |
 | im3_close_tones (own) | max -60 dBc | -68.8 | -57.44 | - | - | - | missed on the schematic, pending |
 | im3_fast_hot_low (own) | max -60 dBc | - | - | - | -52.88 | - | missed on the schematic, pending |
+| im3_tt_hot_low (own) | max -60 dBc | -58.29 | - | - | - | - | missed on the schematic, pending |
+| headroom_slow_hot (own) | min 0 mV | - | -32 | - | - | - | missed on the schematic, pending |
+| headroom_fast_hot_low (own) | min 0 mV | - | - | - | -62.18 | - | missed on the schematic, pending |
+| pm_stage1_cm_a1_fast_hot_low (own) | min 45 deg | - | - | - | 112.1 | - | met on the schematic |
+| pm_stage1_cm_a2_fast_hot_low (own) | min 45 deg | - | - | - | 110.9 | - | met on the schematic |
+| pm_inputcm_a1_fast_hot_low (own) | min 45 deg | - | - | - | 101.1 | - | met on the schematic |
+| pm_inputcm_a2_fast_hot_low (own) | min 45 deg | - | - | - | 100.7 | - | met on the schematic |
+| pm_ref_a1_fast_hot_low (own) | min 45 deg | - | - | - | 72.41 | - | met on the schematic |
+| pm_ref_a2_fast_hot_low (own) | min 45 deg | - | - | - | 72.42 | - | met on the schematic |
 | startup_gate_fast_hot_low (own) | max 10 mV | - | - | - | 2.247 | - | met on the schematic |
 | power_fast_hot_high (own) | max 6 mW | - | - | - | 5.757 | - | met on the schematic |
 
