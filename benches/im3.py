@@ -36,6 +36,14 @@ def headroom(log, fingers):
     return found
 
 
+def record_step(result):
+    """The two-tone run's largest step over the record, which must be the step it asks for."""
+    if result["step"] > bench.TONE_STEP * (1 + STEP_SLACK):
+        raise ValueError(f"the transient took a step of {1e9 * result['step']:.6g} ns over the record, "
+                         f"more than the {1e9 * bench.TONE_STEP:g} ns it asks for")
+    return result["step"]
+
+
 def measure(run):
     fingers = headroom_fingers(run.netlist.read_text())
     elements = {label: devices.element(bench.OPAMPS[amp], finger, device.kind)
@@ -45,9 +53,7 @@ def measure(run):
     code, _, _ = bench.best_code(run)
     result = bench.two_tone(run, code, TONES, LEVEL_VPPD, SETTLE, RECORD, SAMPLES, readings=readings)
     print(f"largest time step over the record: {1e9 * result['step']:.6g} ns")
-    if result["step"] > bench.TONE_STEP * (1 + STEP_SLACK):
-        raise ValueError(f"the transient took a step of {1e9 * result['step']:.6g} ns over the record, "
-                         f"more than the {1e9 * bench.TONE_STEP:g} ns it asks for")
+    record_step(result)
 
     # Headroom
     margins = headroom(result["log"], fingers)

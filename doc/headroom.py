@@ -1,10 +1,9 @@
-import os
 import sys
 import textwrap
 import tomllib
 
 from kokab import bench, devices, ngspice
-from sweeps.environment import BUILD, bench_module, commit
+from sweeps.environment import bench_module, commit, prepare
 
 ROOT = bench.ROOT
 OUTPUT = ROOT / "doc" / "headroom.rst"
@@ -34,26 +33,6 @@ def netlist_files():
     if missing:
         raise ngspice.SimulationError(f"missing {', '.join(missing)}: run make headroom, which extracts the drawn cells")
     return paths
-
-
-def prepare(corner):
-    """A bench Run at one corner, with the netlist that signoff gives the benches."""
-    table = ngspice.corners()
-    folder = BUILD / "headroom" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(f"* {corner}\n" + ngspice.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(path.read_text().rstrip() + "\n" for path in netlist_files()))
-    os.environ.update({
-        "SIGNOFF_HEADER": str(header),
-        "SIGNOFF_NETLIST": str(netlist),
-        "SIGNOFF_DIR": str(folder),
-        "SIGNOFF_CORNER": corner,
-        "SIGNOFF_VDD": f"{table[corner]['vdd']:g}",
-        "SIGNOFF_TEMP": f"{table[corner]['temp']:g}",
-    })
-    return bench.Run(bench.CONFIG)
 
 
 # RUNS
@@ -87,7 +66,7 @@ def operating_point(run, code, fingers):
 
 
 def corner_figures(corner, im3):
-    run = prepare(corner)
+    run = prepare("headroom", corner, netlist_files())
     fingers = finger_table(run)
     code, _, _ = bench.best_code(run)
     op, state = operating_point(run, code, fingers)
@@ -95,8 +74,7 @@ def corner_figures(corner, im3):
                                      im3.SETTLE, im3.SETTLE + im3.RECORD)
     result = bench.two_tone(run, code, im3.TONES, im3.LEVEL_VPPD, im3.SETTLE, im3.RECORD, im3.SAMPLES,
                             readings=readings)
-    if result["step"] > bench.TONE_STEP * (1 + im3.STEP_SLACK):
-        raise ngspice.SimulationError(f"{corner}: a step of {1e9 * result['step']:.6g} ns over the record")
+    im3.record_step(result)
     tones = ngspice.require(ngspice.values(result["log"]), [f"{label}_min" for label in fingers])
 
     # Logical devices, each the worst of its fingers and the sum of their currents

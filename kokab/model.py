@@ -51,15 +51,15 @@ def _log_spline(freq, values):
     return make_interp_spline(np.log(freq), values, k=1)
 
 
-def _log_frequency(freq, f, what):
-    """log f for an interpolant on freq, after checking that f lies inside it."""
+def _inside(freq, f, what):
+    """f for an interpolant on freq, after checking that f lies inside it."""
     f = np.asarray(f, dtype=float)
     low, high = freq[0] * (1 - EDGE_TOLERANCE), freq[-1] * (1 + EDGE_TOLERANCE)
     if np.any(~np.isfinite(f)) or np.any(f < low) or np.any(f > high):
         outside = f[~((f >= low) & (f <= high))]
         raise ValueError(f"{what} is known from {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
                          f"not at {outside.flat[0]:.4g} Hz")
-    return np.log(np.clip(f, freq[0], freq[-1]))
+    return np.clip(f, freq[0], freq[-1])
 
 
 @dataclass(eq=False)
@@ -105,12 +105,8 @@ class OpAmp:
             if np.any(self.noise_density < 0):
                 raise ValueError("op-amp noise density is negative")
         self._gain_spline = _log_spline(self.freq, self.gain)
-        self._noise_spline = None
-        if self.noise_freq is not None:
-            # Log-log where the density is positive throughout, else linear in the density
-            positive = bool(np.all(self.noise_density > 0))
-            level = np.log(self.noise_density) if positive else self.noise_density
-            self._noise_spline = (_log_spline(self.noise_freq, level), positive)
+        self._noise_at = (None if self.noise_freq is None
+                          else noise.log_interpolant(self.noise_freq, self.noise_density))
 
     @classmethod
     def single_pole(cls, a0, pole, freq=None, **rest):
@@ -120,15 +116,13 @@ class OpAmp:
 
     def at(self, f):
         """A at f (Hz, f > 0), interpolated in real and imaginary part on log frequency."""
-        return self._gain_spline(_log_frequency(self.freq, f, "op-amp gain"))
+        return self._gain_spline(np.log(_inside(self.freq, f, "op-amp gain")))
 
     def density_at(self, f):
         """Input-referred density at f, interpolated on log-log axes (on log f when it holds a zero)."""
-        if self._noise_spline is None:
+        if self._noise_at is None:
             raise ValueError("op-amp has no noise data")
-        spline, positive = self._noise_spline
-        level = spline(_log_frequency(self.noise_freq, f, "op-amp noise"))
-        return np.exp(level) if positive else level
+        return self._noise_at(_inside(self.noise_freq, f, "op-amp noise"))
 
 
 # NETWORK AND VOLTERRA SERIES

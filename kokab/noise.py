@@ -4,11 +4,17 @@ from scipy.interpolate import make_interp_spline
 EDGE_TOLERANCE = 1e-6  # relative, for sweep end points printed with rounding
 
 
-def density_at(freq, density, f):
-    """Density at f, interpolated on log-log axes, or on log f when the data hold a zero."""
+def log_interpolant(freq, density):
+    """Density as a function of f, interpolated on log-log axes, or on log f when the data hold a zero."""
     if np.all(density > 0):
-        return np.exp(make_interp_spline(np.log(freq), np.log(density), k=1)(np.log(f)))
-    return make_interp_spline(np.log(freq), density, k=1)(np.log(f))
+        spline = make_interp_spline(np.log(freq), np.log(density), k=1)
+        return lambda f: np.exp(spline(np.log(f)))
+    spline = make_interp_spline(np.log(freq), density, k=1)
+    return lambda f: spline(np.log(f))
+
+
+def density_at(freq, density, f):
+    return log_interpolant(freq, density)(f)
 
 
 def integrate(freq, density, f_lo, f_hi):

@@ -14,8 +14,11 @@ DESIGN = ("cells", "benches", "kokab", "signoff")
 
 
 # SIGNOFF ENVIRONMENT
-def prepare(sweep, corner):
-    """A bench Run at one corner, with the header, netlist and folder that signoff would give it."""
+def prepare(sweep, corner, files=None):
+    """A bench Run at one corner, with the header, netlist and folder that signoff would give it.
+
+    The netlist holds files, or every schematic cell when none are given.
+    """
     table = ngspice.corners()
     if corner not in table:
         raise ngspice.SimulationError(f"unknown corner {corner!r}, known: {', '.join(table)}")
@@ -26,7 +29,7 @@ def prepare(sweep, corner):
     header.write_text(f"* {corner}\n" + ngspice.header(corner))
 
     parts = []
-    for path in bench.schematic_files():
+    for path in bench.schematic_files() if files is None else files:
         if not path.is_file():
             raise ngspice.SimulationError(f"leaf cell {path} is missing")
         parts.append(f"* {path.stem}\n" + path.read_text().rstrip() + "\n")

@@ -16,12 +16,6 @@ SPEC.loader.exec_module(stability)
 CMFB_RUN = types.SimpleNamespace(netlist=ROOT / "cells" / "ota_cmfb.spice")
 
 
-def instance_master(text, cell, instance):
-    lines = stability.subckt(text, cell).splitlines()
-    _, tokens, position = stability.instance_line(lines, cell, instance)
-    return tokens[position]
-
-
 def subckt_names(text):
     return re.findall(r"^\.subckt (\S+)", text, re.M)
 
@@ -51,16 +45,16 @@ def test_one_wrapper_gives_one_copy_for_both_opamps():
     text, _ = stability.broken_cells(CMFB_RUN)
     assert subckt_names(text) == ["ota_cmfb_break", "ota_break", "kokab_break"]
     for opamp in bench.OPAMPS.values():
-        assert instance_master(text, "kokab_break", opamp.instance) == "ota_break"
+        assert stability.master(text, "kokab_break", opamp.instance) == "ota_break"
 
 
 def test_each_wrapper_is_broken_in_its_own_copy(two_wrappers):
     text, ports = stability.broken_cells(CMFB_RUN)
     assert subckt_names(text) == ["ota_cmfb_break", "ota_break", "ota_a2_break", "kokab_break"]
-    assert instance_master(text, "kokab_break", "xa1") == "ota_break"
-    assert instance_master(text, "kokab_break", "xa2") == "ota_a2_break"
-    assert instance_master(text, "ota_break", "xcore") == "ota_core"
-    assert instance_master(text, "ota_a2_break", "xcore") == "ota_core_a2"
+    assert stability.master(text, "kokab_break", "xa1") == "ota_break"
+    assert stability.master(text, "kokab_break", "xa2") == "ota_a2_break"
+    assert stability.master(text, "ota_break", "xcore") == "ota_core"
+    assert stability.master(text, "ota_a2_break", "xcore") == "ota_core_a2"
 
     # Both copies carry every break, and every probe lands on a port of kokab_break
     for copy in ("ota_break", "ota_a2_break"):
