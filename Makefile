@@ -14,6 +14,7 @@ layout:
 
 rules:
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/ota_core.gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/ota_core_a2.gds
 
 tables:
 	$(PYTHON) tables/generate.py
@@ -50,4 +51,5 @@ mismatch-100:
 
 headroom: layout
 	signoff extract $(CONFIG) ota_core
+	signoff extract $(CONFIG) ota_core_a2
 	PYTHONPATH=. $(PYTHON) doc/headroom.py

@@ -1,6 +1,8 @@
 kokab cmstep: output common-mode step through vcm, both op-amps closed
 .include cells/ota_core.spice
+.include cells/ota_core_a2.spice
 .include cells/ota.spice
+.include cells/ota_a2.spice
 .include cells/kokab.spice
 
 * SUPPLY AND REFERENCES

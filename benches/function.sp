@@ -1,6 +1,8 @@
 kokab function: LP gain at 1 MHz, code 8
 .include cells/ota_core.spice
+.include cells/ota_core_a2.spice
 .include cells/ota.spice
+.include cells/ota_a2.spice
 .include cells/kokab.spice
 
 * SUPPLY AND REFERENCES

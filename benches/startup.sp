@@ -1,6 +1,8 @@
 kokab startup: supply ramp, then the common mode and inputs
 .include cells/ota_core.spice
+.include cells/ota_core_a2.spice
 .include cells/ota.spice
+.include cells/ota_a2.spice
 .include cells/kokab.spice
 
 * SUPPLY RAMP FROM 0

@@ -11,7 +11,7 @@ xc1p vg1n bpp trim3 trim2 trim1 trim0 vdd vss trim_bank
 xc1n vg1p bpn trim3 trim2 trim1 trim0 vdd vss trim_bank
 
 * A2, INTEGRATOR
-xa2 vdd vss vg2p vg2n lpp lpn vcm ibias2 ota
+xa2 vdd vss vg2p vg2n lpp lpn vcm ibias2 ota_a2
 xr2p bpp vg2n vss rppd w=2u l=19.1u              ; R2 2.5 kOhm
 xr2n bpn vg2p vss rppd w=2u l=19.1u
 xc2p vg2n lpp trim3 trim2 trim1 trim0 vdd vss trim_bank

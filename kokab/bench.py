@@ -54,7 +54,7 @@ class Opamp(NamedTuple):
 
 OPAMPS = {
     "a1": Opamp("xa1", "ota", "ota_core", ("vg1p", "vg1n"), ("bpp", "bpn")),
-    "a2": Opamp("xa2", "ota", "ota_core", ("vg2p", "vg2n"), ("lpp", "lpn")),
+    "a2": Opamp("xa2", "ota_a2", "ota_core_a2", ("vg2p", "vg2n"), ("lpp", "lpn")),
 }
 PARENTS = tuple(dict.fromkeys(opamp.wrapper for opamp in OPAMPS.values())) + ("kokab",)
 

@@ -15,17 +15,30 @@ BUILD = ROOT / "build"
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # DEVICE SIZES
-# Per device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
-DEVICES = {
-    "m1": ("nmos", 80, 1, 8),      # input pair xm1a, xm1b
-    "m4": ("nmos", 16, 0.13, 8),     # start-up pair xm4a, xm4b
-    "m5": ("nmos", 32, 0.3, 4),     # cascodes xm5a, xm5b
-    "m2": ("nmos", 120, 1, 30),     # input tail, fingers as wide as its diode's
-    "m3": ("pmos", 32, 0.5, 4),     # loads xm3a, xm3b
-    "mf": ("nmos", 64, 0.5, 8),    # feedforward pair xff.xm4a, xff.xm4b
-    "mt": ("nmos", 240, 1, 60),    # feedforward tail, fingers as wide as its diode's
-    "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
-    "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
+# Per core and device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
+CORES = {
+    "ota_core": {
+        "m1": ("nmos", 80, 1, 8),       # input pair xm1a, xm1b
+        "m4": ("nmos", 16, 0.13, 8),    # start-up pair xm4a, xm4b
+        "m5": ("nmos", 32, 0.3, 4),     # cascodes xm5a, xm5b
+        "m2": ("nmos", 120, 1, 30),     # input tail, fingers as wide as its diode's
+        "m3": ("pmos", 32, 0.5, 4),     # loads xm3a, xm3b
+        "mf": ("nmos", 64, 0.5, 8),     # feedforward pair xff.xm4a, xff.xm4b
+        "mt": ("nmos", 240, 1, 60),     # feedforward tail, fingers as wide as its diode's
+        "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
+        "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
+    },
+    "ota_core_a2": {
+        "m1": ("nmos", 80, 1, 8),
+        "m4": ("nmos", 16, 0.13, 8),
+        "m5": ("nmos", 32, 0.3, 4),
+        "m2": ("nmos", 120, 1, 30),
+        "m3": ("pmos", 32, 0.5, 4),
+        "mf": ("nmos", 64, 0.5, 8),
+        "mt": ("nmos", 240, 1, 60),
+        "mn": ("nmos", 24, 0.13, 12),
+        "mp": ("pmos", 48, 0.13, 16),
+    },
 }
 LOAD_GATE = "vload"
 PORTS = "inp inn ffp ffn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss".split()
@@ -235,7 +248,7 @@ def finger_row(library, sheet, wiring, kind, width, length, gates, stripes, x0, 
 def pair_rows(device, rows, source, gate_a, gate_b, drain_a, drain_b):
     """Two devices in units of two fingers around a drain, ABBA along a row and swapped
     from row to row, so both share one centroid. A dummy closes each end."""
-    kind, width, length, fingers = DEVICES[device]
+    kind, width, length, fingers = device
     if fingers % 2 or (2 * fingers // 2) % rows:
         raise SystemExit(f"{device}: {fingers} fingers do not split into units of two over {rows} rows")
     per_row = fingers // rows
@@ -255,7 +268,7 @@ def pair_rows(device, rows, source, gate_a, gate_b, drain_a, drain_b):
 
 def tail_rows(device, source, gate, drain):
     """One device folded into rows of units around a drain, dummies at each end."""
-    kind, width, length, fingers = DEVICES[device]
+    kind, width, length, fingers = device
     if fingers % 2:
         raise SystemExit(f"{device}: an odd finger count leaves a drain at the row end")
     units = fingers // 2
@@ -271,27 +284,27 @@ def tail_rows(device, source, gate, drain):
 
 def shared_row(device, source, gate, drain_a, drain_b):
     """Two small devices on one gate net: drains alternate A, B around shared sources."""
-    kind, width, length, fingers = DEVICES[device]
+    kind, width, length, fingers = device
     stripes = [source if index % 2 else (drain_a, drain_b)[index // 2 % 2] for index in range(2 * fingers + 1)]
     return [(kind, width / fingers, length, [gate] * (2 * fingers), stripes)]
 
 
-def main():
-    library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
-    top = library.new_cell("ota_core")
+def draw(name, sizes):
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    top = library.new_cell(name)
     sheet, wiring = Sheet(top), Wiring()
 
     # ROWS, BOTTOM TO TOP
     groups = [
-        tail_rows("mt", "vss", "vtail", "tailff"),
-        pair_rows("mf", 2, "tailff", "ffp", "ffn", "outn", "outp"),
-        tail_rows("m2", "vss", "vtail", "tail"),
-        pair_rows("m1", 2, "tail", "inp", "inn", "dp", "dn"),
-        shared_row("m4", "tail", "vcm", "dp", "dn"),
-        tail_rows("m5", "dp", "vcasc", "xp") + tail_rows("m5", "dn", "vcasc", "xn"),
-        pair_rows("mn", 1, "vss", "gnp", "gnn", "outp", "outn"),
-        pair_rows("mp", 1, "vdd", "gpp", "gpn", "outp", "outn"),
-        pair_rows("m3", 2, "vdd", LOAD_GATE, LOAD_GATE, "xp", "xn"),
+        tail_rows(sizes["mt"], "vss", "vtail", "tailff"),
+        pair_rows(sizes["mf"], 2, "tailff", "ffp", "ffn", "outn", "outp"),
+        tail_rows(sizes["m2"], "vss", "vtail", "tail"),
+        pair_rows(sizes["m1"], 2, "tail", "inp", "inn", "dp", "dn"),
+        shared_row(sizes["m4"], "tail", "vcm", "dp", "dn"),
+        tail_rows(sizes["m5"], "dp", "vcasc", "xp") + tail_rows(sizes["m5"], "dn", "vcasc", "xn"),
+        pair_rows(sizes["mn"], 1, "vss", "gnp", "gnn", "outp", "outn"),
+        pair_rows(sizes["mp"], 1, "vdd", "gpp", "gpn", "outp", "outn"),
+        pair_rows(sizes["m3"], 2, "vdd", LOAD_GATE, LOAD_GATE, "xp", "xn"),
     ]
     y, spans, well = 0.0, [], None
     for group in groups:
@@ -337,12 +350,17 @@ def main():
     if missing:
         raise SystemExit(f"ports with no trunk: {missing}")
 
-    out = BUILD / "gds" / "ota_core.gds"
+    out = BUILD / "gds" / f"{name}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
-    picture = ROOT / "doc" / "ota_core_layout.png"
+    picture = ROOT / "doc" / f"{name}_layout.png"
     klayout_python("--picture", str(out), str(picture))
     print(f"wrote {out.relative_to(ROOT)} and {picture.relative_to(ROOT)}")
+
+
+def main():
+    for name, sizes in CORES.items():
+        draw(name, sizes)
 
 
 if __name__ == "__main__":

@@ -48,11 +48,12 @@ def test_repeated_codes_are_refused():
 
 # DRAWN CELLS
 EXTRACTED = ".subckt ota_core inp inn\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends ota_core\n"
+EXTRACTED_A2 = EXTRACTED.replace("ota_core", "ota_core_a2")
 SCHEMATIC = ".subckt ota_shift xp xn\n.ends ota_shift\n"
 
 
 def test_drawn_cells_come_from_layout_keys():
-    assert bench.drawn_cells(bench.CONFIG) == ["ota_core"]
+    assert bench.drawn_cells(bench.CONFIG) == ["ota_core", "ota_core_a2"]
 
 
 def test_netlist_without_a_drawn_cell_is_found():
@@ -70,9 +71,12 @@ def test_run_fails_on_a_netlist_that_lacks_a_drawn_cell(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    with pytest.raises(SystemExit, match="drawn cells ota_core"):
+    with pytest.raises(SystemExit, match="drawn cells ota_core, ota_core_a2 "):
         bench.Run(bench.CONFIG)
     netlist.write_text(EXTRACTED + SCHEMATIC)
+    with pytest.raises(SystemExit, match="drawn cells ota_core_a2 "):
+        bench.Run(bench.CONFIG)
+    netlist.write_text(EXTRACTED + EXTRACTED_A2 + SCHEMATIC)
     assert bench.Run(bench.CONFIG).netlist == netlist
 
 

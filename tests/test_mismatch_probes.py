@@ -28,7 +28,7 @@ def test_probe_sums_every_finger(two_cores):
 
 def test_schematic_devices_keep_their_paths():
     schematic = "".join((bench.ROOT / "cells" / f"{cell}.spice").read_text()
-                        for cell in ("ota_core", "ota_input", "ota_ff", "ota_output"))
+                        for cell in ("ota_core", "ota_core_a2", "ota_input", "ota_input_a2", "ota_ff", "ota_output"))
     assert mismatch.output_fingers(schematic)["a2"]["mpn"] == ("xcore.xoutput.xmpn",)
 
 

@@ -20,35 +20,31 @@ def subckt_names(text):
     return re.findall(r"^\.subckt (\S+)", text, re.M)
 
 
-# A SECOND WRAPPER
+# ONE WRAPPER FOR BOTH
 @pytest.fixture
-def two_wrappers(tmp_path, monkeypatch):
-    """Cells in which A2 takes its own wrapper ota_a2 around its own core ota_core_a2."""
+def one_wrapper(tmp_path, monkeypatch):
+    """Cells in which A2 takes A1's wrapper ota and core ota_core, as before A2 had its own."""
     cells = ROOT / "cells"
-    ota = (cells / "ota.spice").read_text()
-    ota_a2 = ota.replace(".subckt ota ", ".subckt ota_a2 ").replace(".ends ota", ".ends ota_a2")
-    ota_a2 = ota_a2.replace(" ota_core\n", " ota_core_a2\n")
     kokab = (cells / "kokab.spice").read_text()
-    kokab = re.sub(r"^(xa2 .*) ota$", r"\1 ota_a2", kokab, flags=re.M)
-    assert "ota_core_a2" in ota_a2 and re.search(r"^xa2 .* ota_a2$", kokab, re.M)
-    (tmp_path / "ota.spice").write_text(ota)
-    (tmp_path / "ota_a2.spice").write_text(ota_a2)
+    kokab = re.sub(r"^(xa2 .*) ota_a2$", r"\1 ota", kokab, flags=re.M)
+    assert re.search(r"^xa2 .* ota$", kokab, re.M)
+    (tmp_path / "ota.spice").write_text((cells / "ota.spice").read_text())
     (tmp_path / "kokab.spice").write_text(kokab)
     monkeypatch.setattr(stability, "CELLS", tmp_path)
     opamps = dict(bench.OPAMPS)
-    opamps["a2"] = opamps["a2"]._replace(wrapper="ota_a2", core="ota_core_a2")
+    opamps["a2"] = opamps["a2"]._replace(wrapper="ota", core="ota_core")
     monkeypatch.setattr(bench, "OPAMPS", opamps)
     return opamps
 
 
-def test_one_wrapper_gives_one_copy_for_both_opamps():
+def test_one_wrapper_gives_one_copy_for_both_opamps(one_wrapper):
     text, _ = stability.broken_cells(CMFB_RUN)
     assert subckt_names(text) == ["ota_cmfb_break", "ota_break", "kokab_break"]
     for opamp in bench.OPAMPS.values():
         assert stability.master(text, "kokab_break", opamp.instance) == "ota_break"
 
 
-def test_each_wrapper_is_broken_in_its_own_copy(two_wrappers):
+def test_each_wrapper_is_broken_in_its_own_copy():
     text, ports = stability.broken_cells(CMFB_RUN)
     assert subckt_names(text) == ["ota_cmfb_break", "ota_break", "ota_a2_break", "kokab_break"]
     assert stability.master(text, "kokab_break", "xa1") == "ota_break"
@@ -66,8 +62,8 @@ def test_each_wrapper_is_broken_in_its_own_copy(two_wrappers):
     assert set(ports) <= set(top)
 
 
-def test_wrapper_that_holds_another_core_is_refused(two_wrappers, monkeypatch):
-    opamps = dict(two_wrappers)
+def test_wrapper_that_holds_another_core_is_refused(monkeypatch):
+    opamps = dict(bench.OPAMPS)
     opamps["a2"] = opamps["a2"]._replace(core="ota_core")
     monkeypatch.setattr(bench, "OPAMPS", opamps)
     with pytest.raises(ValueError, match="ota_core_a2 as xcore"):
