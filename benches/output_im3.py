@@ -9,7 +9,7 @@ LEVEL_VPPD = 0.4     # each tone at the outputs
 SETTLE = 6e-6        # the gate loops settle on the tones' mean
 RECORD = 4e-6
 SAMPLES = 4000
-FIRST_STAGE = ("ota_core", "ota_input_cm", "ota_input_hold")
+FIRST_STAGE = ("ota_core", "ota_input_cm", "ota_input_hold", "ota_input_hold_a1")
 
 # DRIVE AND LOADS
 # The first stage is replaced by a source on xp and xn through 5 kOhm. Each output carries the

@@ -1,7 +1,7 @@
 .subckt ota vdd vss inp inn outp outn vcm ibias
 xcore inp inn inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss ota_core
-xinputcm xp xn vrefn vrefp vload vcasc tail vbn vbp vdd vss ota_input_cm
-xhold xp xn vload vss ota_input_hold
+xinputcm xp xn vload vcasc tail vbn vbp vdd vss ota_input_cm
+xhold xp xn vload vss ota_input_hold_a1
 xshift xp xn gnp gnn gpp gpn vctln vctlp vbp vdd vss ota_shift
 xerrn gnp gnn vrefn vctln vdd vss ota_erramp_n
 xerrp gpp gpn vrefp vctlp vdd vss ota_erramp_p

@@ -1,6 +1,6 @@
 .subckt ota_a2 vdd vss inp inn outp outn vcm ibias
 xcore inp inn inp inn outp outn xp xn gnp gnn gpp gpn vcm vtail vload vcasc tail vdd vss ota_core_a2
-xinputcm xp xn vrefn vrefp vload vcasc tail vbn vbp vdd vss ota_input_cm
+xinputcm xp xn vload vcasc tail vbn vbp vdd vss ota_input_cm
 xhold xp xn vload vss ota_input_hold
 xshift xp xn gnp gnn gpp gpn vctln vctlp vbp vdd vss ota_shift
 xerrn gnp gnn vrefn vctln vdd vss ota_erramp_n

@@ -20,10 +20,15 @@ xcb vbp vdd cap_cmim w=52u l=52u                         ; 4 pF, the drain node 
 * The replica pair sits on the op-amp's own inputs, so the tail diode's drain follows the input
 * pair's tail node and both tails keep their current as the input common mode moves. The device
 * on vcm carries the reference when the inputs are low, which bounds vtail during start-up.
-xm4 vtail vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=4       ; 20 uA
-xm5a vtail inp tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1  ; input-pair density
-xm5b vtail inn tref vss sg13_lv_nmos w=2.6u l=0.5u ng=1
-xm5c vtail vcm tref vss sg13_lv_nmos w=0.5u l=0.5u ng=1  ; one tenth of the reference at balance
+* The replicas' drains sit on xr1, 0.25 to 0.31 V above vtail. Tied to vtail, they sat only
+* 70 mV above tref at ff, 85 C, in triode, and the tails ran 7 to 10 % high.
+xm4 vrep vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=5       ; 25 uA, 20 uA for xm6 and 5 uA for xm13
+xm5a vrep inp tref vss sg13_lv_nmos w=4.8u l=1u ng=1    ; input pair's length and current per um
+xm5b vrep inn tref vss sg13_lv_nmos w=4.8u l=1u ng=1
+xm5c vrep vcm tref vss sg13_lv_nmos w=1u l=1u ng=1      ; one tenth of the reference at balance
+xr1 vrep vtail vss rppd w=0.5u l=106u                   ; 56 kOhm, about 0.28 V at 5 uA
+xc1 vrep vtail cap_cmim w=18u l=18u                     ; 0.5 pF, reference loop margin at slow_cold
+xm13 vtail vbn vss vss sg13_lv_nmos w=2u l=1u ng=1      ; 5 uA, a copy of xm12
 xm6 tref vtail vss vss sg13_lv_nmos w=8u l=1u ng=2      ; tail diode, held at the tail's drain voltage
 
 * OUTPUT REPLICAS

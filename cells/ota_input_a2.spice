@@ -21,6 +21,8 @@ xm5b xn vcasc dn vss sg13_lv_nmos w=32u l=0.3u ng=4
 xm2 tail vtail vss vss sg13_lv_nmos w=120u l=1u ng=30  ; 15x the tail diode in its 4 um fingers, 300 uA
 
 * LOADS
-xm3a xp vload vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4   ; short, for a strong common-mode hold
-xm3b xn vload vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4
+* The loads are short for a strong common-mode hold, and wide for a low Vdsat. At 1.08 V, 85 C
+* the two-tone IM3 follows the loads' room more than the pair's and cascodes'.
+xm3a xp vload vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8   ; 1.2 uA per square at 150 uA
+xm3b xn vload vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8
 .ends ota_input_a2

@@ -18,12 +18,12 @@ KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 # Per core and device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
 CORES = {
     "ota_core": {
-        "m1": ("nmos", 80, 1, 8),       # input pair xm1a, xm1b
-        "m4": ("nmos", 16, 0.13, 8),    # start-up pair xm4a, xm4b
-        "m5": ("nmos", 32, 0.3, 4),     # cascodes xm5a, xm5b
-        "m2": ("nmos", 120, 1, 30),     # input tail, fingers as wide as its diode's
-        "m3": ("pmos", 32, 0.5, 4),     # loads xm3a, xm3b
-        "mf": ("nmos", 64, 0.5, 8),     # feedforward pair xff.xm4a, xff.xm4b
+        "m1": ("nmos", 120, 1, 12),     # input pair xm1a, xm1b
+        "m4": ("nmos", 24, 0.13, 12),   # start-up pair xm4a, xm4b
+        "m5": ("nmos", 48, 0.3, 6),     # cascodes xm5a, xm5b
+        "m2": ("nmos", 176, 1, 44),     # input tail, fingers as wide as its diode's
+        "m3": ("pmos", 96, 1, 12),      # loads xm3a, xm3b
+        "mf": ("nmos", 80, 0.3, 10),    # feedforward pair xff.xm4a, xff.xm4b
         "mt": ("nmos", 240, 1, 60),     # feedforward tail, fingers as wide as its diode's
         "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
         "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
@@ -33,8 +33,8 @@ CORES = {
         "m4": ("nmos", 16, 0.13, 8),
         "m5": ("nmos", 32, 0.3, 4),
         "m2": ("nmos", 120, 1, 30),
-        "m3": ("pmos", 32, 0.5, 4),
-        "mf": ("nmos", 64, 0.5, 8),
+        "m3": ("pmos", 64, 0.5, 8),
+        "mf": ("nmos", 80, 0.3, 10),
         "mt": ("nmos", 240, 1, 60),
         "mn": ("nmos", 24, 0.13, 12),
         "mp": ("pmos", 48, 0.13, 16),
