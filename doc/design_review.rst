@@ -14,6 +14,9 @@ table keeps each finding with its failing case, its severity, what we did and th
 run that covers it. Where no test or run exists yet, the table says so, and the item is on
 the pending list.
 
+P1 to P5 come from a reading of the first-stage redesign's plan, with only the requirements
+and that plan, before it was built. No further reading of the changed plan was made.
+
 The signal-path changes and the gate-loop changes were designed side by side and combined
 afterwards. Figures in the table come from the runs named in the failure notes, on the
 commits named there, so some were taken before the two were combined. The README's results
@@ -405,3 +408,42 @@ table gives the combined design.
        at tt on commit 9844a6c gave the figures of before (pm_a1 61.75, pm_a2 57.59,
        pm_cmfb_a1 72.82, pm_errn_a1 66.71 degrees, offsets 0.736 and 0.707 mV, quiescent
        spread 3.45 to 15.27 %, IM3 -73.13 dBc).
+   * - P1
+     - A doubled A1 first stage breaks power_fast_hot_high (5.757 mW against 6 at ff, 85 C,
+       1.32 V; 300 uA more tail adds about 0.40 mW).
+     - high
+     - A current budget at that crossing before sizing. A2 could not pay: at 0.7 to 0.9 of
+       its first-stage current its first-stage common-mode loop failed at fast_cold. A1
+       runs at 440 uA (+140 uA), and the tail replicas, which ran the tails 7 to 10 % high,
+       now hold them within 0.2 to 4.5 % of design and pay part of it.
+     - power_fast_hot_high 5.875 mW; gain_a2 38.2 to 43.0 dB and pm_a2 58.8 to 73.2 degrees
+       (full run on 0720a24, both cores extracted).
+   * - P2
+     - More gm1 with less capacitance at xp raises the feedforward zero and cuts pm_a1 at
+       fast_cold.
+     - high
+     - A1's hold capacitors grew to 4.2 pF, which keeps the capacitance at xp, and the
+       feedforward pair went to 80/0.3 um. pm_a1 at fast_cold was checked at codes 14 and
+       15 on scratch loop gains before drawing (70.4 and 69.7 degrees, schematic).
+     - pm_a1 77.0 degrees at fast_cold (full run on 0720a24, both cores extracted).
+   * - P3
+     - Long loads relax after a common-mode step although every small-signal margin is met.
+     - high
+     - The loads and hold were chosen on the common-mode step and start-up benches in
+       scratch copies (noise attempts 9 to 12 in the failure notes). A1's 1 um loads need
+       their 4.2 pF hold, since 1.2 and 2.4 pF let the step relax at slow_cold. A2 keeps
+       short loads.
+     - cm_step_recovery 330 to 836 ns and every start-up row met (full run on 0720a24).
+   * - P4
+     - A new locked file turns CI red until it is copied.
+     - high
+     - ``ota_core_a2.limits.toml`` was copied unchanged before any circuit changed, and
+       ``signoff/ota_core_a2.toml`` includes it.
+     - The lock check of every configuration in CI.
+   * - P5
+     - The benches assumed one core for both op-amps.
+     - medium-high
+     - Done under G9 before this redesign. A2 now takes its own wrapper ``ota_a2`` and core
+       ``ota_core_a2``, and every command bench lists both cores.
+     - The tests of G9, and the tests that a netlist without either drawn core fails a
+       kokab bench and that two wrappers give two broken copies.

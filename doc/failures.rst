@@ -392,6 +392,34 @@ Noise (60 uV at slow_hot):
    In attempts 6 to 8 the stability bench at fast_cold met every margin (pm_a2 51.1 to
    51.7 degrees), and start-up, gain and IM3 were not run.
 
+The attempts below give A1 its own first stage (scratch copies, schematic, on the cells of
+0caaf8e, where A1 and A2 first had their own cores). A2 keeps 300 uA.
+
+9. A1 at 1.8 times its current (pair 144/1 um, 540 uA tail, loads 112/1 um, the shared
+   1.2 pF hold) and A2 at 0.7 times to pay for it: 56.45 uV and 5.975 mW at ff, 85 C,
+   1.32 V, but the common-mode step relaxed at slow_cold and slow_cold_lowrc (914 and
+   923 mV), and pm_a1 read 36.8 degrees at fast_cold. A2 alone at 0.7 to 0.9 of its current
+   turned pm_stage1_cm_a2 at fast_cold to -107 to -111 degrees (|T| peaks at 41 to 53 dB
+   near 3 MHz and its phase swings through 180 degrees), although the step settled in
+   397 ns. A2 was left at its current. Not kept.
+10. A1 at 1.5 times (pair 120/1 um, 450 uA, loads 96/1 um) with its own hold of 3.6 pF per
+    side: 57.89 uV. The start-up at slow_cold_lowrc with the 10 us ramp stopped with
+    'timestep too small' at 14.5 us. With 3.0 and 4.2 pF it passed. At 1.2 pF the step
+    relaxed (870 and 913 mV), and at 2.4 pF slow_cold recovered in 1488 ns. The long loads'
+    gates take about 1.4 pF, and the hold capacitors must pass most of xp and xn to them.
+11. Loads of half the W/L on the same area (68/1.4 um): 56.76 uV, but the step relaxed at
+    slow_cold (916 mV). Loads 48/1 um: 58.46 uV. Neither kept.
+12. Attempt 10 with 4.2 pF, a tail of 440 uA and the level of the first stage set from its
+    tail (below): 58.14 uV at slow_hot (full run on commit 0720a24, both cores extracted),
+    with A1's loads at 20 % of the input-referred power (41 % of it flicker), its pair at
+    14 %, the biquad's resistors at about 45 %. The row is met. The aim of 55 uV is not,
+    and A1's gain at 5 MHz fell from 39.0 to 35.1 dB at slow_hot, because the 4.2 pF hold
+    capacitors load xp and xn.
+
+The first stage's hold is still needed at its full size. With the shared hold cut to 0.6 pF
+per side, pm_stage1_cm_a1 and pm_stage1_cm_a2 read 45.1 and 33.8 degrees at slow_cold, and
+at 0.3 pF both are negative (scratch loop gains on the cells of 0caaf8e, schematic, code 3).
+
 Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
 
 1. Degenerated averaging pairs (above): tt from -52.2 to -66.7 dBc (im3_close bench, before
@@ -412,6 +440,15 @@ Close-tone IM3 (im3_close_tones, -60 dBc at tt and slow_hot):
    (1/2 um) and -58.9 dBc at a sixteenth (1/4 um). The figure saturates 1 to 1.1 dB short of
    the row, and the gate-level and start-up rows were not rerun with the larger offset, so
    neither was kept.
+4. The first stage set at 0.59 of the room above its tail, with the merged first-stage
+   redesign: -55.54 dBc at slow_hot (im3_close bench, both cores extracted, working tree of
+   0720a24 before A2's wider loads).
+5. The same at 0.51 of the room, with A1's old first stage: -58.21 dBc (scratch, schematic).
+   Its cascodes sat 20 mV into triode at the tone peaks at slow_hot. Not kept.
+6. 0.55 of the room and A2's loads 64/0.5 um: -56.67 dBc (full run on 0720a24, both cores
+   extracted). At 0.51 the same cells give -56.92 dBc (scratch, schematic). A1's gain at
+   5 MHz at slow_hot is 35.1 dB on these cells against 39.0 dB before, and both products
+   fall on f0.
 
 IM3 (-60 dBc, every corner):
 
@@ -478,6 +515,60 @@ IM3 at ff, 85 C, 1.08 V (im3_fast_hot_low, -60 dBc):
    at 0.31 V there, so the first stage is still short of
    room, and the feedforward pair runs 48 mV into triode at the two-tone peaks (scratch
    headroom run, A2).
+4. Tail replicas at the input pair's length with their drains held above tref, and the
+   feedforward pair at 80/0.3 um: -52.85 dBc (im3 bench, schematic, scratch on the cells of
+   327be7d). The tails came back to within 0.2 to 4.5 % of their design values. In this kit
+   the threshold falls as the channel grows (0.261 V at 0.2 um to 0.138 V at 1 um, at ff,
+   85 C), so a longer feedforward channel gives its tail room and takes it from the pair.
+   With the gates at vcm the pair and its tail share about 55 mV of room at the output's
+   trough at every corner, and sizing alone moves room between them.
+5. The first stage set at a share of the room between its tail and vdd, without the
+   amplifier's sink: -55.74, -55.64, -54.73 and -53.20 dBc at 0.50, 0.55, 0.59 and 0.63
+   (scratch, schematic). IM3 follows the PMOS loads' room more than the cascodes'.
+6. An ideal 80 mV shift on the feedforward gates, so that every first-stage and feedforward
+   device keeps 8 mV or more over the two-tone run: -55.48 dBc. With the error amplifiers'
+   outputs also held by 10 nF: -55.56 dBc (scratch, schematic, merged cells at 0.59). The
+   lowest devices were then A2's loads (+11 mV) and cascodes (+8 mV). Neither the
+   feedforward pair nor the gate loops set the figure.
+7. Feedforward tail at 400 uA: -53.95 dBc, and the pair 57 mV into triode, because its
+   lower Vgs lifts the tail node (scratch, schematic).
+8. 0.55 of the room and A2's loads 64/0.5 um: -55.18 dBc (scratch, schematic) and -55.13 dBc
+   on both extracted cores (full run on 0720a24). At 0.51 the same cells give -56.22 dBc
+   with the cascodes 11 mV into triode (scratch, schematic). Not kept.
+
+IM3 at tt, 85 C, 1.08 V (im3_tt_hot_low, -60 dBc):
+
+1. The first stage at 0.59 of the room above its tail with the amplifier's sink: -57.76 dBc
+   with A1's old stage (scratch, schematic) and -56.95 dBc with the merged redesign (both
+   cores extracted, working tree of 0720a24 before A2's wider loads).
+2. 0.51 of the room with A1's old stage: -60.06 dBc (scratch, schematic), with the cascodes
+   25 mV into triode at the tone peaks. Not kept.
+3. 0.55 of the room and A2's loads 64/0.5 um: -59.64 dBc (scratch, schematic) and -59.55 dBc
+   on both extracted cores (full run on 0720a24).
+4. The same cells at 0.51: -60.16 dBc (scratch, schematic), but the cascodes are 7 mV into
+   triode at slow_hot and headroom_slow_hot fails. Not kept, since the margin would be
+   0.16 dB on the schematic and one row would be traded for another.
+
+Feedforward pair's room at ff, 85 C, 1.08 V (headroom_fast_hot_low, 0 mV):
+
+1. Tail replicas fixed, feedforward pair unchanged (64/0.5 um): -50 mV (doc/headroom.py in a
+   scratch copy, schematic). The first stage's cascode set the row at -62.2 mV before.
+2. A scan of about 30 widths, lengths and tail currents on operating-point margins: the pair
+   at ff, 85 C, 1.08 V and the tail at slow_hot trade about mV for mV.
+3. 112/0.2 um: -32 mV, with the tail +3 mV at slow_hot, but 1.1 dB of gain lost at slow_hot.
+   Not kept.
+4. 80/0.25 um: -35 mV, but the tail fell to -1 mV at slow_cold at its operating point. Not
+   kept.
+5. 96/0.25 um at 600 uA: about -42 mV (estimated from margins), 1.3 dB of gain lost. Not kept.
+6. 80/0.25 um at 540 uA: about -39 mV (estimated). Not kept.
+7. 80/0.3 um at 600 uA: -44.3 mV (scratch, schematic). Kept, because every tail keeps 7 mV
+   or more at the slow corners and pm_a1 and pm_a2 gain 7 degrees at fast_cold.
+8. Feedforward tail at 400 uA: -57 mV (scratch, schematic). Not kept.
+9. An ideal 80 mV shift on the feedforward gates: +23.6 mV at ff, 85 C, 1.08 V, but the same
+   fixed shift puts the tail at -51 mV at slow_hot (scratch, schematic). The pair needs
+   AC-coupled gates with a bias that tracks the process, which is not built.
+
+The full run on 0720a24 gives -43.8 mV, at A2's xff.xm4a.
 
 Start-up at slow_cold_lowrc and slow_cold (startup_cm and startup_gate, 10 mV):
 
@@ -805,3 +896,33 @@ return A2's xp and xn are within 10 mV of their final level at 2.51 us.
 Fix: none in this issue, which changes no circuit. The row is pending, and the first-stage
 redesign of the next issue starts from it: the hold at xp and xn is still needed near 40 MHz
 at slow_cold.
+
+With the first stage's level set from its tail by a folded amplifier, the tail replicas
+fixed and A1's own 4.2 pF hold, pm_stage1_cm_a2 is 114.3 degrees at slow_cold and 103 to
+114 degrees at every corner and at ff, 85 C, 1.08 V (full run on 0720a24, both cores
+extracted). The schematic gave 87.9 degrees at slow_cold before the change, so the margin
+of 42.2 degrees came with the extracted core.
+
+First-stage level from its tail
+-------------------------------
+
+The first stage's level was first to be a fixed drop above its tail. Each way of making it
+failed at 1.08 V before the share of the room was kept (scratch copies, schematic):
+
+- 5 uA into 92 kOhm above the tail, with the old five-transistor amplifier: the amplifier
+  settled 0.05 to 0.19 V below its target, because with its inputs near 0.8 V and its output
+  at 0.42 V the reference-side device was in triode. An 8 uA tail and a 1 uA sink left it
+  0.1 V short at slow_hot.
+- The sense divided toward the tail and compared with the cascode chain: the amplifier's
+  tail went 26 to 72 mV into triode at slow_cold, and xp landed 70 to 80 mV low.
+- A resistor level with a folded amplifier: the level moves 22 % between bcs and wcs
+  passives, and at ff, 85 C, 1.08 V with wcs passives the loads sat 28 mV into triode.
+- An NMOS diode level: unfiltered, the input common mode reached the amplifier through the
+  tail, and at ff, 85 C, 1.08 V the input common-mode loop read -229 degrees, the CMFB 7 to
+  10 and the gate loops below zero. Filtered by 1 MOhm and 2.4 pF it was stable, but a Vgs
+  above the tail came out 0.08 to 0.11 V higher at slow_hot than at ff, 85 C, 1.08 V, and
+  took the loads' room (-59.6 dBc at slow_hot).
+
+The level is now 0.55 of the room between the tail and vdd, from a divider of rhigh
+filtered by 2.4 pF. Without the 0.6 uA sink on vload the folded amplifier ran out of gain at
+1.08 V and pm_inputcm at slow_cold_lowrc had no crossover (|T| peaked at 0.82).

@@ -1,19 +1,24 @@
 Op-amp core layout
 ==================
 
-The op-amp core ``ota_core`` (the transistors of the signal path: input pair with its
+Each op-amp has its own core (the transistors of the signal path: input pair with its
 start-up pair, cascodes, loads and tail, the feedforward pair and its tail, and the class-AB
-output pair) is drawn by one gdstk script, ``layout/ota_core.py``. ``make layout`` writes
-``build/gds/ota_core.gds`` and the picture below. Both op-amps of the biquad use this one cell, and both configurations in
-``signoff/`` simulate its extracted netlist (capacitance only) in place of the schematic.
+output pair). ``ota_core`` is A1's, with the low-noise first stage, and ``ota_core_a2`` is
+A2's. One gdstk script, ``layout/ota_core.py``, draws both from two size tables with the same
+rows and matching. ``make layout`` writes ``build/gds/ota_core.gds``,
+``build/gds/ota_core_a2.gds`` and the pictures below. Every kokab bench simulates both
+extracted netlists (capacitance only) in place of the schematics, and each core has its own
+configuration in ``signoff/``.
 
 .. image:: ota_core_layout.png
+
+.. image:: ota_core_a2_layout.png
 
 Devices
 -------
 
 Every transistor row is a kit PCell (``nmos``, ``pmos``), made by KLayout's Python module
-one PCell at a time into ``build/pcells`` and placed by gdstk. The substrate and well ties are drawn directly. The sizes are one table at
+one PCell at a time into ``build/pcells`` and placed by gdstk. The substrate and well ties are drawn directly. The sizes are one table per core at
 the top of the script, with W, L and fingers per device as in the schematic, so a resize
 changes that table and the matching schematic line and nothing else. The core's resistors and
 capacitors (the first stage's common-mode sense and hold) now sit in leaves outside it, so the
@@ -36,12 +41,12 @@ the straps run out to Metal3 trunks on either side of the rows.
 ====================  ==========================================================
 rows, bottom to top   arrangement
 ====================  ==========================================================
-feedforward tail      two rows of 30 fingers, a dummy at each end
+feedforward tail      rows of at most 30 fingers, a dummy at each end
 feedforward pair      two rows, units of two fingers around a drain, ABBA in the
                       first row and BAAB in the second (common centroid)
-input tail            one row of 30 fingers, a dummy at each end
+input tail            rows of at most 30 fingers, a dummy at each end
 input pair            two rows, ABBA over BAAB, dummies at both ends
-start-up pair         one row of 16 fingers, the drains alternating between the two
+start-up pair         one row, the drains alternating between the two
                       sides around shared tail sources
 cascodes              one row for each side, dummies at both ends
 output NMOS pair      one row, ABBA interdigitated, dummies at both ends
@@ -57,11 +62,13 @@ netlist keeps the dummies, which are off.
 Checks
 ------
 
-``signoff run signoff/ota_core.toml`` runs the kit's KLayout DRC deck (main and maximal rule
-sets, one thread), LVS (Magic and netgen) and the capacitance-only extraction. It also
-simulates the row ``gain_core`` at every corner with the extracted core and the other blocks
-of the biquad from their schematics. ``make rules`` runs our own measurement of two of the
-kit's rules on the built GDS, ``layout/rules.py``:
+``signoff run signoff/ota_core.toml`` and ``signoff run signoff/ota_core_a2.toml`` each run
+the kit's KLayout DRC deck (main and maximal rule sets, one thread), LVS (Magic and netgen)
+and the capacitance-only extraction on their core. Each also simulates its gain row
+(``gain_core`` for A1, ``gain_core_a2`` for A2) at every corner with its core extracted and
+the other blocks of the biquad, the other core included, from their schematics. ``make
+rules`` runs our own measurement of two of the kit's rules on both GDS files,
+``layout/rules.py``:
 
 - LU.b: every part of N+Activ inside PWell lies within 20 um of a substrate tie (pSD Activ in
   PWell), measured as a true distance. The kit's deck flags only an N+ area that no tie

@@ -40,20 +40,33 @@ Output overdrive
 Stacking
 --------
 
-- The input pair is cascoded (1/1 um pair, 0.3 um cascodes), because the first stage's output
+- The input pair is cascoded (1 um pair, 0.3 um cascodes), because the first stage's output
   resistance without cascodes was only 7 to 10 kOhm and held the op-amp's DC gain near 40 dB.
   At 1.08 V this leaves little room. The cascode bias chain ends on the pair's own tail, so
-  the pair keeps about 0.15 V of Vds whatever the input common mode does, and the first stage
-  is held 10 to 50 mV above the mean of the two gate references, which gives the pair and
-  its cascodes about 0.35 V above the tail at ss, 85 C, 1.08 V.
+  the pair keeps about 0.2 V of Vds whatever the input common mode does.
+- The published design set the first stage's output level through the resistive averaging
+  of the gate levels. At 1.08 V the gate references leave the pair and its cascodes too
+  little room at the hot corners (0.27 V of the 0.35 V they need at ss, 85 C), so the level
+  is now a share (0.55) of the room between the pair's tail and vdd. A resistor drop or a
+  Vgs above the tail moved 0.08 to 0.11 V between ss, 85 C with wcs passives and ff, 85 C
+  with bcs passives, and the share moves about 0.05 V. At 1.08 V and 85 C the two-tone IM3
+  follows the PMOS loads' room more than the pair's and cascodes', which is why the share is
+  not larger and A2's loads are wide (64/0.5 um).
+- The level shifters then carry the difference between the first stage and the gate
+  references, up to 0.47 V on the NMOS gate nodes at ff, 85 C, 1.32 V, so the NMOS gate
+  sinks carry 40 uA instead of 25 uA.
+- The two op-amps no longer share a first stage. A1's noise counts about nine times A2's at
+  the biquad input, so A1 runs its pair at 440 uA with 1 um loads of four times the area per
+  unit of current, and A2 keeps 300 uA with short loads. A1's loads carry about 1.4 pF of
+  gate capacitance, and its hold capacitors are 4.2 pF per side so that the load gates follow
+  the first stage's common mode.
 - The tail current is referenced to a diode held at the tail's own drain voltage by a
-  replica pair on the op-amp's inputs. This also removes most of the input common mode from
-  the first-stage outputs, which the class-AB pair would otherwise amplify into the output
-  common mode.
+  replica pair on the op-amp's inputs, at the pair's length and current per um, with its
+  drain held 0.25 to 0.3 V above the diode's gate. This also removes most of the input
+  common mode from the first-stage outputs, which the class-AB pair would otherwise amplify
+  into the output common mode.
 - The first-stage loads take their gates from the resistive mean of the two first-stage
-  outputs, and a small amplifier moves that mean to the mean of the two gate references, so
-  both gate loops' controlled sources stay mid-range. The published design set that level
-  only through the resistive averaging of the gate levels.
+  outputs, and a small folded amplifier moves that mean to the level above.
 - Both error amplifiers are NMOS-input, because a PMOS pair on gp leaves its tail in triode
   at every corner. Neither has a tail: each device of the drain-coupled pairs has its own
   source resistor, so the averaging side reads the true mean of the two gates at full swing.

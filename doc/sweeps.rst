@@ -12,7 +12,7 @@ the rest, and their results are kept here, failures included.
 
 The code sweep's figures are from the schematic netlist on commit 552ab67, the first cut,
 and it has not been run on the present cells. The crossings run is from the schematic netlist
-on commit 10a0291.
+on commit 0720a24.
 
 Running the sweeps
 ------------------
@@ -122,41 +122,46 @@ The first three are in the crossings table of ``kokab/ngspice.py``. The fourth i
 ``sweeps/crossings.py`` defines it in its own table.
 
 All figures in the table are from ``sweeps/crossings.py`` at the crossing named in each
-column (schematic, commit 10a0291). ``make crossings`` ran alone and exited 0.
+column (schematic, commit 0720a24). ``make crossings`` ran beside ``make headroom`` and ``make im3-tones``
+and exited 0.
 
 ==============================  ============  =================  ================  ==================
 figure                          fast_hot_low  fast_hot_high_bcs  fast_hot_low_wcs  fast_cold_high_wcs
 ==============================  ============  =================  ================  ==================
-worst state error, code 8 (mV)  2.3           7.9                2.2               1.3
+worst state error, code 8 (mV)  3.6           6.3                3.0               2.4
 best code                       7             13                 3                 3
-f0 (MHz)                        5.009         5.016              4.930             5.093
-Q                               4.138         4.222              4.156             4.146
-A1 gain at 5 MHz (dB)           38.0          39.8               38.4              45.0
-A2 gain at 5 MHz (dB)           38.0          39.8               38.4              45.0
-IM3 (dBc)                       -53.8         -62.3              -54.2             -79.4
-IM3, lower product (dBc)        -72.8         -84.7              -73.2             -101.3
+f0 (MHz)                        4.977         4.983              4.892             5.065
+Q                               4.396         4.474              4.415             4.301
+A1 gain at 5 MHz (dB)           35.1          36.2               34.9              40.4
+A2 gain at 5 MHz (dB)           37.2          38.5               37.4              43.3
+IM3 (dBc)                       -55.3         -62.1              -55.2             -77.7
+IM3, lower product (dBc)        -75.4         -84.7              -75.1             -100.1
+smallest Vds - Vdsat (mV)       -43.9         -42.3              -44.3             +61.8
 tones at LP (Vppd)              0.400         0.400              0.400             0.400
-supply, power deck (mW)         4.60          5.76               4.60              5.63
-LP swing, power deck (Vppd)     0.83          0.61               1.17              1.16
+supply, power deck (mW)         4.72          5.88               4.72              5.79
+LP swing, power deck (Vppd)     0.84          0.62               1.21              1.18
 ==============================  ============  =================  ================  ==================
 
-The state check passed at every crossing, now against the start-up row's 10 mV. The worst
-error is 7.9 mV at fast_hot_high_bcs. The worse IM3 product is the one at 5 MHz at every
-crossing.
+The state check passed at every crossing against the start-up row's 10 mV. The worst error
+is 6.3 mV at fast_hot_high_bcs. The worse IM3 product is the one at 5 MHz at every crossing.
+The smallest Vds - Vdsat is A2's feedforward pair at the output's trough at the three hot
+crossings.
 
 Failures:
 
-* IM3 is -53.8 dBc at fast_hot_low and -54.2 dBc at fast_hot_low_wcs, above the -60 dBc
+* IM3 is -55.3 dBc at fast_hot_low and -55.2 dBc at fast_hot_low_wcs, above the -60 dBc
   limit. The bcs version of the same crossing is the row im3_fast_hot_low of our own
-  configuration (-52.9 dBc on the extracted core), which is pending with its attempts in the
-  failure notes.
+  configuration (-55.1 dBc on the extracted cores), which is pending with its attempts in
+  the failure notes, so the two are listed there rather than kept as rows of their own.
+* The feedforward pair sits 42 to 44 mV into triode at the three hot crossings, 1.32 V
+  included. The bcs crossing at 1.08 V is the pending row headroom_fast_hot_low.
 
-Every other figure is within its row. The supply power at fast_hot_high_bcs, 6.07 mW on the
-first cut, is 5.76 mW here and is held by the row power_fast_hot_high of our own
-configuration.
+Every other figure is within its row. The supply power at fast_hot_high_bcs is 5.88 mW and
+is held by the row power_fast_hot_high of our own configuration.
 
-On the first cut (commit 552ab67) the same run gave Q of 3.40 to 3.42 at the three hot
-crossings, IM3 of -53.2 and -54.0 dBc at the two low-supply hot crossings and 6.07 mW at
+On commit 10a0291, before the first-stage redesign, the same run gave IM3 of -53.8 and
+-54.2 dBc at the two low-supply hot crossings and 5.76 mW at fast_hot_high_bcs. On the first
+cut (commit 552ab67) it gave Q of 3.40 to 3.42 at the three hot crossings and 6.07 mW at
 fast_hot_high_bcs.
 
 IM3 against tone frequency

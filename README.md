@@ -7,8 +7,9 @@ op-amps use a regulated class-AB output stage, in which two error amplifiers hol
 gate levels at references taken from replicas of the output devices. Every integrating
 capacitor has a 4-bit trim bank set by static pins.
 
-The op-amp core `ota_core` (the signal path's transistors) is drawn by a gdstk script and
-every biquad bench simulates it as extracted from its layout (`doc/layout.rst`). The other
+Each op-amp has its own core (the signal path's transistors): `ota_core` in A1, with a
+low-noise first stage, and `ota_core_a2` in A2. One gdstk script draws both, and every
+biquad bench simulates both as extracted from their layouts (`doc/layout.rst`). The other
 blocks are schematic. A Python model of the op-amp (`kokab/model.py`) closes the biquad's
 loop for IM3 against tone frequency and the noise budget, with its parameters from block runs
 that its own bench makes at each corner. The datasheet is `doc/datasheet.rst`.
@@ -27,12 +28,12 @@ OpenROAD flow or logic fault.
              |    +--------------+                          +--------------+
              +---------- Rf, crossed from lpn / lpp --------------------------+
 
-  op-amp (ota):
-  inp/inn -> cascoded input pair (ota_input) -> xp/xn -> level shifters (ota_shift) -> gn, gp -> class-AB pair -> outp/outn
+  op-amp (ota for A1, ota_a2 for A2):
+  inp/inn -> cascoded input pair (ota_input, ota_input_a2) -> xp/xn -> level shifters (ota_shift) -> gn, gp -> class-AB pair -> outp/outn
           -> feedforward pair (ota_ff) -----------------------------------------------------------> outp/outn
   gn common mode -> error amplifier N (ota_erramp_n) -> controlled sources on gn    (against vrefn)
   gp common mode -> error amplifier P (ota_erramp_p) -> controlled sources on gp    (against vrefp)
-  xp/xn common mode -> amplifier (ota_input_cm) -> load gates, held by ota_input_hold (against the mean of vrefn, vrefp)
+  xp/xn common mode -> amplifier (ota_input_cm) -> load gates, held by ota_input_hold(_a1) (against 0.55 of the room above the tail)
   outp/outn common mode -> CMFB (ota_cmfb) -> output-node sources                   (against vcm)
   ibias -> bias tree and replicas (ota_bias) -> vrefn, vrefp, mirror references
   replica and reference drains -> ota_refamp (three) -> vrefn, vrefp, vbp           (against vcm)
