@@ -100,7 +100,7 @@ README's results table gives their status at every corner.
 
 .. electrical start
 
-Figures from ``signoff run signoff/kokab.toml`` on commit 21e19d8 (CI run on a clean clone). Min and max are over the corners named in the source column, and over ramps, crossings and mismatch samples where the row has them. The source column names the blocks that each row's runs took as extracted from their layout, read from the cells that signoff gave those runs, and signoff calls a row schematic while any of its blocks is. Rows marked own are the project's own, outside the specification's.
+Figures from ``signoff run signoff/kokab.toml`` on commit 521c099 (CI run on a clean clone). Min and max are over the corners named in the source column, and over ramps, crossings and mismatch samples where the row has them. The source column names the blocks that each row's runs took as extracted from their layout, read from the cells that signoff gave those runs, and signoff calls a row schematic while any of its blocks is. Rows marked own are the project's own, outside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -116,157 +116,157 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 21e19d8 (CI run on a c
      - Source
    * - LP gain at 1 MHz
      - 0.4 Vppd, default code, tt
-     - 0.346
-     - 0.346
-     - 0.346
+     - 0.348
+     - 0.348
+     - 0.348
      - dB
      - min -1, max 1.5
      - met on the schematic
-     - ota_core extracted, other blocks schematic, tt
+     - ota_core, ota_core_a2 extracted, other blocks schematic, tt
    * - LP gain at 1 MHz
      - 0.4 Vppd, default code
      - 0.22
-     - 0.346
-     - 0.524
+     - 0.348
+     - 0.53
      - dB
      - min -1, max 1.5
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Pole frequency f0
      - best trim code
-     - 4.92
-     - 4.92
-     - 5.09
+     - 4.9
+     - 5.08
+     - 5.08
      - MHz
      - min 4.75, max 5.25
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Quality factor Q
      - best trim code
-     - 3.88
-     - 4.17
-     - 4.22
+     - 4.02
+     - 4.41
+     - 4.52
      - 
      - min 3.2, max 4.8
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Op-amp gain at 5 MHz, A1
      - in the biquad
-     - 39
-     - 42
-     - 44.8
+     - 35.1
+     - 37.8
+     - 41
      - dB
      - min 30
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Op-amp gain at 5 MHz, A2
      - in the biquad
-     - 39
-     - 41.9
-     - 44.8
+     - 38.2
+     - 40.5
+     - 43
      - dB
      - min 30
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Phase margin, A1
      - loop broken at its output
-     - 54.2
-     - 61.8
-     - 69
+     - 77
+     - 86.4
+     - 92.5
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Phase margin, A2
      - loop broken at its output
-     - 50.9
-     - 57.6
-     - 63.9
+     - 58.8
+     - 67.4
+     - 73.2
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Output common-mode loop margin, A1
      -
-     - 66.3
-     - 72.8
-     - 75.3
+     - 75.2
+     - 75.2
+     - 77.5
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Output common-mode loop margin, A2
      -
-     - 70.3
-     - 81
-     - 85.8
+     - 81.9
+     - 82.5
+     - 85.2
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - NMOS gate loop margin, A1
      -
-     - 56.9
-     - 66.7
-     - 69.8
+     - 53.6
+     - 62.9
+     - 67.9
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - PMOS gate loop margin, A1
      -
-     - 65.1
-     - 66.9
-     - 70.8
+     - 67.9
+     - 69.9
+     - 75.8
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - NMOS gate loop margin, A2
      -
-     - 56.9
-     - 66.7
-     - 69.8
+     - 54.7
+     - 63.3
+     - 68.2
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - PMOS gate loop margin, A2
      -
-     - 65.1
-     - 66.9
-     - 70.8
+     - 68.4
+     - 70.4
+     - 76
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Start-up common-mode error
      - supply ramp 100 ns and 10 us
-     - 1.38
-     - 1.71 to 1.71
-     - 2.67
+     - 1.27
+     - 1.55 to 1.55
+     - 2.31
      - mV
      - max 10
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Start-up gate-level error
      - supply ramp 100 ns and 10 us
-     - 0.12
-     - 1.2 to 1.2
-     - 2.08
+     - 1.03
+     - 2.51 to 2.51
+     - 3.15
      - mV
      - max 10
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - IM3, tones at 3 and 4 MHz
      - 0.4 Vppd each at LP
-     - -79.4
-     - -73.1
-     - -62.1
+     - -77.7
+     - -71.7
+     - -61.8
      - dBc
      - max -60
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Lower tone level at LP
      - IM3 bench
      - 0.4
@@ -275,7 +275,7 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 21e19d8 (CI run on a c
      - Vppd
      - min 0.38
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Upper tone level at LP
      - IM3 bench
      - 0.4
@@ -284,289 +284,286 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 21e19d8 (CI run on a c
      - Vppd
      - max 0.42
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Input noise, 10 kHz to 5 MHz
      - referred to the input
-     - 73.2
+     - 58.1
      - -
-     - 73.2
+     - 58.1
      - uV rms
      - max 60
-     - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, slow_hot
+     - met on the schematic
+     - ota_core, ota_core_a2 extracted, other blocks schematic, slow_hot
    * - Input offset sigma, A1
      - 20 mismatch samples
-     - 0.672
-     - 0.736
-     - 0.817
+     - 0.561
+     - 0.571
+     - 0.585
      - mV
      - max 2
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Input offset sigma, A2
      - 20 mismatch samples
-     - 0.695
-     - 0.707
-     - 0.723
+     - 0.734
+     - 0.785
+     - 0.814
      - mV
      - max 2
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Quiescent current spread
      - worst branch, 20 samples
-     - 2.46
-     - 3.45 to 15.3
-     - 18.7
+     - 3.6
+     - 4.33 to 13.1
+     - 16
      - %
      - max 20
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Quiescent current spread, stretch
      - worst branch, 20 samples
-     - 2.46
-     - 3.45 to 15.3
-     - 18.7
+     - 3.6
+     - 4.33 to 13.1
+     - 16
      - %
      - max 10
      - missed on the schematic (stretch)
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Supply power
      - 1.2 V, 27 C
-     - 5.03
-     - 5.03
-     - 5.03
+     - 5.17
+     - 5.17
+     - 5.17
      - mW
      - max 6
      - met on the schematic
-     - ota_core extracted, other blocks schematic, tt
+     - ota_core, ota_core_a2 extracted, other blocks schematic, tt
    * - Model against transistors, IM3
      - tones at 3 and 4 MHz
-     - 0.508
-     - 0.769
-     - 1.55
+     - 0.569
+     - 1.25
+     - 1.47
      - dB
      - max 3
      - met on the schematic
-     - model against ota_core extracted, other blocks schematic, every corner
+     - model against ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - IM3 across the band, stretch
      - model, tones 1.5 to 9 MHz, 1 MHz apart
-     - -68.1
-     - -61.5
-     - -48.8
+     - -64.6
+     - -57.2
+     - -46.4
      - dBc
      - max -70
      - missed on the schematic (stretch)
-     - model against ota_core extracted, other blocks schematic, every corner
+     - model against ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Start-up differential output (own row)
      - supply ramp 100 ns and 10 us, no input
-     - 2.1e-08
-     - 2.1e-08 to 2.15e-08
-     - 9.05e-08
+     - 1.66e-08
+     - 3.16e-08 to 6.96e-08
+     - 8.2e-08
      - mV
      - max 20
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Common-mode recovery to 10 mV (own row)
      - after a 200 mV, 1 us dip of vcm
-     - 378.9
-     - 804.4
-     - 1652
+     - 329.5
+     - 455.2
+     - 836.2
      - ns
      - max 2000
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Common-mode ripple, settled (own row)
      - after a 200 mV, 1 us dip of vcm
-     - 6.2e-06
-     - 7.99e-06
-     - 1.07e-05
+     - 4.07e-05
+     - 0.000436
+     - 0.00108
      - mV
      - max 1
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - pm stage1 cm a1 (own row)
      -
-     - 57
-     - 117.7
-     - 122.2
+     - 104.2
+     - 108.3
+     - 113.5
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - pm stage1 cm a2 (own row)
      -
-     - 42.2
-     - 118.1
-     - 125.7
+     - 103
+     - 108.2
+     - 114.2
      - deg
      - min 45
-     - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, every corner
+     - met on the schematic
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - pm inputcm a1 (own row)
      -
-     - 91.4
      - 98.6
-     - 107.5
+     - 101.9
+     - 108
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - pm inputcm a2 (own row)
      -
-     - 90.9
-     - 98.1
-     - 107.6
+     - 90.5
+     - 95.5
+     - 101.1
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - pm ref a1 (own row)
      -
-     - 66.6
-     - 71.2
-     - 75.6
+     - 66.7
+     - 71.3
+     - 75.7
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - pm ref a2 (own row)
      -
-     - 66.6
-     - 71.2
-     - 75.6
+     - 66.7
+     - 71.4
+     - 75.7
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, every corner
+     - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - IM3, tones at 4.8 and 4.9 MHz (own row)
      - 0.4 Vppd each at LP
-     - -68.8
-     - -68.8
-     - -57.4
+     - -67.2
+     - -67.2
+     - -56.7
      - dBc
      - max -60
      - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, tt, slow_hot
+     - ota_core, ota_core_a2 extracted, other blocks schematic, tt, slow_hot
    * - IM3, tones at 3 and 4 MHz (own row)
      - ff, 85 C, 1.08 V, bcs passives
-     - -52.9
+     - -55.1
      - -
-     - -52.9
+     - -55.1
      - dBc
      - max -60
      - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - IM3, tones at 3 and 4 MHz (own row)
      - tt, 85 C, 1.08 V
-     - -58.3
-     - -58.3
-     - -58.3
+     - -59.6
+     - -59.6
+     - -59.6
      - dBc
      - max -60
      - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, tt
+     - ota_core, ota_core_a2 extracted, other blocks schematic, tt
    * - headroom slow hot (own row)
      - the corner with the lowest tail node and the largest Vdsat
-     - -32
+     - 10.5
      - -
-     - -32
+     - 10.5
      - mV
      - min 0
-     - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, slow_hot
+     - met on the schematic
+     - ota_core, ota_core_a2 extracted, other blocks schematic, slow_hot
    * - headroom fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - -62.2
+     - -43.8
      - -
-     - -62.2
+     - -43.8
      - mV
      - min 0
      - missed on the schematic, pending
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - pm stage1 cm a1 fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - 112.1
+     - 103.2
      - -
-     - 112.1
+     - 103.2
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - pm stage1 cm a2 fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - 110.9
+     - 103.8
      - -
-     - 110.9
+     - 103.8
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - pm inputcm a1 fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - 101.1
+     - 105.7
      - -
-     - 101.1
+     - 105.7
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - pm inputcm a2 fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - 100.7
+     - 98.9
      - -
-     - 100.7
+     - 98.9
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - pm ref a1 fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - 72.4
+     - 72.6
      - -
-     - 72.4
+     - 72.6
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - pm ref a2 fast hot low (own row)
      - the fast corner moved to 85 C and 1.08 V by at
-     - 72.4
+     - 72.6
      - -
-     - 72.4
+     - 72.6
      - deg
      - min 45
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - Start-up gate-level error (own row)
      - ff, 85 C, 1.08 V, both ramps
-     - 2.25
+     - 4.17
      - -
-     - 2.25
+     - 4.17
      - mV
      - max 10
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - Supply power (own row)
      - ff, 85 C, 1.32 V, bcs passives
-     - 5.76
+     - 5.88
      - -
-     - 5.76
+     - 5.88
      - mW
      - max 6
      - met on the schematic
-     - ota_core extracted, other blocks schematic, fast_cold
+     - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
 
 Rows not met in this run:
 
-- noise: 73.2 uV rms against max 60 uV rms (missed on the schematic, pending)
-- iq_spread_stretch: 18.7 % against max 10 % (missed on the schematic (stretch))
-- model_band_stretch: -48.8 dBc against max -70 dBc (missed on the schematic (stretch))
-- pm_stage1_cm_a2: 42.2 deg against min 45 deg (missed on the schematic, pending)
-- im3_close_tones: -57.4 dBc against max -60 dBc (missed on the schematic, pending)
-- im3_fast_hot_low: -52.9 dBc against max -60 dBc (missed on the schematic, pending)
-- im3_tt_hot_low: -58.3 dBc against max -60 dBc (missed on the schematic, pending)
-- headroom_slow_hot: -32 mV against min 0 mV (missed on the schematic, pending)
-- headroom_fast_hot_low: -62.2 mV against min 0 mV (missed on the schematic, pending)
+- iq_spread_stretch: 16 % against max 10 % (missed on the schematic (stretch))
+- model_band_stretch: -46.4 dBc against max -70 dBc (missed on the schematic (stretch))
+- im3_close_tones: -56.7 dBc against max -60 dBc (missed on the schematic, pending)
+- im3_fast_hot_low: -55.1 dBc against max -60 dBc (missed on the schematic, pending)
+- im3_tt_hot_low: -59.6 dBc against max -60 dBc (missed on the schematic, pending)
+- headroom_fast_hot_low: -43.8 mV against min 0 mV (missed on the schematic, pending)
 
 .. electrical end
 
@@ -583,10 +580,11 @@ bar, so that row is not met.
 Area and power
 --------------
 
-The drawn op-amp core covers 10,725 um2 (``ota_core.area_um2`` from signoff's LVS, CI run on
-commit 21e19d8). The bias, error amplifiers, CMFB, trim banks and resistors are not drawn yet.
-Supply power is given in the table above. At ff, 85 C and 1.32 V it is 5.76 mW (power bench,
-same run, extracted core).
+A1's drawn core covers 11,254 um2 and A2's 10,725 um2 (``ota_core.area_um2`` and
+``ota_core_a2.area_um2`` from signoff's LVS, CI run on commit 521c099). The bias, error
+amplifiers, CMFB, first-stage common-mode hold, trim banks and resistors are not drawn yet.
+Supply power is given in the table above. At ff, 85 C and 1.32 V it is 5.88 mW (power bench,
+same run, both cores extracted).
 
 Curves
 ------
@@ -602,3 +600,5 @@ Every plot is made by ``doc/datasheet.py`` from the run named in its title.
 .. image:: datasheet_noise.png
 
 .. image:: ota_core_layout.png
+
+.. image:: ota_core_a2_layout.png

@@ -25,7 +25,7 @@ capacitors (the first stage's common-mode sense and hold) now sit in leaves outs
 core holds transistors only.
 
 Each finger is a device of its own in the extracted netlist, so the pairs, cascodes and loads
-have wide fingers (8 to 10 um), which keeps the extraction at 236 devices with the dummies.
+have wide fingers (8 to 10 um), which keeps the extractions at 292 (A1) and 248 (A2) devices with the dummies.
 With 2 um fingers throughout it held 366, and the biquad's benches ran two to three times
 longer. A mirror's fingers must be as wide as its reference's, because at one gate voltage a
 wide finger carries more per micrometre than a narrow one. The tails have 4 um fingers, two
@@ -87,37 +87,42 @@ row of each common-centroid pair, and LVS catches it.
 Figures
 -------
 
-From ``signoff run signoff/ota_core.toml`` in the CI run on commit f1c0df9, with the other
-blocks of the biquad from their schematics:
+From ``signoff run signoff/ota_core.toml`` and ``signoff run signoff/ota_core_a2.toml`` in
+the CI run on commit 521c099, with the other blocks of the biquad from their schematics. The
+device and capacitor counts are read from the extracted netlists of the same cells
+(``signoff extract``).
 
-======================  ===================================================
-figure                  value
-======================  ===================================================
-DRC errors              0
-LVS                     match
-area (from LVS)         10,725 um2
-extracted devices       236 fingers and dummies, 97 wiring capacitors
-wiring capacitance      472 fF in all
-own rule checks         0 violations (TopMetal2 is not drawn)
-======================  ===================================================
+======================  ===================  ===================
+figure                  ota_core (A1)        ota_core_a2 (A2)
+======================  ===================  ===================
+DRC errors              0                    0
+LVS                     match                match
+area (from LVS)         11,254 um2           10,725 um2
+extracted devices       292                  248
+wiring capacitors       97, 575 fF in all    97, 486 fF in all
+own rule checks         0 violations         0 violations
+======================  ===================  ===================
 
-The largest wiring loads are on the outputs (58 and 54 fF), the tail node (53 fF) and the
-inputs (28 and 27 fF). The first stage's outputs carry 21 fF each.
+The largest wiring load in both is the tail reference vtail to vss (108 and 90 fF), which runs
+to both tails. Next come A1's load gates (36 fF) and the input-pair tail node (27 and 22 fF).
 
-The row ``gain_core`` (gain at 5 MHz of the first op-amp with its biquad load, at the
-corner's best code, core extracted):
+The rows ``gain_core`` and ``gain_core_a2`` (gain at 5 MHz of each op-amp with its biquad
+load, at the corner's best code, its core extracted):
 
-=================  ==========
-corner             gain (dB)
-=================  ==========
-tt                 41.96
-slow_hot           39.03
-slow_cold          44.15
-fast_cold          44.79
-slow_cold_lowrc    43.90
-=================  ==========
+=================  =========  ============
+corner             A1 (dB)    A2 (dB)
+=================  =========  ============
+tt                 37.81      40.46
+slow_hot           35.12      38.16
+slow_cold          39.78      42.61
+fast_cold          40.95      43.00
+slow_cold_lowrc    40.37      42.38
+=================  =========  ============
 
-The biquad's rows with the extracted core are in the README's results table.
+A1's gain at 5 MHz is 2.6 to 3.9 dB below A2's, because its 4.2 pF hold capacitors load the
+first stage's outputs.
+
+The biquad's rows with both cores extracted are in the README's results table.
 
 Not done
 --------

@@ -38,7 +38,8 @@ def table(commit):
              if cell.get("layout")]
     lines = [f"Figures from `signoff run signoff/kokab.toml` on commit {commit}, from the "
              f"{' and the '.join(netlists) or 'unknown'} netlist (each row's status says which). "
-             + (f"{', '.join(drawn)} is extracted from its layout and the other blocks are schematic, "
+             + (f"{' and '.join(drawn)} {'are' if len(drawn) > 1 else 'is'} extracted from "
+                f"{'their layouts' if len(drawn) > 1 else 'its layout'} and the other blocks are schematic, "
                 "and signoff calls a row schematic while any of its blocks is. " if drawn else "")
              + "A range is the spread over ramps, crossings or mismatch samples at that corner. "
              "Rows marked (own) are the project's own, outside the specification's.", "",

@@ -169,7 +169,7 @@ IM3 against tone frequency
 
 ``make im3-tones`` runs the model bench's block runs and its model at tt and slow_hot, draws
 the model's IM3 for tone pairs 1 MHz apart with the lower tone from 1.5 to 8 MHz, and runs the
-transistor two-tone at six pairs, each tone 0.4 Vppd at LP (schematic core, commit d3af2bd,
+transistor two-tone at six pairs, each tone 0.4 Vppd at LP (schematic cores, commit 0720a24,
 ``doc/im3_tones.png``). It exited 0.
 
 .. list-table::
@@ -182,37 +182,38 @@ transistor two-tone at six pairs, each tone 0.4 Vppd at LP (schematic core, comm
      - slow_hot, model
    * - 2 and 3
      - -82.8
-     - -83.3
-     - -71.8
-     - -70.7
+     - -82.2
+     - -72.3
+     - -71.6
    * - 3 and 4
-     - -73.2
-     - -73.3
-     - -62.2
-     - -60.6
+     - -71.8
+     - -70.5
+     - -61.9
+     - -60.4
    * - 4 and 5
-     - -74.8
-     - -74.2
-     - -63.8
-     - -61.5
+     - -72.2
+     - -70.0
+     - -63.3
+     - -60.8
    * - 4.8 and 4.9
-     - -68.9
-     - -68.7
-     - -57.6
-     - -56.1
+     - -67.3
+     - -65.4
+     - -56.8
+     - -54.6
    * - 5 and 6
-     - -73.2
      - -72.7
-     - -61.6
-     - -60.3
+     - -69.5
+     - -61.0
+     - -58.9
    * - 7 and 8
-     - -61.1
-     - -62.2
-     - -51.6
-     - -49.5
+     - -60.2
+     - -57.9
+     - -50.3
+     - -47.2
 
-Figures in dBc, the worse of the two products. The model stays within 1.1 dB of the
-transistors at tt and within 2.3 dB at slow_hot at every pair, the close tones included, and
-at slow_hot it is pessimistic at every pair. From the 5 and 6 MHz pair to the 7 and 8 MHz
-pair IM3 rises by 10 to 12 dB on both, and the worst IM3 across the band on the model
-(model_band_stretch) comes from tones near 6.5 and 7.5 MHz.
+Figures in dBc, the worse of the two products. The model is pessimistic at every pair, by
+0.5 to 3.1 dB at tt and 0.7 to 3.1 dB at slow_hot, the most at the 5 and 6 MHz pair (tt) and
+the 7 and 8 MHz pair (slow_hot). The close tones near f0 give -56.8 dBc at slow_hot on the
+transistors. From the 5 and 6 MHz pair to the 7 and 8 MHz pair IM3 rises by 10.7 to 12.5 dB.
+On commit d3af2bd, before the first-stage redesign, the model stayed within 2.3 dB of the
+transistors.

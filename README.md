@@ -61,85 +61,82 @@ its two-tone run of the first stage's pairs, cascodes and tails and the feedforw
 and tails (headroom rows at slow_hot and at ff, 85 C, 1.08 V; the device headroom note,
 `doc/headroom.rst`, lists every device).
 
-The whole CI run on a clean clone of commit 21e19d8 (`bash .ci/run` with an empty HOME, 28.6
-minutes on 8 cores from the pip install to the last line, with no other simulation on the
-machine) ended `SIGNOFF OPEN` for kokab, 40 of its 47 rows met and the 7 others all in
-`signoff/pending`, and `SIGNOFF PASS` for ota_core; 210 tests passed. kokab's rows took 17.5
-minutes and its two planted faults 4.9, because cmfb_sense_short runs the model bench at every
-corner. That fault moved model_agreement to 3.9 to 20.7 dB at the five corners, against 3 dB
-(ota_core extracted, same run). The run on e6aac6c took 22 minutes, before the
-rows of our own added since (the loop and headroom rows, the crossing). The run on the
-landing of commit 8c03d1a took 40 minutes. Since then the benches search the trim code only
-around 5 MHz and run the two-tone transient at a 1 ns step, which gives the same codes and IM3
-within 0.01 dB (`doc/failures.rst`). The drawn core covers 10,725 um2 (`ota_core.area_um2`,
-from signoff's LVS in the run on 21e19d8), and its row gain_core, with the core extracted, is
-39.0 dB at slow_hot and 42.0 to 44.8 dB at the other corners against 30 dB (same run;
-`doc/layout.rst`).
+The whole CI run on a clean clone of commit 521c099 (`bash .ci/run` with an empty HOME, 24.4
+minutes on 8 cores from the apt and pip installs to the last line, with one other ngspice run,
+`make im3-tones`, on the machine for its first minutes) ended `SIGNOFF OPEN` for kokab, 43
+of its 47 rows met and the 4 others all in `signoff/pending`, and `SIGNOFF PASS` for ota_core
+and ota_core_a2; 210 tests passed. kokab's rows took 17.4 minutes and its two planted faults
+5.5, because cmfb_sense_short runs the model bench at every corner. That fault moved
+model_agreement to 2.7 to 10.8 dB at the five corners, four of them above 3 dB (both cores
+extracted, same run). A1's core covers 11,254 um2 and A2's 10,725 um2 (`ota_core.area_um2`
+and `ota_core_a2.area_um2`, from signoff's LVS in the same run). The rows gain_core and
+gain_core_a2, each with its core extracted, are 35.1 and 38.2 dB at slow_hot and 37.8 to
+41.0 and 40.5 to 43.0 dB at the other corners against 30 dB (same run; `doc/layout.rst`).
 
 <!-- results start -->
-Figures from `signoff run signoff/kokab.toml` on commit 21e19d8, from the schematic netlist (each row's status says which). ota_core is extracted from its layout and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
+Figures from `signoff run signoff/kokab.toml` on commit 521c099, from the schematic netlist (each row's status says which). ota_core and ota_core_a2 are extracted from their layouts and the other blocks are schematic, and signoff calls a row schematic while any of its blocks is. A range is the spread over ramps, crossings or mismatch samples at that corner. Rows marked (own) are the project's own, outside the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | slow_cold_lowrc | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | min -1.0 max 1.5 dB | 0.3463 | - | - | - | - | met on the schematic |
-| function | min -1.0 max 1.5 dB | 0.3463 | 0.5244 | 0.5004 | 0.2206 | 0.2195 | met on the schematic |
-| f0 | min 4.75 max 5.25 MHz | 4.918 | 4.941 | 5.087 | 4.998 | 4.996 | met on the schematic |
-| q | min 3.2 max 4.8  | 4.174 | 4.217 | 4.052 | 4.117 | 3.881 | met on the schematic |
-| gain_a1 | min 30 dB | 41.96 | 39.03 | 44.15 | 44.79 | 43.9 | met on the schematic |
-| gain_a2 | min 30 dB | 41.95 | 39.03 | 44.13 | 44.78 | 43.89 | met on the schematic |
-| pm_a1 | min 45 deg | 61.75 | 69.01 | 65.3 | 54.19 | 59.48 | met on the schematic |
-| pm_a2 | min 45 deg | 57.59 | 63.88 | 60.92 | 50.94 | 55.57 | met on the schematic |
-| pm_cmfb_a1 | min 45 deg | 72.82 | 66.31 | 69.61 | 75.32 | 69.4 | met on the schematic |
-| pm_cmfb_a2 | min 45 deg | 81.02 | 70.28 | 74.41 | 85.8 | 74.43 | met on the schematic |
-| pm_errn_a1 | min 45 deg | 66.71 | 64.38 | 58.13 | 69.78 | 56.88 | met on the schematic |
-| pm_errp_a1 | min 45 deg | 66.93 | 70.78 | 67.92 | 65.12 | 68.3 | met on the schematic |
-| pm_errn_a2 | min 45 deg | 66.7 | 64.46 | 58.18 | 69.79 | 56.86 | met on the schematic |
-| pm_errp_a2 | min 45 deg | 66.93 | 70.77 | 67.95 | 65.1 | 68.34 | met on the schematic |
-| startup_cm | max 10 mV | 1.713 | 2.671 | 1.872 | 1.378 | 1.906 | met on the schematic |
-| startup_gate | max 10 mV | 1.197 | 0.1203 | 0.5294 | 2.083 | 0.1847 | met on the schematic |
-| im3 | max -60 dBc | -73.13 | -62.06 | -71.74 | -79.44 | -71.65 | met on the schematic |
-| im3_tone_low | min 0.38 Vppd | 0.4 | 0.4 | 0.4 | 0.4 | 0.4 | met on the schematic |
-| im3_tone_high | max 0.42 Vppd | 0.4 | 0.4001 | 0.4 | 0.4 | 0.4 | met on the schematic |
-| noise | max 60 uV rms | - | 73.24 | - | - | - | missed on the schematic, pending |
-| offset_a1 | max 2 mV | 0.7357 | 0.8169 | 0.6716 | 0.6848 | 0.6861 | met on the schematic |
-| offset_a2 | max 2 mV | 0.7072 | 0.7227 | 0.6949 | 0.6946 | 0.695 | met on the schematic |
-| iq_spread | max 20 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | met on the schematic |
-| iq_spread_stretch | max 10 % | 3.454 to 15.27 | 2.46 to 11.43 | 3.917 to 13.49 | 4.496 to 18.67 | 3.845 to 13.3 | missed on the schematic (stretch) |
-| power | max 6 mW | 5.026 | - | - | - | - | met on the schematic |
-| model_agreement | max 3 dB | 0.769 | 1.545 | 0.5153 | 0.5077 | 1.099 | met on the schematic |
-| model_band_stretch | max -70 dBc | -61.46 | -48.77 | -60.11 | -68.1 | -60.73 | missed on the schematic (stretch) |
-| startup_differential (own) | max 20 mV | 2.101e-08 to 2.15e-08 | 6.131e-08 to 9.048e-08 | 2.761e-08 to 4.117e-08 | 3.235e-08 to 3.288e-08 | 2.856e-08 to 2.927e-08 | met on the schematic |
-| cm_step_recovery (own) | max 2000 ns | 804.4 | 1652 | 1121 | 378.9 | 1111 | met on the schematic |
-| cm_step_ripple (own) | max 1 mV | 7.985e-06 | 6.196e-06 | 9.167e-06 | 8.467e-06 | 1.071e-05 | met on the schematic |
-| pm_stage1_cm_a1 (own) | min 45 deg | 117.7 | 122.2 | 57.02 | 112 | 121.2 | met on the schematic |
-| pm_stage1_cm_a2 (own) | min 45 deg | 118.1 | 125.7 | 42.19 | 111.3 | 93.09 | missed on the schematic, pending |
-| pm_inputcm_a1 (own) | min 45 deg | 98.63 | 105.5 | 101.1 | 91.41 | 107.5 | met on the schematic |
-| pm_inputcm_a2 (own) | min 45 deg | 98.13 | 105.6 | 101.3 | 90.88 | 107.6 | met on the schematic |
-| pm_ref_a1 (own) | min 45 deg | 71.19 | 75.62 | 73.77 | 66.57 | 71.81 | met on the schematic |
-| pm_ref_a2 (own) | min 45 deg | 71.21 | 75.62 | 73.8 | 66.6 | 71.83 | met on the schematic |
-| im3_close_tones (own) | max -60 dBc | -68.8 | -57.44 | - | - | - | missed on the schematic, pending |
-| im3_fast_hot_low (own) | max -60 dBc | - | - | - | -52.88 | - | missed on the schematic, pending |
-| im3_tt_hot_low (own) | max -60 dBc | -58.29 | - | - | - | - | missed on the schematic, pending |
-| headroom_slow_hot (own) | min 0 mV | - | -32 | - | - | - | missed on the schematic, pending |
-| headroom_fast_hot_low (own) | min 0 mV | - | - | - | -62.18 | - | missed on the schematic, pending |
-| pm_stage1_cm_a1_fast_hot_low (own) | min 45 deg | - | - | - | 112.1 | - | met on the schematic |
-| pm_stage1_cm_a2_fast_hot_low (own) | min 45 deg | - | - | - | 110.9 | - | met on the schematic |
-| pm_inputcm_a1_fast_hot_low (own) | min 45 deg | - | - | - | 101.1 | - | met on the schematic |
-| pm_inputcm_a2_fast_hot_low (own) | min 45 deg | - | - | - | 100.7 | - | met on the schematic |
-| pm_ref_a1_fast_hot_low (own) | min 45 deg | - | - | - | 72.41 | - | met on the schematic |
-| pm_ref_a2_fast_hot_low (own) | min 45 deg | - | - | - | 72.42 | - | met on the schematic |
-| startup_gate_fast_hot_low (own) | max 10 mV | - | - | - | 2.247 | - | met on the schematic |
-| power_fast_hot_high (own) | max 6 mW | - | - | - | 5.757 | - | met on the schematic |
+| function_tt | min -1.0 max 1.5 dB | 0.3481 | - | - | - | - | met on the schematic |
+| function | min -1.0 max 1.5 dB | 0.3481 | 0.53 | 0.5033 | 0.2205 | 0.2197 | met on the schematic |
+| f0 | min 4.75 max 5.25 MHz | 5.077 | 4.905 | 5.059 | 4.975 | 4.975 | met on the schematic |
+| q | min 3.2 max 4.8  | 4.406 | 4.517 | 4.221 | 4.257 | 4.022 | met on the schematic |
+| gain_a1 | min 30 dB | 37.81 | 35.12 | 39.78 | 40.95 | 40.38 | met on the schematic |
+| gain_a2 | min 30 dB | 40.46 | 38.16 | 42.61 | 43 | 42.38 | met on the schematic |
+| pm_a1 | min 45 deg | 86.36 | 92.54 | 86.92 | 76.96 | 81.92 | met on the schematic |
+| pm_a2 | min 45 deg | 67.4 | 73.17 | 69.08 | 58.77 | 63.62 | met on the schematic |
+| pm_cmfb_a1 | min 45 deg | 75.25 | 75.33 | 76.73 | 77.47 | 77.13 | met on the schematic |
+| pm_cmfb_a2 | min 45 deg | 82.53 | 81.86 | 83.43 | 85.22 | 84.25 | met on the schematic |
+| pm_errn_a1 | min 45 deg | 62.87 | 60.79 | 54.56 | 67.86 | 53.61 | met on the schematic |
+| pm_errp_a1 | min 45 deg | 69.91 | 75.81 | 73.26 | 67.86 | 75.22 | met on the schematic |
+| pm_errn_a2 | min 45 deg | 63.35 | 61.6 | 55.37 | 68.16 | 54.67 | met on the schematic |
+| pm_errp_a2 | min 45 deg | 70.44 | 76 | 73.46 | 68.36 | 75.74 | met on the schematic |
+| startup_cm | max 10 mV | 1.547 | 2.31 | 1.52 | 1.272 | 1.615 | met on the schematic |
+| startup_gate | max 10 mV | 2.508 | 1.683 | 1.326 to 1.326 | 3.153 to 3.153 | 1.035 | met on the schematic |
+| im3 | max -60 dBc | -71.69 | -61.81 | -69.27 | -77.69 | -69.45 | met on the schematic |
+| im3_tone_low | min 0.38 Vppd | 0.4 | 0.4001 | 0.4 | 0.4 | 0.4 | met on the schematic |
+| im3_tone_high | max 0.42 Vppd | 0.4 | 0.4001 | 0.4 | 0.4 | 0.4001 | met on the schematic |
+| noise | max 60 uV rms | - | 58.14 | - | - | - | met on the schematic |
+| offset_a1 | max 2 mV | 0.5712 | 0.5849 | 0.5633 | 0.5615 | 0.5683 | met on the schematic |
+| offset_a2 | max 2 mV | 0.7847 | 0.8141 | 0.7341 | 0.7518 | 0.7384 | met on the schematic |
+| iq_spread | max 20 % | 4.33 to 13.06 | 3.6 to 12.03 | 4.767 to 14.74 | 5.038 to 15.98 | 4.774 to 14.26 | met on the schematic |
+| iq_spread_stretch | max 10 % | 4.33 to 13.06 | 3.6 to 12.03 | 4.767 to 14.74 | 5.038 to 15.98 | 4.774 to 14.26 | missed on the schematic (stretch) |
+| power | max 6 mW | 5.174 | - | - | - | - | met on the schematic |
+| model_agreement | max 3 dB | 1.247 | 1.465 | 0.5693 | 0.9613 | 1.155 | met on the schematic |
+| model_band_stretch | max -70 dBc | -57.15 | -46.4 | -56.35 | -64.63 | -57.55 | missed on the schematic (stretch) |
+| startup_differential (own) | max 20 mV | 3.164e-08 to 6.959e-08 | 7.396e-08 to 8.202e-08 | 1.893e-08 to 3.634e-08 | 3.179e-08 to 3.534e-08 | 1.659e-08 to 3.134e-08 | met on the schematic |
+| cm_step_recovery (own) | max 2000 ns | 455.2 | 656.2 | 836.2 | 329.5 | 714 | met on the schematic |
+| cm_step_ripple (own) | max 1 mV | 0.0004362 | 0.001084 | 4.065e-05 | 0.0001118 | 0.0001275 | met on the schematic |
+| pm_stage1_cm_a1 (own) | min 45 deg | 108.3 | 109.7 | 113.5 | 104.2 | 110.5 | met on the schematic |
+| pm_stage1_cm_a2 (own) | min 45 deg | 108.2 | 111.4 | 114.2 | 103 | 110.6 | met on the schematic |
+| pm_inputcm_a1 (own) | min 45 deg | 101.9 | 106.3 | 102.2 | 98.6 | 108 | met on the schematic |
+| pm_inputcm_a2 (own) | min 45 deg | 95.51 | 101.1 | 96.03 | 90.54 | 100.5 | met on the schematic |
+| pm_ref_a1 (own) | min 45 deg | 71.34 | 75.73 | 73.91 | 66.7 | 71.99 | met on the schematic |
+| pm_ref_a2 (own) | min 45 deg | 71.37 | 75.72 | 73.98 | 66.72 | 72.05 | met on the schematic |
+| im3_close_tones (own) | max -60 dBc | -67.19 | -56.67 | - | - | - | missed on the schematic, pending |
+| im3_fast_hot_low (own) | max -60 dBc | - | - | - | -55.13 | - | missed on the schematic, pending |
+| im3_tt_hot_low (own) | max -60 dBc | -59.55 | - | - | - | - | missed on the schematic, pending |
+| headroom_slow_hot (own) | min 0 mV | - | 10.54 | - | - | - | met on the schematic |
+| headroom_fast_hot_low (own) | min 0 mV | - | - | - | -43.78 | - | missed on the schematic, pending |
+| pm_stage1_cm_a1_fast_hot_low (own) | min 45 deg | - | - | - | 103.2 | - | met on the schematic |
+| pm_stage1_cm_a2_fast_hot_low (own) | min 45 deg | - | - | - | 103.8 | - | met on the schematic |
+| pm_inputcm_a1_fast_hot_low (own) | min 45 deg | - | - | - | 105.7 | - | met on the schematic |
+| pm_inputcm_a2_fast_hot_low (own) | min 45 deg | - | - | - | 98.85 | - | met on the schematic |
+| pm_ref_a1_fast_hot_low (own) | min 45 deg | - | - | - | 72.59 | - | met on the schematic |
+| pm_ref_a2_fast_hot_low (own) | min 45 deg | - | - | - | 72.63 | - | met on the schematic |
+| startup_gate_fast_hot_low (own) | max 10 mV | - | - | - | 4.172 | - | met on the schematic |
+| power_fast_hot_high (own) | max 6 mW | - | - | - | 5.875 | - | met on the schematic |
 
 Mismatch-free quiescent currents of both op-amps (mismatch bench, the same run), the spread over the two sides and the two op-amps:
 
 | corner | output NMOS (uA) | output PMOS (uA) | CMFB output-node sources (uA) |
 |---|---|---|---|
-| tt | 251.6 to 251.6 | 243.6 to 243.6 | 321.8 to 322.2 |
-| slow_hot | 243.1 to 243.1 | 243 to 243 | 311.7 to 312.2 |
-| slow_cold | 241.7 | 245.4 to 245.4 | 310.5 to 310.9 |
-| fast_cold | 259.4 to 259.4 | 244.6 to 244.6 | 333.1 to 333.4 |
-| slow_cold_lowrc | 242.5 to 242.5 | 243.6 to 243.6 | 313 to 313.5 |
+| tt | 248.4 to 248.7 | 238.2 to 238.6 | 310 to 310.4 |
+| slow_hot | 240 to 240.4 | 238.7 to 239.4 | 294.6 to 295.2 |
+| slow_cold | 239.6 to 239.8 | 243 to 243.4 | 284.7 to 284.8 |
+| fast_cold | 256.2 to 256.5 | 238.1 to 238.4 | 322.7 to 323 |
+| slow_cold_lowrc | 241.1 to 241.4 | 240.8 to 241.3 | 291.4 to 291.8 |
 <!-- results end -->
 
 ## Set-up
