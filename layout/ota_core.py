@@ -15,7 +15,14 @@ BUILD = ROOT / "build"
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # DEVICE SIZES
-# Per core and device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes.
+# Per device: kit PCell, total W (um), L (um), fingers. Each pair member has these sizes. The
+# feedforward and output devices are leaves that both cores share (ota_ff, ota_output).
+SHARED = {
+    "mf": ("nmos", 80, 0.3, 10),    # feedforward pair xff.xm4a, xff.xm4b
+    "mt": ("nmos", 240, 1, 60),     # feedforward tail, fingers as wide as its diode's
+    "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
+    "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
+}
 CORES = {
     "ota_core": {
         "m1": ("nmos", 120, 1, 12),     # input pair xm1a, xm1b
@@ -23,10 +30,7 @@ CORES = {
         "m5": ("nmos", 48, 0.3, 6),     # cascodes xm5a, xm5b
         "m2": ("nmos", 176, 1, 44),     # input tail, fingers as wide as its diode's
         "m3": ("pmos", 96, 1, 12),      # loads xm3a, xm3b
-        "mf": ("nmos", 80, 0.3, 10),    # feedforward pair xff.xm4a, xff.xm4b
-        "mt": ("nmos", 240, 1, 60),     # feedforward tail, fingers as wide as its diode's
-        "mn": ("nmos", 24, 0.13, 12),   # output NMOS xmnp, xmnn
-        "mp": ("pmos", 48, 0.13, 16),   # output PMOS xmpp, xmpn
+        **SHARED,
     },
     "ota_core_a2": {
         "m1": ("nmos", 80, 1, 8),
@@ -34,10 +38,7 @@ CORES = {
         "m5": ("nmos", 32, 0.3, 4),
         "m2": ("nmos", 120, 1, 30),
         "m3": ("pmos", 64, 0.5, 8),
-        "mf": ("nmos", 80, 0.3, 10),
-        "mt": ("nmos", 240, 1, 60),
-        "mn": ("nmos", 24, 0.13, 12),
-        "mp": ("pmos", 48, 0.13, 16),
+        **SHARED,
     },
 }
 LOAD_GATE = "vload"
