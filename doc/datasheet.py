@@ -17,6 +17,9 @@ SHEET = DOC / "datasheet.rst"
 START, END = ".. electrical start", ".. electrical end"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold", "slow_cold_lowrc")
 
+# Conditions of the start-up rows, as the start-up bench drives them
+STARTUP = "supply ramp 100 ns and 10 us, vcm and input common mode rising to 0.6 V within 1 us after it"
+
 # Parameter and conditions of each row; a row not named here shows its own name and reason
 LABELS = {
     "function_tt": ("LP gain at 1 MHz", "0.4 Vppd, default code, tt"),
@@ -33,8 +36,8 @@ LABELS = {
     "pm_errp_a1": ("PMOS gate loop margin, A1", ""),
     "pm_errn_a2": ("NMOS gate loop margin, A2", ""),
     "pm_errp_a2": ("PMOS gate loop margin, A2", ""),
-    "startup_cm": ("Start-up common-mode error", "supply ramp 100 ns and 10 us"),
-    "startup_gate": ("Start-up gate-level error", "supply ramp 100 ns and 10 us"),
+    "startup_cm": ("Start-up common-mode error", STARTUP),
+    "startup_gate": ("Start-up gate-level error", STARTUP),
     "im3": ("IM3, tones at 3 and 4 MHz", "0.4 Vppd each at LP"),
     "im3_tone_low": ("Lower tone level at LP", "IM3 bench"),
     "im3_tone_high": ("Upper tone level at LP", "IM3 bench"),
@@ -46,13 +49,13 @@ LABELS = {
     "power": ("Supply power", "1.2 V, 27 C"),
     "model_agreement": ("Model against transistors, IM3", "tones at 3 and 4 MHz"),
     "model_band_stretch": ("IM3 across the band, stretch", "model, tones 1.5 to 9 MHz, 1 MHz apart"),
-    "startup_differential": ("Start-up differential output", "supply ramp 100 ns and 10 us, no input"),
+    "startup_differential": ("Start-up differential output", f"{STARTUP}, no differential input"),
     "cm_step_recovery": ("Common-mode recovery to 10 mV", "after a 200 mV, 1 us dip of vcm"),
     "cm_step_ripple": ("Common-mode ripple, settled", "after a 200 mV, 1 us dip of vcm"),
     "im3_close_tones": ("IM3, tones at 4.8 and 4.9 MHz", "0.4 Vppd each at LP"),
     "im3_fast_hot_low": ("IM3, tones at 3 and 4 MHz", "ff, 85 C, 1.08 V, bcs passives"),
     "im3_tt_hot_low": ("IM3, tones at 3 and 4 MHz", "tt, 85 C, 1.08 V"),
-    "startup_gate_fast_hot_low": ("Start-up gate-level error", "ff, 85 C, 1.08 V, both ramps"),
+    "startup_gate_fast_hot_low": ("Start-up gate-level error", f"ff, 85 C, 1.08 V, {STARTUP}"),
     "power_fast_hot_high": ("Supply power", "ff, 85 C, 1.32 V, bcs passives"),
 }
 EXTRACTED = re.compile(r"^\* (\S+), extracted by", re.MULTILINE)

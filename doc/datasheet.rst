@@ -46,7 +46,8 @@ Ports
      - band-pass output (10 kOhm and 0.3 pF a side)
    * - vcm
      - in
-     - 0.6 V common-mode reference
+     - 0.6 V common-mode reference. It must reach 0.6 V no later than the supply reaches 1.08 V,
+       because while vcm is well below 0.6 V the output common mode relaxes rail to rail.
    * - ibias1, ibias2
      - in
      - 20 uA into each op-amp's bias tree
@@ -241,7 +242,7 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 521c099 (CI run on a c
      - met on the schematic
      - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Start-up common-mode error
-     - supply ramp 100 ns and 10 us
+     - supply ramp 100 ns and 10 us, vcm and input common mode rising to 0.6 V within 1 us after it
      - 1.27
      - 1.55 to 1.55
      - 2.31
@@ -250,7 +251,7 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 521c099 (CI run on a c
      - met on the schematic
      - ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Start-up gate-level error
-     - supply ramp 100 ns and 10 us
+     - supply ramp 100 ns and 10 us, vcm and input common mode rising to 0.6 V within 1 us after it
      - 1.03
      - 2.51 to 2.51
      - 3.15
@@ -358,7 +359,7 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 521c099 (CI run on a c
      - missed on the schematic (stretch)
      - model against ota_core, ota_core_a2 extracted, other blocks schematic, every corner
    * - Start-up differential output (own row)
-     - supply ramp 100 ns and 10 us, no input
+     - supply ramp 100 ns and 10 us, vcm and input common mode rising to 0.6 V within 1 us after it, no differential input
      - 1.66e-08
      - 3.16e-08 to 6.96e-08
      - 8.2e-08
@@ -538,7 +539,7 @@ Figures from ``signoff run signoff/kokab.toml`` on commit 521c099 (CI run on a c
      - met on the schematic
      - ota_core, ota_core_a2 extracted, other blocks schematic, fast_cold
    * - Start-up gate-level error (own row)
-     - ff, 85 C, 1.08 V, both ramps
+     - ff, 85 C, 1.08 V, supply ramp 100 ns and 10 us, vcm and input common mode rising to 0.6 V within 1 us after it
      - 4.17
      - -
      - 4.17

@@ -183,7 +183,7 @@ Cell `kokab`:
 | inp, inn | in | differential input, common mode 0.6 V |
 | lpp, lpn | out | low-pass output, the resonator's output |
 | bpp, bpn | out | band-pass output |
-| vcm | in | 0.6 V common-mode reference |
+| vcm | in | 0.6 V common-mode reference. It must reach 0.6 V no later than the supply reaches 1.08 V, because while vcm is well below 0.6 V the output common mode relaxes rail to rail. |
 | ibias1, ibias2 | in | 20 uA reference current into each op-amp's bias tree, sunk to vss |
 | trim3 .. trim0 | in | static trim code, 0 or vdd, shared by all four banks |
 
